@@ -1,0 +1,31 @@
+# usage: CELL=name PARAMS=file OUT=folder magic -dnull -noconsole -rcfile ... cells/build.tcl
+# The generator runs inside catch, and every failure leaves Magic with exit
+# status 1, since a batch Magic otherwise exits 0 after an error.
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+
+if {[catch {
+    package require snofloor
+    set cell $env(CELL)
+    set handle [open $env(PARAMS)]
+    set params [read $handle]
+    close $handle
+    if {[llength $params] != 2} {
+        error "$env(PARAMS): expected a generator name and a parameter list"
+    }
+    lassign $params generator options
+    set out [file normalize $env(OUT)]
+    file mkdir $out
+    cd $out
+    units microns
+    snap internal
+    drc off
+    snofloor::$generator $cell {*}$options
+    load $cell
+    select top cell
+    gds write [file join $out $cell.gds]
+} message]} {
+    puts stderr "build of $env(CELL) failed: $message"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,7 @@
+* pair_small: pfet_01v8_lvt common-centroid pair, 4 fingers of W 2 L 0.5 a device
+.subckt pair_small da db ga gb s vss
+xa da ga s s sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=4
+xb db gb s s sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=4
+* a dummy finger at each end of the two rows
+xdummy s s s s sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=4
+.ends

@@ -1,0 +1,135 @@
+namespace eval snofloor {
+    variable grid 0.005
+
+    # device flavours: Magic diffusion, contact and gate types, minimum W and L
+    variable flavours {
+        nfet_01v8     {diff ndiff contact ndc gate nfet    polarity n wmin 0.42 lmin 0.15}
+        nfet_01v8_lvt {diff ndiff contact ndc gate nfetlvt polarity n wmin 0.42 lmin 0.15}
+        pfet_01v8     {diff pdiff contact pdc gate pfet    polarity p wmin 0.42 lmin 0.15}
+        pfet_01v8_lvt {diff pdiff contact pdc gate pfetlvt polarity p wmin 0.42 lmin 0.35}
+    }
+}
+
+# parameter parsing and checks
+
+proc snofloor::fail {message} {
+    return -code error -errorcode {SNOFLOOR PARAMETER} $message
+}
+
+# merge a key-value list into defaults; every key must be known
+proc snofloor::options {generator given defaults} {
+    if {[llength $given] % 2} {
+        fail "$generator: parameters must be key-value pairs, got '$given'"
+    }
+    set result $defaults
+    dict for {key value} $given {
+        if {![dict exists $defaults $key]} {
+            fail "$generator: unknown parameter '$key' (known: [lsort [dict keys $defaults]])"
+        }
+        dict set result $key $value
+    }
+    dict for {key value} $result {
+        if {$value eq "REQUIRED"} {
+            fail "$generator: missing parameter '$key'"
+        }
+    }
+    return $result
+}
+
+proc snofloor::number {generator name value} {
+    if {![string is double -strict $value]} {
+        fail "$generator: parameter '$name' must be a number, got '$value'"
+    }
+    return $value
+}
+
+proc snofloor::integer {generator name value {least 1}} {
+    if {![string is integer -strict $value] || $value < $least} {
+        fail "$generator: parameter '$name' must be a whole number of at least $least, got '$value'"
+    }
+    return $value
+}
+
+# a length in um on the 5 nm grid and at least the given minimum
+proc snofloor::length {generator name value {least 0}} {
+    variable grid
+    number $generator $name $value
+    set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        fail "$generator: parameter '$name' = $value um is off the $grid um grid"
+    }
+    if {$value < $least - 1e-9} {
+        fail "$generator: parameter '$name' = $value um is below the minimum of $least um"
+    }
+    return [snap $value]
+}
+
+proc snofloor::flavour {generator name value} {
+    variable flavours
+    if {![dict exists $flavours $value]} {
+        fail "$generator: parameter '$name' = '$value' is no device flavour of sky130 (known: [lsort [dict keys $flavours]])"
+    }
+    return [dict get $flavours $value]
+}
+
+proc snofloor::choice {generator name value allowed} {
+    if {$value ni $allowed} {
+        fail "$generator: parameter '$name' = '$value' is not one of: $allowed"
+    }
+    return $value
+}
+
+proc snofloor::check_name {generator value} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+        fail "$generator: cell name '$value' must be letters, digits and underscores"
+    }
+    return $value
+}
+
+# geometry on the grid
+
+proc snofloor::snap {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+# start a new, empty cell and make it the edit cell; a copy already in
+# memory or on disk is dropped, since load would otherwise bring back its
+# old instances
+proc snofloor::newcell {cell} {
+    catch {cellname delete $cell}
+    cellname create $cell
+    load $cell -silent
+    edit
+}
+
+proc snofloor::rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# a metal pad carrying a port label
+proc snofloor::pin {net layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    label $net c $layer
+    port make
+}
+
+# place an instance of cell with its lower left corner at x y
+proc snofloor::place {cell x y {name ""}} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    getcell $cell child 0 0
+    if {$name ne ""} {
+        identify $name
+    }
+}
+
+# finish a cell: save it and return its description
+proc snofloor::finish {cell ports} {
+    select top cell
+    set box [box values]
+    select clear
+    save $cell
+    return [dict create cell $cell ports $ports bbox $box]
+}

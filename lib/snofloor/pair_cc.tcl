@@ -1,0 +1,117 @@
+proc snofloor::pair_cc {cell args} {
+    set opts [options pair_cc $args {
+        flavour REQUIRED w REQUIRED l REQUIRED fingers REQUIRED rows 2 dummies 1
+        ring 0.29 net vss
+    }]
+    check_name pair_cc $cell
+    set device [flavour pair_cc flavour [dict get $opts flavour]]
+    set fingers [integer pair_cc fingers [dict get $opts fingers] 2]
+    set rows [integer pair_cc rows [dict get $opts rows] 2]
+    if {$rows % 2} {
+        fail "pair_cc: parameter 'rows' = $rows must be even, so that both devices share one centroid"
+    }
+    if {$fingers % (2 * $rows)} {
+        fail "pair_cc: parameter 'fingers' = $fingers must be a multiple of [expr {2 * $rows}] (two fingers a unit in each of $rows rows)"
+    }
+    set ring [length pair_cc ring [dict get $opts ring] 0.29]
+
+    # checkerboard of two-finger units: row r, unit i holds A where r + i is even
+    set units [expr {$fingers / $rows}]
+    set pattern {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set row ""
+        for {set i 0} {$i < $units} {incr i} {
+            append row [expr {($r + $i) % 2 ? "BB" : "AA"}]
+        }
+        lappend pattern $row
+    }
+    centroid_check pair_cc $pattern
+
+    set array [mos_array ${cell}_array flavour [dict get $opts flavour] \
+        w [dict get $opts w] l [dict get $opts l] pattern [join $pattern /] \
+        dummies [dict get $opts dummies]]
+    lassign [dict get $array bbox] ax1 ay1 ax2 ay2
+
+    # rings: an n-tap ring in the pair's own n-well, tied to the source, inside
+    # a p-tap ring on the substrate net; an n-type pair has the p-tap ring only
+    set gap 0.4
+    set inner [list [expr {$ax1 - $gap}] [expr {$ay1 - $gap}] [expr {$ax2 + $gap}] [expr {$ay2 + $gap}]]
+    set rings {}
+    if {[dict get $device polarity] eq "p"} {
+        guard_ring guard_ring_n_$cell $inner width $ring kind ntap net s
+        lappend rings guard_ring_n_$cell s $inner
+        lassign $inner x1 y1 x2 y2
+        set well [expr {$ring + 0.18}]
+        set space [expr {$well + 0.6}]
+        set outer [list [expr {$x1 - $ring - $space}] [expr {$y1 - $ring - $space}] \
+            [expr {$x2 + $ring + $space}] [expr {$y2 + $ring + $space}]]
+    } else {
+        set outer $inner
+    }
+    set net [dict get $opts net]
+    guard_ring guard_ring_p_$cell $outer width $ring kind ptap net $net
+    lappend rings guard_ring_p_$cell $net $outer
+
+    newcell $cell
+    place ${cell}_array 0 0
+    foreach {name ringnet box} $rings {
+        place $name 0 0
+    }
+
+    # the pair's n-well, from the n-tap ring's outer edge inwards, and the
+    # source trunks bridged onto that ring in met1
+    if {[dict get $device polarity] eq "p"} {
+        lassign $inner x1 y1 x2 y2
+        rect nwell [expr {$x1 - $ring - 0.18}] [expr {$y1 - $ring - 0.18}] \
+            [expr {$x2 + $ring + 0.18}] [expr {$y2 + $ring + 0.18}]
+        foreach {net tx} [dict get $array trunks] {
+            if {$net ne "s"} continue
+            if {$tx < 0} {
+                rect metal1 [expr {$x1 - 0.1}] $ay1 [expr {$tx + 0.26}] [expr {$ay1 + 0.26}]
+            } else {
+                rect metal1 $tx $ay1 [expr {$x2 + 0.1}] [expr {$ay1 + 0.26}]
+            }
+        }
+    }
+
+    # port pads over the trunk ends and on the outer ring
+    set ports {}
+    foreach {net tx} [dict get $array trunks] {
+        if {$net in $ports} continue
+        pin $net metal1 $tx [expr {$ay2 - 0.26}] [expr {$tx + 0.26}] $ay2
+        lappend ports $net
+    }
+    set net [dict get $opts net]
+    lassign $outer x1 y1 x2 y2
+    set middle [expr {($x1 + $x2) / 2.0}]
+    set metal [expr {($ring - 0.29) / 2.0}]
+    pin $net metal1 [expr {$middle - 0.2}] [expr {$y1 - $ring + $metal}] [expr {$middle + 0.2}] [expr {$y1 - $metal}]
+    lappend ports $net
+
+    set result [finish $cell $ports]
+    dict set result pattern $pattern
+    return $result
+}
+
+# both devices of a pattern must share one centroid
+proc snofloor::centroid_check {generator pattern} {
+    set sums [dict create A,n 0 A,x 0 A,y 0 B,n 0 B,x 0 B,y 0]
+    set y 0
+    foreach row $pattern {
+        set x 0
+        foreach finger [split $row ""] {
+            dict incr sums $finger,n
+            dict incr sums $finger,x $x
+            dict incr sums $finger,y $y
+            incr x
+        }
+        incr y
+    }
+    foreach axis {x y} {
+        set a [expr {double([dict get $sums A,$axis]) / [dict get $sums A,n]}]
+        set b [expr {double([dict get $sums B,$axis]) / [dict get $sums B,n]}]
+        if {abs($a - $b) > 1e-9} {
+            fail "$generator: pattern [join $pattern /] puts the centroids of A and B apart in $axis ($a against $b)"
+        }
+    }
+}

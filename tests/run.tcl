@@ -1,0 +1,122 @@
+#!/usr/bin/env tclsh
+# usage: tclsh tests/run.tcl [pattern]
+# Sources every tests/*.test.tcl. A case is `case NAME BODY`: the body passes by
+# returning and fails by raising an error. A case named in tests/misses is a
+# known miss: it still runs and is printed, but does not count as a failure,
+# and a listed miss that passes again counts as a failure until it is unlisted.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
+set build [file join $root build tests]
+file mkdir $build
+
+namespace eval harness {
+    variable passed 0
+    variable failed 0
+    variable misses {}
+    variable seen {}
+}
+
+# listed misses
+set missfile [file join $root tests misses]
+if {[file exists $missfile]} {
+    set handle [open $missfile]
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        dict set harness::misses [lindex $line 0] [lrange $line 1 end]
+    }
+    close $handle
+}
+
+proc case {name body} {
+    global pattern
+    if {![string match $pattern $name]} return
+    lappend harness::seen $name
+    set listed [dict exists $harness::misses $name]
+    set code [catch {uplevel #0 $body} message]
+    if {$code == 0 || $code == 2} {
+        if {$listed} {
+            puts "FAIL $name (listed as a miss but passes: remove it from tests/misses)"
+            incr harness::failed
+        } else {
+            puts "pass $name"
+            incr harness::passed
+        }
+    } elseif {$listed} {
+        puts "miss $name (listed: [dict get $harness::misses $name])"
+        puts "     [lindex [split $message \n] 0]"
+    } else {
+        puts "FAIL $name"
+        foreach line [lrange [split $message \n] 0 11] { puts "     $line" }
+        incr harness::failed
+    }
+}
+
+# run a command, return {status output}
+proc run {args} {
+    set status [catch {exec {*}$args 2>@1} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            set status [lindex [dict get $options -errorcode] 2]
+        } else {
+            set status 1
+        }
+    }
+    return [list $status $output]
+}
+
+# the command must succeed
+proc expect_pass {args} {
+    lassign [run {*}$args] status output
+    if {$status != 0} {
+        error "expected success, got exit $status: [string range $output end-600 end]"
+    }
+    return $output
+}
+
+# the command must fail and print something matching the glob pattern
+proc expect_fail {pattern args} {
+    lassign [run {*}$args] status output
+    if {$status == 0} {
+        error "expected a failure, got exit 0: [string range $output end-600 end]"
+    }
+    if {![string match -nocase $pattern $output]} {
+        error "failed, but without '$pattern': [string range $output end-600 end]"
+    }
+    return $output
+}
+
+# a Tcl script must raise an error matching the glob pattern
+proc expect_error {pattern script} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "expected an error matching '$pattern', got none"
+    }
+    if {![string match -nocase $pattern $message]} {
+        error "error '$message' does not match '$pattern'"
+    }
+}
+
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+
+foreach file [lsort [glob -nocomplain -directory [file join $root tests] *.test.tcl]] {
+    if {[catch {source $file} message]} {
+        puts "FAIL [file tail $file] (could not be read: $message)"
+        incr harness::failed
+    }
+}
+
+dict for {name reason} $harness::misses {
+    if {[string match $pattern $name] && $name ni $harness::seen} {
+        puts "FAIL $name (listed in tests/misses but no such case ran)"
+        incr harness::failed
+    }
+}
+
+set listed [llength [lmap name $harness::seen {
+    expr {[dict exists $harness::misses $name] ? $name : [continue]}
+}]]
+if {$listed} { puts "$listed listed misses (tests/misses), not counted as failures" }
+puts "$harness::passed passed, $harness::failed failed"
+exit [expr {$harness::failed > 0}]
