@@ -30,12 +30,13 @@ proc snofloor::guard_ring {cell box args} {
         [list $x2 [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]]]
 
     # tap, then a centred line of contacts, li1, mcon and met1 along every
-    # strip; the bottom and top contact lines stop 0.12 short of the outer
-    # corners, where the tap must overlap them by that much in one direction,
+    # strip; the bottom and top contact lines stop at least 0.12 short of the
+    # outer corners, where the tap must overlap them by that much in one direction,
     # and the side lines keep the mcon spacing from them, since contacts that
     # meet at a corner leave a step that fails the width rule
     set inset [expr {($width - 0.17) / 2.0}]
     set metal [expr {($width - 0.29) / 2.0}]
+    set cutback [expr {max(0.12, $metal + 0.06)}]
     foreach strip $strips {
         lassign $strip sx1 sy1 sx2 sy2
         rect $tap $sx1 $sy1 $sx2 $sy2
@@ -43,7 +44,7 @@ proc snofloor::guard_ring {cell box args} {
     foreach strip $strips horizontal {1 1 0 0} {
         lassign $strip sx1 sy1 sx2 sy2
         if {$horizontal} {
-            set cut [list [expr {$sx1 + 0.12}] [expr {$sy1 + $inset}] [expr {$sx2 - 0.12}] [expr {$sy2 - $inset}]]
+            set cut [list [expr {$sx1 + $cutback}] [expr {$sy1 + $inset}] [expr {$sx2 - $cutback}] [expr {$sy2 - $inset}]]
             set li [list $sx1 [expr {$sy1 + $inset}] $sx2 [expr {$sy2 - $inset}]]
         } else {
             set cut [list [expr {$sx1 + $inset}] [expr {$sy1 + $width - $inset + 0.2}] [expr {$sx2 - $inset}] [expr {$sy2 - $width + $inset - 0.2}]]

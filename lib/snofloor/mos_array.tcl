@@ -90,15 +90,16 @@ proc snofloor::mos_array {cell args} {
             rect m2c [expr {$cx - 0.13}] $by [expr {$cx + 0.13}] [expr {$by + $busw}]
         }
 
-        # dummy gates tied to the outer source strips in li1
+        # dummy gates tied to the outer source strips in li1; the tie is as
+        # tall as the gate pads, so no narrow notch is left beside them
         set left [expr {$strip / 2.0}]
         set right [expr {$count * $pitch + $strip / 2.0}]
         set inner [expr {($dummies - 1) * $pitch + $strip + $l / 2.0}]
         rect locali [expr {$left - 0.085}] [expr {$y0 - 0.5}] [expr {$left + 0.085}] [expr {$y0 + 0.2}]
-        rect locali [expr {$left - 0.085}] [expr {$y0 - 0.5}] [expr {$inner + 0.085}] [expr {$y0 - 0.33}]
+        rect locali [expr {$left - 0.085}] [expr {$y0 - 0.5}] [expr {$inner + 0.085}] [expr {$y0 - 0.17}]
         set inner [expr {$width - ($dummies - 1) * $pitch - $strip - $l / 2.0}]
         rect locali [expr {$right - 0.085}] [expr {$y0 - 0.5}] [expr {$right + 0.085}] [expr {$y0 + 0.2}]
-        rect locali [expr {$inner - 0.085}] [expr {$y0 - 0.5}] [expr {$right + 0.085}] [expr {$y0 - 0.33}]
+        rect locali [expr {$inner - 0.085}] [expr {$y0 - 0.5}] [expr {$right + 0.085}] [expr {$y0 - 0.17}]
 
         # bus levels of this row
         for {set slot 0} {$slot < [llength $gatenets]} {incr slot} {

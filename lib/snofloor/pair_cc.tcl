@@ -67,9 +67,9 @@ proc snofloor::pair_cc {cell args} {
         foreach {net tx} [dict get $array trunks] {
             if {$net ne "s"} continue
             if {$tx < 0} {
-                rect metal1 [expr {$x1 - 0.1}] $ay1 [expr {$tx + 0.26}] [expr {$ay1 + 0.26}]
+                rect metal1 [expr {$x1 - $ring / 2.0}] $ay1 [expr {$tx + 0.26}] [expr {$ay1 + 0.26}]
             } else {
-                rect metal1 $tx $ay1 [expr {$x2 + 0.1}] [expr {$ay1 + 0.26}]
+                rect metal1 $tx $ay1 [expr {$x2 + $ring / 2.0}] [expr {$ay1 + 0.26}]
             }
         }
     }

@@ -1,0 +1,36 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+PRIMS := $(sort $(basename $(notdir $(wildcard cells/prims/*.params))))
+GDS := $(PRIMS:%=build/gds/%.gds)
+LIBRARY := $(wildcard lib/snofloor/*.tcl) cells/build.tcl
+
+.PHONY: all gds signoff test check-rings check-pair clean
+
+all: signoff
+
+gds: $(GDS)
+
+# each cell's Magic session writes its .mag views beside the GDS
+build/gds/%.gds: cells/prims/%.params $(LIBRARY)
+	@mkdir -p build/gds
+	CELL=$* PARAMS=$< OUT=build/gds $(MAGIC) cells/build.tcl > build/gds/$*.log 2>&1 \
+		|| { tail -20 build/gds/$*.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+signoff: gds
+	signoff run signoff/prims.toml
+
+check-rings: gds
+	$(PYTHON_EXE) checks/guard_rings.py $(GDS)
+
+test:
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build
+
+# the pair's offset sigma and gm/ID against Pelgrom and the kit's own device
+check-pair:
+	tclsh checks/pair_char.tcl build/signoff/prims/spec/values.csv

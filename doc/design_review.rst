@@ -1,0 +1,346 @@
+Design review
+=============
+
+The plan of the chopper OTA and its primitives was searched for failing cases
+before any design work began. Each row below gives one case with the figures
+that show it, its severity, the fix that the plan now carries (or the reason
+for none), and the test or run that holds the design to the fix.
+
+The first round was made by three reviewers who had only the requirements and
+the plan. Each searched the whole design for one kind of failure (ordinary
+operation, limits and mode changes, budgets) and showed each case with the
+kit's models. It gave ten findings, with those that two reviewers made merged.
+Chopping the output nodes then changed the first stage, so a second round by
+one more reviewer, with the same brief and a rough schematic of the revised
+stage, gave four findings. A later reading of the plan, with nothing
+simulated, gave three more cases (R1 to R3).
+
+High severity means that a binding row or a sign-off check could not be met
+as planned, or would pass a design that misses it. Medium severity means that
+a check would fail a correct design, or that a budget or the CI time is at
+risk. The column *Added by* names the part of the project that brings the test
+or run (see `Tests and runs in place`_).
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 29 14 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Added by
+   * - 1
+     - Headroom of the telescopic first stage. At ff_hot_lv the pair VSG is
+       0.15 V (pfet_01v8_lvt, 18 uA), which puts the pair source at 0.97 V
+       with node ``a`` at VGS3 = 0.72 V to 0.87 V (standard-threshold NMOS,
+       L 4). The pair and PMOS cascode share 0.125 V against 0.29 V of Vdsat,
+       and a prototype reached 33.6 dB of first-stage gain. At ss_cold_lv the
+       pair VSG is 0.62 V, and the tail is left 0.17 V to 0.19 V, falls into
+       triode and gives 26.6 uA instead of 36 uA.
+     - high
+     - The NMOS load is ``nfet_01v8_lvt``, which holds node ``a`` near 0.5 V.
+       The tail Vdsat is at most 0.12 V at ss_cold_lv. The hand analysis gives
+       the saturation margin of each device at each locked corner. The folded
+       cascode stays the fallback, with its cost in current and in the kit's
+       noisy NMOS sinks stated.
+     - Headroom table of ``sizing.tcl`` at five corners, ``dc_gain`` at
+       ff_hot_lv, the crossings run
+     - OTA design, chopped benches
+   * - 2
+     - Offset of unchopped PMOS cascodes. The kit gives pfet_01v8_lvt an AVt
+       of 10.89 mV um, and the pair gm1/gds1 is 37 to 39 at L 1 on each
+       corner (78 to 82 at L 2). A cascode pair of 100 um2 then moves the
+       input by 4.6 mV/38 = 122 uV (3 sigma), and a 1.2 mV cascode step moved
+       it by 202 uV at ff_hot_lv.
+     - high
+     - CH2 is placed between the PMOS legs (pair and cascodes) and the output
+       nodes, and CH3 between the NMOS legs (mirror and cascodes) and the
+       output nodes, so that only the tail is left unchopped. The offset
+       budget is rewritten with the kit's figures.
+     - ``offset_chopped`` Monte Carlo at five corners, on the schematic first
+     - chopped benches
+   * - 3
+     - First-stage gain against the demand of the second stage. A1 came out
+       at 69.6 dB at tt and 66.2 dB at ff and 125 C instead of 80 dB, so
+       50 mV between VGS6 and VGS3 gives 25 uV of systematic offset.
+     - high
+     - abs(V(b) - V(a)) is budgeted at 25 mV or less with A1 of at least
+       75 dB, and the node-toggling term 2 fch C_d (V(b) - V(a)) has a budget
+       line too. M6 is built from the load's device as far as the second
+       pole allows.
+     - Imbalance and A1 lines of ``sizing.tcl`` at five corners,
+       ``offset_chopped``
+     - OTA design, chopped benches
+   * - 4
+     - CH1 at mid-rail, low supply and cold. Standard-threshold switches
+       sized for 5 nV/rtHz at tt (about 0.7 kohm) rise to 10 kohm to 12 kohm
+       at ss_cold_lv. The switches alone then give 16 to 18 nV/rtHz
+       (21.1 nV/rtHz in all), and with the pair's gate capacitance they form
+       a pole at 13.8 MHz that took the phase margin from 69 to 43 degrees.
+     - high
+     - LVT switches sized at ss_cold_lv, at most 1 kohm there, with the switch
+       pole at least 5 times the UGB at each corner. Noise and phase margin
+       are computed at ss_cold_lv as well.
+     - ``noise_white`` and ``phase_margin`` at ss_cold_lv, the on-resistance
+       bench of the ``chopper`` primitive
+     - OTA design, primitives
+   * - 5
+     - ``spec:dc_gain`` does not catch ``demod_in_phase``. ngspice settles a
+       sign-inverted follower at its balanced, metastable operating point, so
+       the gain read 78.36 dB against 78.35 dB, the UGB was unchanged and the
+       phase margin read 216 to 245 degrees. Each AC row passed with the
+       fault in.
+     - high
+     - The ``loop`` bench prints ``polarity`` (sign of Re T at 10 Hz), which
+       the project's row ``loop_polarity`` holds. The chopped transients
+       (``step``, ``offset``) latch with the fault and fail as well.
+     - Fault ``demod_in_phase`` on ``spec:loop_polarity``
+     - chopped benches
+   * - 6
+     - The tail current cannot be read on the extracted netlist. Extraction
+       renumbers the devices, so ``@m...[id]`` fails and the error voids the
+       whole run, ``supply_current`` included. The planned row
+       ``tail_current`` also failed on the clean design at ss_cold_lv.
+     - high
+     - Benches read only labelled net voltages and the currents of their own
+       sources. ``halved_tail`` is caught by ``slew_rate`` (at least 5 V/us,
+       with I_tail/Cc about 6.4 V/us at the worst corner and halved by the
+       fault) and by ``ugb`` where its margin is thin. Finding 12 revises the
+       slew figure.
+     - Fault ``halved_tail`` on ``spec:slew_rate``
+     - chopped benches
+   * - 7
+     - Phase margin at ff_hot_lv. The kit's xhigh_po is 2000 ohm/sq within
+       15 % with TC1 = -2.47e-3/K, so Rz is 0.68 times nominal at ff_hot_lv
+       and 1.36 times at ss_cold_lv. Matching VGS6 to VGS3 holds gm6 to
+       371 uS to 569 uS, which puts p2 at 4.9 MHz to 7.5 MHz, below the UGB.
+       A model with the kit's figures gave 45 degrees at ff_hot_lv.
+     - high
+     - Rz tracks 1/gm6 as a triode MOS, unless the hand analysis shows a
+       resistor holding 55 degrees over its spread. Where p2 is below
+       2.5 times the UGB, the tracking Rz must carry the margin.
+     - ``phase_margin`` at five corners, the crossings run
+     - OTA design, chopped benches
+   * - 8
+     - Noise of the kit's long-L NMOS and of the bias. W 6 L 4 at 18 uA gives
+       2.16 pA/rtHz, about 4.4 times the gamma = 2/3 figure, so the load alone
+       contributes 9 to 12 nV/rtHz. At 1 MHz A1 has fallen to about 8 at
+       ss_hot_lv, and an unfiltered ``vbp`` adds about 4 nV/rtHz through the
+       tail and M7.
+     - high
+     - The noise budget uses the kit's drain noise, and ``vbp`` has a MIM
+       filter capacitor.
+     - ``noise_white`` at five corners, the noise line of ``sizing.tcl``
+       against ``.noise`` at tt (``checks/sizing.tcl``)
+     - OTA design
+   * - 9
+     - The rule that the tap diffusion of each primitive forms one closed
+       loop fails correct cells. The chopper needs an n-tap for its PMOS
+       n-well inside the p-tap ring, and a double ring has two loops. The
+       check would fail the clean design, and ``opened_ring`` would then
+       prove nothing.
+     - medium
+     - A ring is the tap loop of a ``guard_ring`` subcell, found by cell and
+       label. It must be closed in tap, li1 and met1 and must enclose each
+       gate of its instance. Other taps inside are allowed, and each ring of
+       a nested set is checked. A clean chopper and a double ring are passing
+       test cases.
+     - Tests of ``checks/guard_rings.py``, fault ``opened_ring`` on
+       ``make check-rings``
+     - in place
+   * - 10
+     - CI time. Each ngspice run spends about 2.1 s loading the kit, and
+       BSIM4 about 0.83 us per device and iteration. An extracted OTA of about
+       200 fingers then needs 20 s or more per offset transient, and the 150
+       transients take about 25 minutes on 2 cores. A 4 ms trnoise in-band
+       run takes about 400 s, and at five corners it alone would pass the
+       60-minute limit.
+     - medium
+     - The in-band rows run at tt only (locked, with the reason). Transients
+       start from the operating point, and the offset average spans 10
+       periods. The first extracted run is timed and the budget recorded for
+       8 and 2 cores. The extraction of the ``signoff`` command cannot merge
+       parallel fingers, so no saving is counted from it.
+     - CI wall time of each landing, the recorded CI budget
+     - chopped benches
+
+Several budgets closed when the first round recomputed them. The supply current
+is at most about 130 uA (worst at ff_hot_lv), the UGB is at least 6.1 MHz, and
+charge injection stays under 1 uV at 250 kHz even with wide switches.
+
+Revised first stage
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 29 14 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Added by
+   * - 11
+     - A1 falls far short of the 75 dB that the offset budget assumes.
+       Measured as v(b)/v(inn) at 10 Hz it was 56.3 dB at tt and 49.1 dB to
+       57.4 dB over the corners (pair at L 1 with gm/gds about 38, cascodes at
+       L 0.5 with about 15), so each term divided by A1 is 8 to 20 times its
+       budget. At ss_cold_lv a 7.7 mV imbalance alone gave 14 uV, and 30 seeds
+       gave 27.4 uV (mean 15.0 uV, sigma 4.1 uV). A ``vbpc`` that tracks the
+       pair's VSG is worse (A1 of 5 dB at ss_cold_lv with 1.0 V).
+     - high
+     - Pair and cascodes at L of about 2 um, ``vbpc`` fixed between 0.5 V and
+       0.65 V, and each term budgeted with the A1 reached at its corner. The
+       hand analysis prints A1 for comparison with simulation.
+     - A1 line of ``sizing.tcl`` and ``checks/sizing.tcl``,
+       ``offset_chopped`` at five corners
+     - OTA design, chopped benches
+   * - 12
+     - ``slew_rate`` as the largest slope above 5 V/us catches nothing. M7
+       sets the rising edge (I7/(Cc + CL), 4.4 V/us to 4.7 V/us), and a fast
+       input edge kicks the output through Cc in the first nanosecond
+       (7.3 V/us clean, 7.5 V/us with the tail halved). ``demod_in_phase``
+       reads 9 V/us to 17 V/us.
+     - high
+     - ``slew_vus`` is the 20 % to 80 % slope of the falling output edge for
+       a 0.4 V step with a 50 ns input edge, with a limit of 4 V/us (clean
+       worst 5.2 V/us, halved tail 2.9 V/us). ``slew_rate`` is no longer a
+       catch for ``demod_in_phase``.
+     - Fault ``halved_tail`` on ``spec:slew_rate``
+     - chopped benches
+   * - 13
+     - Two offset terms that need no mismatch were missing. CH1 injects
+       20 fC to 30 fC at each edge, and the unequal source resistances of the
+       gain-100 bench (0 ohm and 990 ohm) rectify it into 3.9 uV at 100 kHz
+       and 9.6 uV at 250 kHz at tt, and 15.7 uV at 250 kHz at ff_cold_hv.
+       Letting CH2 and CH3 overlap for 2 ns moved the offset by 6.4 uV at tt.
+     - medium
+     - Budget lines for CH1 injection into the sources and for CH2 and CH3
+       overlap, fch near 100 kHz or lower, and break-before-make clocks. The
+       offset bench gives both inputs equal source resistance with a
+       low-value feedback network.
+     - ``offset_chopped``, the overlap row of ``clock_driver``
+     - chopped benches, primitives
+   * - 14
+     - ``loop_polarity`` read the sign of numerical noise once the inverted
+       loop had latched. Re T(10 Hz) was +6e-30 to +3.3e-16 at three corners
+       and negative only at the hot ones.
+     - medium
+     - ``polarity`` is 1 only where Re T(10 Hz) exceeds 1000, and -1
+       otherwise. A second fault entry sits on ``dc_gain``, which read
+       -216 dB with the loop latched.
+     - Faults ``demod_in_phase`` on ``spec:loop_polarity`` and on
+       ``spec:dc_gain``
+     - chopped benches
+
+The transient itself held up in the second round. Node ``b`` dips 27 mV to
+40 mV at each edge and settles in about 20 ns, and the diode swap settles as
+fast. The final first stage of the OTA design goes to one reviewer once more
+before the layout starts.
+
+Cases from the reading of the plan
+----------------------------------
+
+These cases concern parts that are not built yet (the clock driver and the OTA
+benches), so nothing could be simulated for them. Each is arithmetic on the
+plan's own figures and holds for the plan as written. The fix is the rule that
+the part follows when it is built, and until then each case stands in
+``signoff/pending`` as a ``todo:`` row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 29 14 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Added by
+   * - R1
+     - Clock duty-cycle error leaves raw offset in the output.
+       ``clock_driver`` derives its phases from ``clk``, so the phase widths
+       follow the input duty cycle D and the input-referred offset averages
+       to Vos(2D - 1). With the unchopped sigma of 858 uV (2.6 mV at
+       3 sigma), a 49 % clock leaves about 51 uV against the 30 uV limit, or
+       120 uV with the budget's 6 mV raw offset. The pin table gives 50 %
+       with no tolerance, the budget counts only skew, and the offset bench
+       uses an ideal clock. The case holds for the plan as written.
+     - high
+     - ``clock_driver`` takes ``clk`` at 2 fch and divides it by two, so the
+       phase widths do not follow the input duty cycle. The static benches
+       set the divider state by nodeset. The offset bench runs with a 45 %
+       duty clock.
+     - ``offset`` with a 45 % duty clock, and ``todo:case:clock_duty`` in
+       ``signoff/pending`` until built
+     - primitives, chopped benches
+   * - R2
+     - The offset row is measured with matched 99 ohm sources, which a bridge
+       and its feedback network do not give. With 5 kohm bridge arms
+       (2.5 kohm at the bridge output) against the bench's 9.9 kohm and
+       100 ohm feedback, the budget's 2 fch Q dR gives
+       2 x 100 kHz x 30 fC x 2.4 kohm = 14 uV more. The pin table sets no
+       limit on source resistance. The case holds for the plan as written.
+     - medium
+     - The OTA datasheet states the supported source resistance and the
+       largest mismatch between the source resistances at ``inp`` and
+       ``inn``. The offset bench runs at that mismatch in both directions,
+       and the 30 uV limit stays.
+     - ``offset`` at the stated mismatch in both directions, and
+       ``todo:case:source_mismatch`` in ``signoff/pending`` until built
+     - chopped benches
+   * - R3
+     - The static benches print figures for both clock states, but each
+       locked row reads one name. With a phase margin of 58 degrees for
+       ``clk`` high and 53 degrees for ``clk`` low, a bench that prints the
+       high state under ``pm_deg`` passes a design that misses 55 degrees for
+       half of each period. Gain, UGB, noise and polarity behave alike. The
+       case holds for the plan as written.
+     - high
+     - The ``loop`` and ``noise`` benches print the worse state under each
+       locked name (the least gain, UGB, phase margin and polarity, the
+       greatest noise) and fail when either state's figure is missing. The
+       figures of each state go under other names.
+     - ``loop`` and ``noise`` at five corners, and
+       ``todo:case:clock_states`` in ``signoff/pending`` until built
+     - OTA design
+
+Tests and runs in place
+-----------------------
+
+The repository starts with the generators ``guard_ring``, ``mos_array`` and
+``pair_cc``, the signed-off cells ``pair_ota``, ``pair_small`` and
+``pair_nmos``, the guard-ring check ``checks/guard_rings.py`` (run by
+``make check-rings``, with its tests in ``tests/guard_rings.test.tcl``) and
+the fault ``opened_ring``. Of the tests and runs in the tables, only those of
+finding 9 exist now. Nothing of the OTA is built yet, and the rest are added
+by three later parts of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Added by
+     - Part
+     - What it adds
+   * - OTA design
+     - OTA hand analysis, schematic and AC, noise and current benches at
+       every corner
+     - ``cells/ota/sizing.tcl``, the ``loop``, ``noise`` and ``current``
+       benches, ``checks/sizing.tcl``
+   * - chopped benches
+     - OTA chopped benches: offset Monte Carlo and slew, with the
+       demodulator and tail faults
+     - The ``offset`` and ``step`` benches, the faults ``demod_in_phase`` and
+       ``halved_tail``, the crossings run, the CI budget
+   * - primitives
+     - Cascoded mirror, chopper quad and clock driver, signed off and
+       characterised
+     - ``mirror_cascode``, ``chopper`` and ``clock_driver`` with their
+       characterisation benches

@@ -1,0 +1,3 @@
+* nokit model library, a tt section with no devices
+.lib tt
+.endl tt

@@ -1,0 +1,89 @@
+set pair_char_cases [file join $root tests cases pair_char]
+
+proc pair_char {file args} {
+    global root pair_char_cases
+    list [info nameofexecutable] [file join $root checks pair_char.tcl] \
+        [file join $pair_char_cases $file] {*}$args
+}
+
+# in band
+case pair_char_in_band {
+    set output [expect_pass {*}[pair_char in_band.csv -reference-gm-id 17.2]]
+    if {![string match "*offset sigma (schematic): bench 785.6 uV, Pelgrom 725.0 uV, ratio 1.084, ok*" $output]} {
+        error "no offset line: $output"
+    }
+    if {![string match "*gm/ID (schematic): bench 16.992 /V, kit 17.200 /V, *, ok*" $output]} {
+        error "no gm/ID line: $output"
+    }
+}
+
+case pair_char_kit_sweep {
+    set output [expect_pass {*}[pair_char in_band.csv -work [file join $build pair_char]]]
+    if {![string match "*kit sweep: pfet_01v8_lvt*gm/ID (schematic): bench 16.992 /V, kit *, ok*" $output]} {
+        error "no kit sweep comparison: $output"
+    }
+}
+
+# offset ratio bounds
+case pair_char_offset_ratio_0p59 {
+    expect_fail "*ratio 0.590, outside 0.6 to 1.6*" {*}[pair_char offset_ratio_0p59.csv -reference-gm-id 17.2]
+}
+
+case pair_char_offset_ratio_0p61 {
+    expect_pass {*}[pair_char offset_ratio_0p61.csv -reference-gm-id 17.2]
+}
+
+case pair_char_offset_ratio_1p59 {
+    expect_pass {*}[pair_char offset_ratio_1p59.csv -reference-gm-id 17.2]
+}
+
+case pair_char_offset_ratio_1p61 {
+    expect_fail "*ratio 1.610, outside 0.6 to 1.6*" {*}[pair_char offset_ratio_1p61.csv -reference-gm-id 17.2]
+}
+
+# gm/ID bounds
+case pair_char_gm_id_plus_14p9 {
+    expect_pass {*}[pair_char gm_id_plus_14p9.csv -reference-gm-id 17.2]
+}
+
+case pair_char_gm_id_plus_15p1 {
+    expect_fail "*difference +15.10 %, more than 15 % apart*" {*}[pair_char gm_id_plus_15p1.csv -reference-gm-id 17.2]
+}
+
+case pair_char_gm_id_minus_14p9 {
+    expect_pass {*}[pair_char gm_id_minus_14p9.csv -reference-gm-id 17.2]
+}
+
+case pair_char_gm_id_minus_15p1 {
+    expect_fail "*difference -15.10 %, more than 15 % apart*" {*}[pair_char gm_id_minus_15p1.csv -reference-gm-id 17.2]
+}
+
+# missing and garbled inputs
+case pair_char_missing_offset {
+    expect_fail "*no sigma of pair_offset_sigma at tt*" {*}[pair_char no_offset.csv -reference-gm-id 17.2]
+}
+
+case pair_char_missing_gm_id {
+    expect_fail "*no pair_gm_id at tt*" {*}[pair_char no_gm_id.csv -reference-gm-id 17.2]
+}
+
+case pair_char_missing_file {
+    expect_fail "*no values file*" {*}[pair_char absent.csv -reference-gm-id 17.2]
+}
+
+case pair_char_garbled_value {
+    expect_fail "*line 2 is garbled*785.6x*" {*}[pair_char garbled_value.csv -reference-gm-id 17.2]
+}
+
+case pair_char_garbled_truncated {
+    expect_fail "*line 4 is garbled*" {*}[pair_char garbled_truncated.csv -reference-gm-id 17.2]
+}
+
+case pair_char_report_not_values {
+    expect_fail "*not a signoff values file*" {*}[pair_char report.json -reference-gm-id 17.2]
+}
+
+case pair_char_failed_kit_sweep {
+    expect_fail "*kit sweep failed*unknown subckt*" env PDK_ROOT=[file join $pair_char_cases nokit] \
+        {*}[pair_char in_band.csv -work [file join $build pair_char_nokit]]
+}
