@@ -148,8 +148,10 @@ First round
      - A ring is the tap loop of a ``guard_ring`` subcell, found by cell and
        label. It must be closed in tap, li1 and met1 and must enclose each
        gate of its instance. Other taps inside are allowed, and each ring of
-       a nested set is checked. A clean chopper and a double ring are passing
-       test cases.
+       a nested set is checked. A cell with an n-tap inside its p-tap ring,
+       as the chopper has, and a double ring are passing test cases (drawn
+       by ``tests/cases/ring_cases.py``, since the chopper generator is not
+       written yet).
      - Tests of ``checks/guard_rings.py``, fault ``opened_ring`` on
        ``make check-rings``
      - in place
@@ -251,7 +253,8 @@ These cases concern parts that are not built yet (the clock driver and the OTA
 benches), so nothing could be simulated for them. Each is arithmetic on the
 plan's own figures and holds for the plan as written. The fix is the rule that
 the part follows when it is built, and until then each case stands in
-``signoff/pending`` as a ``todo:`` row.
+``signoff/pending`` as a row under ``ota:``; the rule of case R1 stands in the
+row of the clock driver too.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +280,7 @@ the part follows when it is built, and until then each case stands in
        phase widths do not follow the input duty cycle. The static benches
        set the divider state by nodeset. The offset bench runs with a 45 %
        duty clock.
-     - ``offset`` with a 45 % duty clock, and ``todo:case:clock_duty`` in
+     - ``offset`` with a 45 % duty clock, and ``ota:case:clock_duty`` in
        ``signoff/pending`` until built
      - primitives, chopped benches
    * - R2
@@ -293,7 +296,7 @@ the part follows when it is built, and until then each case stands in
        ``inn``. The offset bench runs at that mismatch in both directions,
        and the 30 uV limit stays.
      - ``offset`` at the stated mismatch in both directions, and
-       ``todo:case:source_mismatch`` in ``signoff/pending`` until built
+       ``ota:case:source_mismatch`` in ``signoff/pending`` until built
      - chopped benches
    * - R3
      - The static benches print figures for both clock states, but each
@@ -308,19 +311,70 @@ the part follows when it is built, and until then each case stands in
        greatest noise) and fail when either state's figure is missing. The
        figures of each state go under other names.
      - ``loop`` and ``noise`` at five corners, and
-       ``todo:case:clock_states`` in ``signoff/pending`` until built
+       ``ota:case:clock_states`` in ``signoff/pending`` until built
+     - OTA design
+
+Findings while building the first cells
+---------------------------------------
+
+These came up while the generators and the pair cells were built and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 29 14 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Added by
+   * - B1
+     - A kit device written with ``m`` alone gets one mismatch draw sized for
+       one finger, since the kit scales its mismatch by ``mult``. The
+       schematic Monte Carlo of ``pair_ota`` gave an offset sigma of 5.44 mV
+       at tt, 7.5 times the Pelgrom figure, where 0.79 mV was right.
+     - high
+     - Every kit device in a schematic carries ``mult`` equal to ``m``.
+     - ``tests/schematics.test.tcl``, ``make check-pair``
+     - in place
+   * - B2
+     - ``pair_ota`` in four rows of 26 fingers failed Magic's latch-up rule
+       LU.3 (p-diffusion more than 15 um from an n-tap), since the n-tap ring
+       is its only well tie.
+     - medium
+     - Six rows of 18 fingers keep every finger within 15 um of the ring.
+     - ``drc`` of ``signoff run signoff/prims.toml``
+     - in place
+   * - B3
+     - In a block with its own outer ring, that ring enclosed every gate, so
+       a primitive inside it that had lost its ring passed the guard-ring
+       check.
+     - medium
+     - A ring owned by the top cell does not count for the gates of a cell
+       below it once any cell below owns a ring.
+     - Test cases ``ring_block`` and ``ring_block_no_ring``
+     - in place
+   * - B4
+     - The pair's gm/ID at 18 uA is lowest with fast devices at 125 C and
+       1.98 V (15.01), under the 15.29 of ss_hot_lv that the noise budget
+       takes as its worst, and no locked corner reaches that point.
+     - medium
+     - The OTA's noise budget takes the hot figure of the fast corner as well.
+     - The crossings run of the input pair
      - OTA design
 
 Tests and runs in place
 -----------------------
 
-The repository starts with the generators ``guard_ring``, ``mos_array`` and
+The repository holds the generators ``guard_ring``, ``mos_array`` and
 ``pair_cc``, the signed-off cells ``pair_ota``, ``pair_small`` and
-``pair_nmos``, the guard-ring check ``checks/guard_rings.py`` (run by
-``make check-rings``, with its tests in ``tests/guard_rings.test.tcl``) and
-the fault ``opened_ring``. Of the tests and runs in the tables, only those of
-finding 9 exist now. Nothing of the OTA is built yet, and the rest are added
-by three later parts of the project.
+``pair_nmos`` with the characterisation of ``pair_ota``, the guard-ring check
+``checks/guard_rings.py`` (run by ``make check-rings``, with its tests in
+``tests/guard_rings.test.tcl``) and the fault ``opened_ring``. Of the tests and
+runs in the tables, those of finding 9 and of B1 to B3 exist now. Nothing of
+the OTA is built yet, and the rest are added by three later parts of the
+project.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,55 @@
+Corner crossings
+================
+
+The locked corners join each process corner to one supply and one
+temperature (for the primitives: tt, ss_hot_lv and ff_cold_hv). Before the
+corners of a block count as closed, its shortest bench
+runs once outside CI at the crossings that the ranges allow: each process
+corner with VDD at 1.62 V and 1.98 V and the temperature at -40 C and 125 C.
+A miss becomes a row or a corner of the block's configuration, or stands in
+``signoff/pending``.
+
+Input pair
+----------
+
+The ``pair`` bench ran on the extracted ``pair_ota`` without mismatch at each
+corner of ``signoff/prims.toml`` (which sets the process, and the resistor and
+capacitor corner) crossed with both supplies and both temperatures, on the
+layout of commit d640ef6::
+
+    signoff sim signoff/prims.toml pair --samples 0 --at temp=-40,125 --at vdd=1.62,1.98
+
+.. list-table:: gm/ID of device a at 18 uA (1/V)
+   :header-rows: 1
+
+   * - Process corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 125 C, 1.62 V
+     - 125 C, 1.98 V
+   * - tt
+     - 19.32
+     - 19.18
+     - 15.19
+     - 15.13
+   * - ss_hot_lv (ss)
+     - 19.35
+     - 19.23
+     - 15.29
+     - 15.24
+   * - ff_cold_hv (ff)
+     - 19.29
+     - 19.13
+     - 15.08
+     - 15.01
+
+The row ``pair_gm_id`` (at least 15) holds at every crossing. Temperature sets
+gm/ID at this current density, and the process hardly moves it. The lowest
+figure is fast devices at 125 C and 1.98 V (15.01), which no locked corner
+reaches, and it is lower than the figure at ss_hot_lv (15.29) that the OTA's
+noise budget takes as the worst. The OTA's noise budget should use the hot
+figure of the fast corner too. The drain current held 18 uA at every point,
+and the balanced offset without mismatch stayed under 0.001 uV.
+
+The skewed process corners (sf, fs) were not run, since a pair of one device
+type has no second type to skew against.

@@ -1,0 +1,41 @@
+# snofloor-prims
+
+snofloor-prims is a Tcl library of Magic layout generators for SKY130 (sky130A) and, built only from them, a chopper-stabilised two-stage OTA for resistive sensor bridges. Each generator draws one Magic cell with its devices inside a closed guard ring and labels every port on metal. Every layout and netlist is built from source, and the sign-off command `signoff` judges the result.
+
+The library holds the generators `guard_ring`, `mos_array` and `pair_cc`, and three signed-off pair cells (`pair_ota`, `pair_small`, `pair_nmos`). The cascoded mirror, the chopper, the clock driver, the MIM and poly-resistor arrays and the OTA are not built yet. `signoff/pending` lists every item that is still open.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 with the sky130A tech files under `$PDK_ROOT` | running the generators and writing GDS |
+| Netgen, KLayout, ngspice | run by `signoff` for DRC, LVS, extraction and benches; KLayout's Python module (`$PYTHON_EXE`) for the guard-ring check; ngspice for the kit reference of the pair check |
+| tclsh 8.6, GNU make, patch | the build, the tests and the fault patches |
+| `signoff` | the project's sign-off: its last line `SIGNOFF PASS` is the only signed-off verdict (`SIGNOFF OPEN` means every failure stands in `signoff/pending`) |
+
+`.ci/run` installs a missing tool from Debian and the klayout module from PyPI. `signoff` and the process kit come with the machine.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+```
+make
+make test
+```
+
+`make` builds every layout from its parameter file (`build/gds/`) and runs `signoff run signoff/prims.toml`. `make test` runs the project's own tests and ends with `N passed, N failed`. `make check-rings` runs the guard-ring check on every built GDS, and `make check-pair` compares the pair's characterisation with a Pelgrom estimate and with the kit's own device (after `make`).
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `lib/snofloor/` | Tcl package `snofloor`: one Magic script for each generator and `common.tcl` |
+| `cells/prims/` | a parameter file (`NAME.params`) and a hand-written schematic (`NAME.spice`) for each signed-off cell; `cells/build.tcl` runs a generator in Magic |
+| `bench/` | ngspice decks |
+| `checks/` | the guard-ring check and the pair characterisation check |
+| `signoff/` | `prims.toml`, the locked limits copied from the lock, and `pending` |
+| `tests/` | `run.tcl`, the test files `*.test.tcl`, `cases/` (inputs made here), `faults/` (deliberate test bug patches), `misses` (known failing cases, if any) |
+| `doc/` | reference manual: `prims.rst`, `crossings.rst`, `design_review.rst` |
+
+The documents are in `doc/`: the generators and their characterisation in `prims.rst`, the design review in `design_review.rst`.
