@@ -67,7 +67,9 @@ drain on ``s``; their gates are tied in li1 to the outer source strip.
 The gates are contacted below each row, and each gate strap runs in met1 down
 through a met2 bus for every gate net. The source and drain straps run in met1
 up through the met2 buses of ``s`` and of each drain. Every strap crosses the
-whole bus stack, so all devices carry the same wire lengths and the same vias.
+whole bus stack, so all devices carry the same wire lengths and the same vias,
+and the order of the device buses turns over from row to row, so each device
+has its vias nearest the fingers in half of the rows.
 Vertical met1 trunks join the buses of all rows: the first, third and later
 devices on the left, the others on the right, and the source outermost on both
 sides. P-type flavours get an n-well over the diffusion; the owner ties it with
@@ -206,7 +208,8 @@ every schematic to it.
 
 DRC (KLayout deck and Magic's full rules), LVS and extraction pass for all
 three cells in ``signoff run signoff/prims.toml``. Density and antenna rules
-are not run on these cells.
+are not run on these cells. No bench measures ``pair_small`` and
+``pair_nmos``; they are signed off for their layout only.
 
 Characterisation
 ----------------

@@ -39,6 +39,15 @@ proc snofloor::mos_array {cell args} {
     set index 0
     foreach row $rows {
         set y0 [expr {$index * $rowpitch + $below}]
+
+        # the bus order of the devices turns over from row to row, so each
+        # device has its vias nearest the fingers in half of the rows
+        set rowgates $gatenets
+        set rowdiffs $diffnets
+        if {$index % 2} {
+            set rowgates [lreverse $gatenets]
+            set rowdiffs [concat s [lreverse [lrange $diffnets 1 end]]]
+        }
         set fingers [string cat [string repeat - $dummies] $row [string repeat - $dummies]]
 
         # net of every contact strip and every gate
@@ -69,7 +78,7 @@ proc snofloor::mos_array {cell args} {
             set net [lindex $gatelist $k]
             if {$net eq "s"} continue
             rect viali [expr {$cx - 0.085}] [expr {$y0 - 0.42}] [expr {$cx + 0.085}] [expr {$y0 - 0.25}]
-            set slot [lsearch $gatenets $net]
+            set slot [lsearch $rowgates $net]
             set bottom [expr {$y0 - 0.7 - [llength $gatenets] * $busp}]
             rect metal1 [expr {$cx - 0.13}] $bottom [expr {$cx + 0.13}] [expr {$y0 - 0.19}]
             set by [expr {$y0 - 0.7 - ($slot + 1) * $busp + ($busp - $busw)}]
@@ -85,7 +94,7 @@ proc snofloor::mos_array {cell args} {
             rect $contact [expr {$cx - 0.085}] [expr {$y0 + 0.12}] [expr {$cx + 0.085}] [expr {$y0 + $w - 0.12}]
             rect viali [expr {$cx - 0.085}] [expr {$y0 + 0.12}] [expr {$cx + 0.085}] [expr {$y0 + $w - 0.12}]
             rect metal1 [expr {$cx - 0.13}] [expr {$y0 + 0.06}] [expr {$cx + 0.13}] $top
-            set slot [lsearch $diffnets [lindex $stripnets $k]]
+            set slot [lsearch $rowdiffs [lindex $stripnets $k]]
             set by [expr {$y0 + $w + 0.6 + $slot * $busp}]
             rect m2c [expr {$cx - 0.13}] $by [expr {$cx + 0.13}] [expr {$by + $busw}]
         }
@@ -103,16 +112,15 @@ proc snofloor::mos_array {cell args} {
 
         # bus levels of this row
         for {set slot 0} {$slot < [llength $gatenets]} {incr slot} {
-            lappend buses [lindex $gatenets $slot] [expr {$y0 - 0.7 - ($slot + 1) * $busp + ($busp - $busw)}]
+            lappend buses [lindex $rowgates $slot] [expr {$y0 - 0.7 - ($slot + 1) * $busp + ($busp - $busw)}]
         }
         for {set slot 0} {$slot < [llength $diffnets]} {incr slot} {
-            lappend buses [lindex $diffnets $slot] [expr {$y0 + $w + 0.6 + $slot * $busp}]
+            lappend buses [lindex $rowdiffs $slot] [expr {$y0 + $w + 0.6 + $slot * $busp}]
         }
         incr index
     }
 
     # trunks: the first device, its gate and the source on the left, mirrored on the right
-    set nets [concat $gatenets $diffnets]
     set leftnets {}
     set rightnets {}
     foreach name $names {
