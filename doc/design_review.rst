@@ -11,7 +11,7 @@ the plan. Each searched the whole design for one kind of failure (ordinary
 operation, limits and mode changes, budgets) and showed each case with the
 kit's models. It gave ten findings, with those that two reviewers made merged.
 Chopping the output nodes then changed the first stage, so a second round by
-one more reviewer, with the same brief and a rough schematic of the revised
+one more reviewer, who had the same plan and a rough schematic of the revised
 stage, gave four findings. A later reading of the plan, with nothing
 simulated, gave three more cases (R1 to R3).
 
