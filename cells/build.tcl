@@ -1,9 +1,8 @@
 # usage: CELL=name PARAMS=file OUT=folder magic -dnull -noconsole -rcfile ... cells/build.tcl
-# The generator runs inside catch, and every failure leaves Magic with exit
-# status 1, since a batch Magic otherwise exits 0 after an error.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 
+# a batch Magic exits 0 after an error, so every failure ends in exit 1 here
 if {[catch {
     package require snofloor
     set cell $env(CELL)

@@ -1,9 +1,5 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tests/run.tcl [pattern]
-# Sources every tests/*.test.tcl. A case is `case NAME BODY`: the body passes by
-# returning and fails by raising an error. A case named in tests/misses is a
-# known miss: it still runs and is printed, but does not count as a failure,
-# and a listed miss that passes again counts as a failure until it is unlisted.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
@@ -17,7 +13,8 @@ namespace eval harness {
     variable seen {}
 }
 
-# listed misses
+# A case named in tests/misses still runs and is printed but is not counted
+# as failed, and one that passes again fails until it is taken off the list.
 set missfile [file join $root tests misses]
 if {[file exists $missfile]} {
     set handle [open $missfile]

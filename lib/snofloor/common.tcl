@@ -116,13 +116,10 @@ proc snofloor::pin {net layer x1 y1 x2 y2} {
     port make
 }
 
-# place an instance of cell with its lower left corner at x y
-proc snofloor::place {cell x y {name ""}} {
+# place an instance of cell with its origin at x y
+proc snofloor::place {cell x y} {
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     getcell $cell child 0 0
-    if {$name ne ""} {
-        identify $name
-    }
 }
 
 # finish a cell: save it and return its description

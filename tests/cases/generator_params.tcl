@@ -1,5 +1,4 @@
-# Runs inside Magic: each case calls a generator and prints one line,
-# "result NAME ok" or "result NAME error MESSAGE", for tests/generators.test.tcl.
+# run inside Magic by tests/generators.test.tcl
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root lib]
 package require snofloor
