@@ -241,7 +241,8 @@ with the loop opened.
      - at least 15
 
 The figures come from ``signoff run signoff/prims.toml`` in ``.ci/run`` on a
-clean clone of commit d640ef6. The gm/ID limit follows the noise budget of the
+clean clone of commit d640ef6, and the same run on commit 15e0085 (after the
+bus order was made to turn over from row to row) gave the same figures. The gm/ID limit follows the noise budget of the
 OTA, which takes gm1 about 11 % under its tt figure at ss_hot_lv.
 
 ``checks/pair_char.tcl`` (``make check-pair``) compares two figures at tt with
