@@ -1,7 +1,8 @@
 * pfet_01v8_lvt kit device biased as one side of pair_ota at tt
-* the kit's tt models are put in by the check that runs this deck
+* the check that runs this deck puts in the kit's tt models and the size
+* of one device of pair_ota (w, l, fingers)
 .temp 27
-xm d g s s sky130_fd_pr__pfet_01v8_lvt w=9.4 l=1 m=48
+xm d g s s sky130_fd_pr__pfet_01v8_lvt w={w} l={l} m={fingers}
 vdd vdd 0 1.8
 isource vdd s 18u
 vd d 0 0.4

@@ -85,8 +85,36 @@ proc figure_rows {figures row} {
     dict filter $figures script {key value} { expr {[lindex $key 0] eq $row} }
 }
 
+# size of one device of pair_ota, from the cell's own parameter file
+proc pair_size {root} {
+    set path [file join $root cells prims pair_ota.params]
+    if {[catch {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+    } message]} {
+        fail "cannot read $path: $message"
+    }
+    if {[catch {llength $text} count] || $count != 2
+            || [catch {dict size [lindex $text 1]}]} {
+        fail "$path is garbled"
+    }
+    set options [lindex $text 1]
+    foreach key {flavour w l fingers} {
+        if {![dict exists $options $key]} { fail "$path gives no $key" }
+        set size($key) [dict get $options $key]
+    }
+    if {$size(flavour) ne "pfet_01v8_lvt"} {
+        fail "$path gives flavour $size(flavour); the Pelgrom coefficient here is that of pfet_01v8_lvt"
+    }
+    foreach key {w l fingers} {
+        if {![is_number $size($key)] || $size($key) <= 0} { fail "$path gives $key '$size($key)'" }
+    }
+    return [array get size]
+}
+
 # kit device at the bias of one pair side
-proc kit_gm_id {root work} {
+proc kit_gm_id {root work size} {
     global env
     if {![info exists env(PDK_ROOT)]} { fail "kit sweep: PDK_ROOT is not set" }
     set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
@@ -101,6 +129,7 @@ proc kit_gm_id {root work} {
     set handle [open [file join $work kit_pair_sweep.sp] w]
     puts $handle [lindex $lines 0]
     puts $handle ".lib \"$library\" tt"
+    puts $handle ".param w=[dict get $size w] l=[dict get $size l] fingers=[dict get $size fingers]"
     puts -nonewline $handle [join [lrange $lines 1 end] \n]
     close $handle
     set handle [open [file join $work .spiceinit] w]
@@ -145,7 +174,8 @@ proc kit_gm_id {root work} {
     if {abs($result(id_ua) - 18.0) > 0.18} {
         fail "kit sweep: device current $result(id_ua) uA, 18 uA expected (log $log)"
     }
-    puts [format "kit sweep: pfet_01v8_lvt W 9.4 L 1 m 48 at %.2f uA, VSD %.3f V, gm/ID %.3f /V" \
+    puts [format "kit sweep: pfet_01v8_lvt W %s L %s m %s at %.2f uA, VSD %.3f V, gm/ID %.3f /V" \
+        [dict get $size w] [dict get $size l] [dict get $size fingers] \
         $result(id_ua) $result(vsd) $result(gm_id)]
     return $result(gm_id)
 }
@@ -194,11 +224,12 @@ if {![dict size $gm_ids]} { fail "$path holds no pair_gm_id at tt" }
 # The kit's mismatch coefficient of pfet_01v8_lvt (10.89 mV um) is the threshold
 # sigma of one device, so the difference of two devices carries sqrt(2) times it.
 set avt_mv_um 10.89
-set area_um2 [expr {48 * 9.4 * 1.0}]
+set size [pair_size $root]
+set area_um2 [expr {[dict get $size fingers] * [dict get $size w] * [dict get $size l]}]
 set pelgrom_uv [expr {sqrt(2.0) * 1000.0 * $avt_mv_um / sqrt($area_um2)}]
 
 if {$reference eq ""} {
-    set reference [kit_gm_id $root $work]
+    set reference [kit_gm_id $root $work $size]
 }
 
 # comparisons

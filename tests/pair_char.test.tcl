@@ -24,38 +24,23 @@ case pair_char_kit_sweep {
     }
 }
 
-# offset ratio bounds
-case pair_char_offset_ratio_0p59 {
-    expect_fail "*ratio 0.590, outside 0.6 to 1.6*" {*}[pair_char offset_ratio_0p59.csv -reference-gm-id 17.2]
-}
-
-case pair_char_offset_ratio_0p61 {
-    expect_pass {*}[pair_char offset_ratio_0p61.csv -reference-gm-id 17.2]
-}
-
-case pair_char_offset_ratio_1p59 {
-    expect_pass {*}[pair_char offset_ratio_1p59.csv -reference-gm-id 17.2]
-}
-
-case pair_char_offset_ratio_1p61 {
-    expect_fail "*ratio 1.610, outside 0.6 to 1.6*" {*}[pair_char offset_ratio_1p61.csv -reference-gm-id 17.2]
-}
-
-# gm/ID bounds
-case pair_char_gm_id_plus_14p9 {
-    expect_pass {*}[pair_char gm_id_plus_14p9.csv -reference-gm-id 17.2]
-}
-
-case pair_char_gm_id_plus_15p1 {
-    expect_fail "*difference +15.10 %, more than 15 % apart*" {*}[pair_char gm_id_plus_15p1.csv -reference-gm-id 17.2]
-}
-
-case pair_char_gm_id_minus_14p9 {
-    expect_pass {*}[pair_char gm_id_minus_14p9.csv -reference-gm-id 17.2]
-}
-
-case pair_char_gm_id_minus_15p1 {
-    expect_fail "*difference -15.10 %, more than 15 % apart*" {*}[pair_char gm_id_minus_15p1.csv -reference-gm-id 17.2]
+# just inside and just past each bound, in both directions
+foreach {name expected} {
+    offset_ratio_0p59 "*ratio 0.590, outside 0.6 to 1.6*"
+    offset_ratio_0p61 pass
+    offset_ratio_1p59 pass
+    offset_ratio_1p61 "*ratio 1.610, outside 0.6 to 1.6*"
+    gm_id_plus_14p9   pass
+    gm_id_plus_15p1   "*difference +15.10 %, more than 15 % apart*"
+    gm_id_minus_14p9  pass
+    gm_id_minus_15p1  "*difference -15.10 %, more than 15 % apart*"
+} {
+    set command [pair_char $name.csv -reference-gm-id 17.2]
+    if {$expected eq "pass"} {
+        case pair_char_$name [list expect_pass {*}$command]
+    } else {
+        case pair_char_$name [list expect_fail $expected {*}$command]
+    }
 }
 
 # missing and garbled inputs
