@@ -146,14 +146,15 @@ First round
        prove nothing.
      - medium
      - A ring is the tap loop of a ``guard_ring`` subcell, found by cell and
-       label. It must be closed in tap, li1 and met1 and must enclose each
-       gate of its instance. Other taps inside are allowed, and each ring of
-       a nested set is checked. A cell with an n-tap inside its p-tap ring,
-       as the chopper has, and a double ring are passing test cases (drawn
-       by ``tests/cases/ring_cases.py``, since the chopper generator is not
-       written yet).
-     - Tests of ``checks/guard_rings.py``, fault ``opened_ring`` on
-       ``make check-rings``
+       label. It must be closed in tap, li1 and met1. A p-tap ring must
+       enclose each gate of its instance, and an n-tap ring each PMOS gate in
+       its n-well (see B7). Other taps inside are allowed, and each ring of
+       a nested set is checked. A CMOS cell with an n-tap ring round its PMOS
+       inside its p-tap ring, as the chopper will have, and a double ring are
+       passing test cases (drawn by ``tests/cases/ring_cases.py``, since the
+       chopper generator is not written yet).
+     - Tests of ``checks/guard_rings.py`` (``ring_cmos``, ``ring_double``),
+       fault ``opened_ring`` on ``make check-rings``
      - in place
    * - 10
      - CI time. Each ngspice run spends about 2.1 s loading the kit, and
@@ -364,6 +365,83 @@ These came up while the generators and the pair cells were built and run.
      - The crossings run of the input pair
      - OTA design
 
+Findings from editing a built cell
+----------------------------------
+
+These came up when the p-tap ring of a built ``pair_small`` was edited in
+KLayout as a user might, and the guard-ring check and ``signoff run
+signoff/prims.toml --only lvs,drc`` were run on the edited files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 29 14 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Added by
+   * - B5
+     - A ring whose tap is not tied to its metal passed. With every licon of
+       the p-tap ring removed, and again with every licon and mcon removed,
+       the check printed "closed in tap li1 met1, 12 gates inside, pass".
+       LVS and DRC passed too, since the ring's net carries no device in the
+       schematic. Such a ring biases neither the substrate nor the well.
+     - high
+     - Each ring must be tied along every side: licon rows joining the tap to
+       li1 and mcon rows joining li1 to met1, with no gap longer than two
+       pitches of the cut. The fault ``untied_ring`` removes the licon row of
+       one side of ``pair_ota``'s p-tap ring.
+     - ``ring_licon_gap_at_limit``, ``ring_licon_gap_past_limit``, the same
+       for mcon, ``ring_no_licon_left``, ``ring_no_mcon_right``,
+       ``ring_no_contacts``, ``ring_generator_widths``, fault
+       ``untied_ring`` on ``make check-rings``
+     - in place
+   * - B6
+     - A net label anywhere in the ring cell counted as the ring's label,
+       even text with no ring shape under it.
+     - medium
+     - The label must sit on the ring cell's own met1 or li1 ring shape, on
+       the label layer of that metal.
+     - ``ring_label_off_metal``, ``ring_li1_label``
+     - in place
+   * - B7
+     - The rule that each ring encloses every gate of its owner fails a clean
+       CMOS cell whose n-tap ring guards only the PMOS devices in its n-well,
+       which is how the chopper is drawn. The rule also let a PMOS device
+       pass with no n-tap ring at all.
+     - high
+     - Rings by device type: a p-tap ring encloses every gate of its owner,
+       an n-tap ring every PMOS gate in the n-well it lies in, and every PMOS
+       gate lies inside some n-tap ring of its owner. An n-tap loop drawn in
+       the owner rather than as a ``guard_ring`` cell no longer counts.
+     - ``ring_cmos``, ``ring_cmos_pmos_in_well``, ``ring_cmos_pmos_apart``,
+       ``ring_cmos_nmos_outside``, ``ring_ntap_in_owner``,
+       ``ring_ntap_no_well``
+     - in place
+   * - B8
+     - A ring placed in an intermediate cell that holds no devices made the
+       check report the primitive as having no ring, with nothing to say why.
+     - medium
+     - The failure names the intermediate cell, says that it counts as the
+       ring's owner because it places the ring, and says where to move the
+       ring.
+     - ``ring_wrapped``
+     - in place
+   * - B9
+     - Parameter values that are not finite, or too large, ended the build
+       in a Tcl error that named no parameter (``w Inf`` in "integer value
+       too large to represent", a ring box holding nan in "can't use
+       non-numeric floating-point value as operand"), and ``l 1e300``
+       crashed Magic.
+     - medium
+     - Lengths must be finite and at most 10000 um, counts at most 1000, and
+       the outline of a ``mos_array`` at most 10000 um on a side, each with
+       a message that names the parameter.
+     - The ``generator_`` cases of ``tests/generators.test.tcl``
+     - in place
+
 Tests and runs in place
 -----------------------
 
@@ -371,8 +449,9 @@ The repository holds the generators ``guard_ring``, ``mos_array`` and
 ``pair_cc``, the signed-off cells ``pair_ota``, ``pair_small`` and
 ``pair_nmos`` with the characterisation of ``pair_ota``, the guard-ring check
 ``checks/guard_rings.py`` (run by ``make check-rings``, with its tests in
-``tests/guard_rings.test.tcl``) and the fault ``opened_ring``. Of the tests and
-runs in the tables, those of finding 9 and of B1 to B3 exist now. Nothing of
+``tests/guard_rings.test.tcl``) and the faults ``opened_ring`` and
+``untied_ring``. Of the tests and runs in the tables, those of finding 9 and
+of B1 to B3 and B5 to B9 exist now. Nothing of
 the OTA is built yet, and the rest are added by three later parts of the
 project.
 

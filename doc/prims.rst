@@ -9,7 +9,11 @@ the bounding box in um. Geometry is drawn in um on the 5 nm grid.
 
 Every parameter is checked on entry. A value off the grid, below the kit's
 minimum, of the wrong type, a missing parameter or an unknown key stops the
-build with a message that names the parameter.
+build with a message that names the parameter. So does a length that is not
+finite (nan, Inf) or whose magnitude passes 10000 um, a count (fingers, rows,
+dummies) above 1000, and a ``mos_array`` whose drawn outline would pass
+10000 um on a side. Magic crashes once a coordinate passes about 5.4e6 um,
+and these limits keep every build far inside that.
 
 A signed-off cell is a parameter file ``cells/prims/NAME.params`` (the
 generator's name and its parameter list) and a hand-written schematic
@@ -52,6 +56,65 @@ rings by that name.
 Example::
 
     snofloor::guard_ring guard_ring_p_demo {0 0 10 8} kind ptap net vss
+
+Guard-ring check
+----------------
+
+``checks/guard_rings.py`` (``make check-rings``) reads the built GDS of each
+cell with KLayout and judges every ring it finds. A ring is the tap loop of a
+subcell whose name starts with ``guard_ring``, and the cell that places that
+subcell is its owner. Each ring must meet the rules below, and every gate
+(poly over diffusion) of a cell that holds devices must lie below some ring
+owner. A block's outer ring, owned by the top cell while cells below it own
+rings of their own, does not stand in for the ring of a primitive inside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Message on a failure
+   * - The ring is one closed loop in tap, li1 and met1. A loop of strips that
+       meet only at a corner is open.
+     - ``ring open LAYER``
+   * - The ring is tied along each of its four sides. Licon cuts that lie on
+       both the tap and li1, and mcon cuts that lie on both li1 and met1, each
+       form a row along every side. The clear space between neighbouring cuts
+       of a row, and from each inner corner of the side to the nearest cut, is
+       at most two pitches of that cut (0.68 um for licon, 0.72 um for mcon).
+       Cuts in the corner squares count for both sides that meet there.
+     - ``ring untied: no licon on the left side``, or ``ring untied: a gap of
+       0.7 um in the licon row on the bottom side``
+   * - The net label is text on the ring cell's own met1 (68/5 or 68/16) or
+       li1 (67/5 or 67/16), placed on that layer's ring shape. Text elsewhere
+       in the ring cell does not count.
+     - ``no net label on the ring's own met1 or li1``
+   * - The ring's kind follows from its implant. A p-tap ring lies wholly
+       under psdm, an n-tap ring wholly under nsdm and in an n-well of its
+       owner.
+     - ``ring kind unknown``, ``n-tap ring in no n-well of its owner``
+   * - A p-tap ring encloses every gate of its owner, inside its hole in all
+       three layers.
+     - ``gate outside ring LAYERS``
+   * - An n-tap ring encloses every PMOS gate of its owner that lies in the
+       n-well the ring sits in. A PMOS gate is a gate in an n-well.
+     - ``PMOS gate outside ring LAYERS``
+   * - Every PMOS gate of an owner lies inside some n-tap ring of that owner.
+       NMOS gates need only the p-tap ring.
+     - ``N PMOS gates of M outside every n-tap ring``
+
+Sides are named in the ring cell's own coordinates. Other tap shapes inside a
+ring are allowed, and each ring of a nested set is judged on its own, so a
+double ring passes, and so does a CMOS cell whose p-tap ring surrounds
+everything while its n-tap ring guards only the PMOS devices in their n-well.
+A ring owned by an intermediate cell that holds no gates guards nothing, and
+the check names that cell in the failure of the devices beside it, so that the
+ring can be moved into the cell that holds them. A file that cannot be read,
+with no top cell or several, ends the check with exit status 2, and a failed
+rule with exit status 1.
+
+A passing ring gives one line such as::
+
+    ring guard_ring_p_pair_small in pair_small net vss: p-tap, closed in tap li1 met1, tied by licon mcon, 12 gates inside, pass
 
 mos_array
 ---------

@@ -79,3 +79,21 @@ generator_case ring_box_off_grid       "*'box' = 4.0025 um is off the 0.005 um g
 generator_case centroid_shared         ok
 generator_case centroid_apart          "*centroids of A and B apart in x*"
 generator_case centroid_apart_in_y     "*centroids of A and B apart in y*"
+
+# values that are not finite or lie past the length and count limits
+generator_case array_w_infinite        "*'w' = Inf um is not a finite number*"
+generator_case array_w_minus_infinite  "*'w' = -Inf um is not a finite number*"
+generator_case array_w_nan             "*'w' = nan um is not a finite number*"
+generator_case length_at_limit         ok
+generator_case array_at_size_limit     ok
+generator_case array_beyond_size_limit "*'pattern', 'w', 'l' and 'dummies' give an array of 10201.960 um by 11.800 um, beyond the 10000 um length limit*"
+generator_case array_l_beyond_limit    "*'l' = 10000.005 um is beyond the 10000 um length limit*"
+generator_case array_l_huge            "*'l' = 1e300 um is beyond the 10000 um length limit*"
+generator_case array_dummies_huge      "*'dummies' must be a whole number of at least 1 and at most 1000, got '2147483647'*"
+generator_case pair_fingers_over_limit "*'fingers' must be a whole number of at least 2 and at most 1000, got '1004'*"
+generator_case pair_fingers_no_integer "*'fingers' must be a whole number of at least 2 and at most 1000, got '99999999999999999999'*"
+generator_case ring_box_nan            "*'box' = nan um is not a finite number*"
+generator_case ring_box_infinite       "*'box' = Inf um is not a finite number*"
+generator_case ring_box_at_limit       ok
+generator_case ring_box_beyond         "*'box' = -10000.005 um is beyond the 10000 um length limit*"
+generator_case count_at_limit          ok

@@ -61,7 +61,7 @@ proc ring_status {expected args} {
 case ring_intact {
     set output [ring_pass intact]
     ring_lines $output \
-        {ring guard_ring_ptap_intact in prim_intact net VSUB: closed in tap li1 met1, 2 gates inside, pass}
+        {ring guard_ring_ptap_intact in prim_intact net VSUB: p-tap, closed in tap li1 met1, tied by licon mcon, 2 gates inside, pass}
 }
 
 case ring_gate_on_edge {
@@ -82,14 +82,21 @@ case ring_hundred_fingers {
 case ring_double {
     set output [ring_pass double]
     ring_lines $output \
-        {ring guard_ring_ntap_outer in prim_double net VDD: closed in tap li1 met1, 2 gates inside, pass} \
-        {ring guard_ring_ptap_inner in prim_double net VSUB: closed in tap li1 met1, 2 gates inside, pass}
+        {ring guard_ring_ntap_outer in prim_double net VDD: n-tap, closed in tap li1 met1, tied by licon mcon, 0 PMOS gates of its n-well inside, pass} \
+        {ring guard_ring_ptap_inner in prim_double net VSUB: p-tap, closed in tap li1 met1, tied by licon mcon, 2 gates inside, pass}
 }
 
-case ring_chopper {
-    set output [ring_pass chopper]
+# a CMOS cell: the p-tap ring round everything, the n-tap ring round the PMOS only
+case ring_cmos {
+    set output [ring_pass cmos]
     ring_lines $output \
-        {ring guard_ring_ptap_chopper in prim_chopper net VSUB: closed in tap li1 met1, 4 gates inside, pass}
+        {ring guard_ring_ntap_cmos in prim_cmos net VDD: n-tap, closed in tap li1 met1, tied by licon mcon, 2 PMOS gates of its n-well inside, pass} \
+        {ring guard_ring_ptap_cmos in prim_cmos net VSUB: p-tap, closed in tap li1 met1, tied by licon mcon, 4 gates inside, pass}
+}
+
+case ring_li1_label {
+    set output [ring_pass li1_label]
+    ring_lines $output {ring guard_ring_ptap_li1_label in prim_li1_label net VSUB: p-tap, .*, pass}
 }
 
 case ring_two_level {
@@ -158,6 +165,110 @@ case ring_no_label {
     ring_lines $output {FAIL ring guard_ring_ptap_no_label in prim_no_label: no net label .*}
 }
 
+case ring_label_off_metal {
+    set output [ring_fail "no net label" label_off_metal]
+    ring_lines $output \
+        {FAIL ring guard_ring_ptap_label_off_metal in prim_label_off_metal: no net label on the ring's own met1 or li1 \(text 'VSUB' at \(.*\) lies off the ring's metal\)}
+}
+
+# device types
+case ring_cmos_pmos_in_well {
+    set output [ring_fail "PMOS gate outside" cmos_pmos_in_well]
+    ring_lines $output \
+        {FAIL ring guard_ring_ntap_cmos_pmos_in_well in prim_cmos_pmos_in_well: PMOS gate outside ring tap li1 met1 \(1 of 3 PMOS gates in its n-well\)} \
+        {FAIL cell prim_cmos_pmos_in_well: 1 PMOS gate of 3 outside every n-tap ring .*}
+    ring_no_line $output {FAIL ring guard_ring_ptap_.*}
+}
+
+case ring_cmos_pmos_apart {
+    set output [ring_fail "outside every n-tap ring" cmos_pmos_apart]
+    ring_lines $output {FAIL cell prim_cmos_pmos_apart: 1 PMOS gate of 3 outside every n-tap ring .*}
+    ring_no_line $output {FAIL ring .*}
+}
+
+case ring_cmos_nmos_outside {
+    set output [ring_fail "gate outside ring" cmos_nmos_outside]
+    ring_lines $output \
+        {FAIL ring guard_ring_ptap_cmos_nmos_outside in prim_cmos_nmos_outside: gate outside ring tap li1 met1 \(1 of 5 gates\)}
+    ring_no_line $output {FAIL ring guard_ring_ntap_.*}
+    ring_no_line $output {FAIL cell .*}
+}
+
+# an n-tap loop drawn in the owner is no guard_ring cell, so its PMOS have no n-tap ring
+case ring_ntap_in_owner {
+    set output [ring_fail "outside every n-tap ring" ntap_in_owner]
+    ring_lines $output \
+        {FAIL cell prim_ntap_in_owner: 2 PMOS gates of 2 outside every n-tap ring \(it has no n-tap ring\)}
+}
+
+case ring_ntap_no_well {
+    set output [ring_fail "in no n-well" ntap_no_well]
+    ring_lines $output {FAIL ring guard_ring_ntap_no_well in prim_ntap_no_well: n-tap ring in no n-well of its owner}
+}
+
+case ring_no_implant {
+    set output [ring_fail "ring kind unknown" no_implant]
+    ring_lines $output {FAIL ring guard_ring_ptap_no_implant in prim_no_implant: ring kind unknown .*}
+}
+
+case ring_wrapped {
+    set output [ring_fail "no ring" wrapped]
+    ring_lines $output \
+        {FAIL cell prim_wrapped: no ring \(2 gates below no guard_ring cell\); guard_ring_ptap_wrapped around them is placed in ring_holder, which holds no gates, .* so ring_holder counts as its owner: place guard_ring_ptap_wrapped in prim_wrapped beside the devices instead}
+}
+
+# contact rows: a gap of two pitches passes, one grid step more fails
+foreach {cut side limit past} {licon bottom 0.68 0.685 mcon top 0.72 0.725} {
+    case ring_${cut}_gap_at_limit [list ring_pass ${cut}_gap_at_limit]
+    case ring_${cut}_gap_past_limit [string map [list @ $cut % $side < $limit > $past] {
+        set output [ring_fail "ring untied" @_gap_past_limit]
+        ring_lines $output \
+            {FAIL ring guard_ring_ptap_@_gap_past_limit in prim_@_gap_past_limit: ring untied: a gap of > um in the @ row on the % side \(at most < um, two @ pitches\)}
+    }]
+}
+
+# the largest of two gaps is reported in either order
+foreach order {small_first large_first} {
+    case ring_licon_gaps_$order [string map [list @ $order] {
+        set output [ring_fail "ring untied" licon_gaps_@]
+        ring_lines $output {FAIL ring guard_ring_ptap_licon_gaps_@ .*: ring untied: a gap of 0\.7 um in the licon row on the bottom side .*}
+    }]
+}
+
+# from the inner corner to the first cut of a row
+case ring_licon_lead_at_limit {
+    ring_pass licon_lead_at_limit
+}
+
+case ring_licon_lead_past_limit {
+    set output [ring_fail "ring untied" licon_lead_past_limit]
+    ring_lines $output {FAIL .*: ring untied: a gap of 0\.685 um in the licon row on the bottom side .*}
+}
+
+case ring_no_licon_left {
+    set output [ring_fail "ring untied" no_licon_left]
+    ring_lines $output {FAIL ring guard_ring_ptap_no_licon_left in prim_no_licon_left: ring untied: no licon on the left side}
+    ring_no_line $output {FAIL .*mcon.*}
+}
+
+case ring_no_mcon_right {
+    set output [ring_fail "ring untied" no_mcon_right]
+    ring_lines $output {FAIL ring guard_ring_ptap_no_mcon_right in prim_no_mcon_right: ring untied: no mcon on the right side}
+    ring_no_line $output {FAIL .*licon.*}
+}
+
+case ring_no_contacts {
+    set output [ring_fail "ring untied" no_contacts]
+    ring_lines $output \
+        {FAIL .*: ring untied: no licon on the bottom, top, left and right sides} \
+        {FAIL .*: ring untied: no mcon on the bottom, top, left and right sides}
+}
+
+case ring_tap_tab {
+    set output [ring_fail "no rectangular ring" tap_tab]
+    ring_lines $output {FAIL ring guard_ring_ptap_tap_tab in prim_tap_tab: contact rows not judged, since the tap loop is no rectangular ring}
+}
+
 case ring_finding_exit_status {
     ring_status 1 [ring_gds open_tap]
 }
@@ -193,4 +304,20 @@ foreach name {missing garbled truncated empty two_tops} {
 
 case ring_no_arguments {
     ring_status 2
+}
+
+# rings that guard_ring itself draws, corner cut-backs included, at several widths
+case ring_generator_widths {
+    global root python ring_check
+    set magicrc [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech magic sky130A.magicrc]
+    set drawn [expect_pass magic -dnull -noconsole -rcfile $magicrc [file join $root tests cases ring_widths.tcl]]
+    set files [lsort [glob -nocomplain -directory [file join $root build tests ring_widths] *.gds]]
+    if {![string match "*cases done*" $drawn] || [llength $files] != 6} {
+        error "the rings were not all drawn: [string range $drawn end-400 end]"
+    }
+    set output [expect_pass $python $ring_check {*}$files]
+    foreach kind {p-tap n-tap} {
+        ring_lines $output "ring guard_ring_.* net vss: $kind, closed in tap li1 met1, tied by licon mcon, no owner, pass"
+    }
+    ring_no_line $output {FAIL.*}
 }

@@ -1,6 +1,12 @@
 namespace eval snofloor {
     variable grid 0.005
 
+    # Lengths are held to 10000 um, far inside the 5.37e6 um (2^30 internal
+    # units of 5 nm) past which Magic crashes. Counts are held to 1000, at
+    # which a pair still builds in a few seconds.
+    variable length_limit 10000
+    variable count_limit 1000
+
     # device flavours: Magic diffusion, contact and gate types, minimum W and L
     variable flavours {
         nfet_01v8     {diff ndiff contact ndc gate nfet    polarity n wmin 0.42 lmin 0.15}
@@ -36,16 +42,27 @@ proc snofloor::options {generator given defaults} {
     return $result
 }
 
+# a finite length in um within the length limit
 proc snofloor::number {generator name value} {
+    variable length_limit
     if {![string is double -strict $value]} {
         fail "$generator: parameter '$name' must be a number, got '$value'"
+    }
+
+    # stop nan and Inf here, since string is double passes them and abs() fails on nan
+    if {[catch {expr {abs($value)}} size] || $size == "Inf"} {
+        fail "$generator: parameter '$name' = $value um is not a finite number"
+    }
+    if {$size > $length_limit} {
+        fail "$generator: parameter '$name' = $value um is beyond the $length_limit um length limit"
     }
     return $value
 }
 
 proc snofloor::integer {generator name value {least 1}} {
-    if {![string is integer -strict $value] || $value < $least} {
-        fail "$generator: parameter '$name' must be a whole number of at least $least, got '$value'"
+    variable count_limit
+    if {![string is integer -strict $value] || $value < $least || $value > $count_limit} {
+        fail "$generator: parameter '$name' must be a whole number of at least $least and at most $count_limit, got '$value'"
     }
     return $value
 }

@@ -31,10 +31,17 @@ proc snofloor::mos_array {cell args} {
     set above [expr {0.6 + [llength $diffnets] * $busp}]
     set rowpitch [snap [expr {$below + $w + $above + 0.3}]]
 
-    newcell $cell
-
+    # the drawn size, since values that each pass their own check can add up
     set count [expr {[string length [lindex $rows 0]] + 2 * $dummies}]
     set width [expr {$count * $pitch + $strip}]
+    set height [expr {[llength $rows] * $rowpitch}]
+    variable length_limit
+    if {max($width, $height) > $length_limit} {
+        fail "mos_array: parameters 'pattern', 'w', 'l' and 'dummies' give an array of [snap $width] um by [snap $height] um, beyond the $length_limit um length limit"
+    }
+
+    newcell $cell
+
     set buses {}
     set index 0
     foreach row $rows {
