@@ -1,11 +1,17 @@
+# each case script in tests/cases/*_params.tcl runs in a Magic session of its own
 set magicrc [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech magic sky130A.magicrc]
-lassign [run magic -dnull -noconsole -rcfile $magicrc [file join $root tests cases generator_params.tcl]] status output
 set results {}
-foreach line [split $output \n] {
-    if {[regexp {^result (\S+) (ok|error)(?: (.*))?$} $line -> name verdict message]} {
-        dict set results $name [list $verdict $message]
+set sessions {}
+foreach script [lsort [glob -directory [file join $root tests cases] *_params.tcl]] {
+    lassign [run magic -dnull -noconsole -rcfile $magicrc $script] status output
+    dict set sessions [file rootname [file tail $script]] $output
+    foreach line [split $output \n] {
+        if {[regexp {^result (\S+) (ok|error)(?: (.*))?$} $line -> name verdict message]} {
+            dict set results $name [list $verdict $message]
+        }
     }
 }
+set output [join [dict values $sessions] \n]
 
 proc generator_case {name expected} {
     case generator_$name [list generator_result $name $expected]
@@ -24,10 +30,12 @@ proc generator_result {name expected} {
     }
 }
 
-case generator_magic_finished {
-    if {![string match "*cases done*" $output]} {
-        error "the Magic session did not finish: [string range $output end-400 end]"
-    }
+dict for {session text} $sessions {
+    case generator_session_$session [list apply {{text} {
+        if {![string match "*cases done*" $text]} {
+            error "the Magic session did not finish: [string range $text end-400 end]"
+        }
+    }} $text]
 }
 
 # limits of w and l: at the limit builds, one grid step past it stops
