@@ -1,6 +1,9 @@
 package ifneeded snofloor 0.1 [list apply {{dir} {
-    foreach file {common guard_ring mos_array pair_cc} {
-        source [file join $dir $file.tcl]
+    source [file join $dir common.tcl]
+    foreach path [lsort [glob -directory $dir *.tcl]] {
+        if {[file tail $path] ni {common.tcl pkgIndex.tcl}} {
+            source $path
+        }
     }
     package provide snofloor 0.1
 }} $dir]
