@@ -12,7 +12,7 @@ source [file join $root checks values.tcl]
 # size of one device of pair_ota, from the cell's own parameter file
 proc pair_size {root} {
     set path [file join $root cells prims pair_ota.params]
-    set options [read_params $path]
+    set options [lindex [read_params $path] 1]
     foreach key {flavour w l fingers} {
         if {![dict exists $options $key]} { fail "$path gives no $key" }
         set size($key) [dict get $options $key]

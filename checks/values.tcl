@@ -79,7 +79,7 @@ proc figure_rows {figures row} {
     dict filter $figures script {key value} { expr {[lindex $key 0] eq $row} }
 }
 
-# the options of a parameter file: a generator name and a key-value list
+# a parameter file: a generator name and a key-value list
 proc read_params {path} {
     if {[catch {
         set handle [open $path]
@@ -92,5 +92,5 @@ proc read_params {path} {
             || [catch {dict size [lindex $text 1]}]} {
         fail "$path is garbled"
     }
-    return [lindex $text 1]
+    return $text
 }
