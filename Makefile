@@ -6,7 +6,7 @@ PRIMS := $(sort $(basename $(notdir $(wildcard cells/prims/*.params))))
 GDS := $(PRIMS:%=build/gds/%.gds)
 LIBRARY := $(wildcard lib/snofloor/*.tcl) cells/build.tcl
 
-.PHONY: all gds signoff test check-rings check-pair clean
+.PHONY: all gds signoff test check-rings check-pair check-passives clean
 
 all: signoff
 
@@ -34,3 +34,7 @@ clean:
 # the pair's offset sigma and gm/ID against Pelgrom and the kit's own device
 check-pair:
 	tclsh checks/pair_char.tcl build/signoff/prims/spec/values.csv
+
+# the passive cells' capacitance, resistance and ratio sigma against hand figures
+check-passives:
+	tclsh checks/passives.tcl build/signoff/prims/spec/values.csv

@@ -105,3 +105,82 @@ generator_case ring_box_infinite       "*'box' = Inf um is not a finite number*"
 generator_case ring_box_at_limit       ok
 generator_case ring_box_beyond         "*'box' = -10000.005 um is beyond the 10000 um length limit*"
 generator_case count_at_limit          ok
+
+# res_xhigh_array: the kit's widths and the least body length
+generator_case res_w_at_minimum        ok
+generator_case res_w_below_minimum     "*'w' = 0.345 um is no width of sky130_fd_pr__res_xhigh_po*"
+generator_case res_w_above_minimum     "*'w' = 0.355 um is no width of sky130_fd_pr__res_xhigh_po*"
+generator_case res_w_at_maximum        ok
+generator_case res_w_above_maximum     "*'w' = 5.735 um is no width of sky130_fd_pr__res_xhigh_po*"
+generator_case res_w_between_widths    "*'w' = 1.0 um is no width of sky130_fd_pr__res_xhigh_po*"
+generator_case res_w_written_long      ok
+generator_case res_l_at_minimum        ok
+generator_case res_l_below_minimum     "*'l' = 0.345 um is below the minimum of 0.35 um*"
+generator_case res_l_off_grid          "*'l' = 3.842 um is off the 0.005 um grid*"
+
+# res_xhigh_array: types, keys and limits
+generator_case res_w_not_number        "*'w' must be a number*"
+generator_case res_w_nan               "*'w' = nan um is not a finite number*"
+generator_case res_l_not_number        "*'l' must be a number*"
+generator_case res_l_at_size_limit     ok
+generator_case res_l_beyond_size_limit "*'pattern', 'w', 'l' and 'dummies' give an array 10000.005 um long, beyond the 10000 um length limit*"
+generator_case res_l_beyond_limit      "*'l' = 10000.005 um is beyond the 10000 um length limit*"
+generator_case res_missing_w           "*missing parameter 'w'*"
+generator_case res_missing_l           "*missing parameter 'l'*"
+generator_case res_missing_pattern     "*missing parameter 'pattern'*"
+generator_case res_unknown_key         "*unknown parameter 'width'*"
+generator_case res_odd_list            "*key-value pairs*"
+generator_case res_made_up_connect     "*'connect' = 'star' is not one of*"
+generator_case res_no_dummies          "*'dummies' must be a whole number of at least 1*"
+generator_case res_two_dummies         ok
+generator_case res_ring_too_narrow     "*'ring' = 0.285 um is below the minimum of 0.29 um*"
+generator_case res_ring_off_grid       "*'ring' = 0.292 um is off the 0.005 um grid*"
+generator_case res_bad_net             "*'net' = '1x' is no net name*"
+generator_case res_net_on_an_end       "*'net' = 'b1' is also the name of a resistor end*"
+
+# res_xhigh_array: patterns and the common centroid
+generator_case res_pattern_lowercase   "*'pattern' = 'aabbaa' must be one row of capital resistor letters*"
+generator_case res_pattern_two_rows    "*'pattern' = 'AABBAA/AABBAA' must be one row*"
+generator_case res_pattern_apart       "*'pattern' = 'AABB' puts the centroid of A at unit 0.5, off the row's centre at 1.5*"
+generator_case res_single_b_even_row   "*'pattern' = 'AAABAAAA' puts the centroid of A*off the row's centre at 3.5*"
+generator_case res_single_b_odd_row    ok
+generator_case res_pattern_at_limit    ok
+generator_case res_pattern_over_limit  "*'pattern' has 1001 units, more than the 1000 unit limit*"
+generator_case res_parallel            ok
+
+# cap_mim_array: unit size at the kit minimum and the unit limit
+generator_case mim_w_at_minimum        ok
+generator_case mim_w_below_minimum     "*'w' = 0.995 um is below the minimum of 1.0 um*"
+generator_case mim_l_at_minimum        ok
+generator_case mim_l_below_minimum     "*'l' = 0.995 um is below the minimum of 1.0 um*"
+generator_case mim_w_at_limit          ok
+generator_case mim_w_above_limit       "*'w' = 30.005 um is above the 30 um unit limit*"
+generator_case mim_l_at_limit          ok
+generator_case mim_l_above_limit       "*'l' = 30.005 um is above the 30 um unit limit*"
+
+# cap_mim_array: types, keys and names
+generator_case mim_w_off_grid          "*'w' = 2.002 um is off the 0.005 um grid*"
+generator_case mim_w_not_number        "*'w' must be a number*"
+generator_case mim_l_nan               "*'l' = nan um is not a finite number*"
+generator_case mim_unknown_key         "*unknown parameter 'units'*"
+generator_case mim_missing_w           "*missing parameter 'w'*"
+generator_case mim_missing_pattern     "*missing parameter 'pattern'*"
+generator_case mim_odd_list            "*key-value pairs*"
+generator_case mim_bad_name            "*cell name '1cap' must be letters*"
+generator_case mim_dummy_gnd           ok
+generator_case mim_dummy_no_net        "*'dummy' = '1x' is no net name*"
+generator_case mim_dummy_on_plate      "*'dummy' = 'TB' is also the name of a capacitor plate*"
+generator_case mim_ports               ok
+
+# cap_mim_array: patterns and the common centroid
+generator_case mim_one_unit            ok
+generator_case mim_three_capacitors    ok
+generator_case mim_ragged_pattern      "*'pattern' rows must all have 2 units, 'B' does not*"
+generator_case mim_lowercase_pattern   "*'pattern' row 'ab' must be capital capacitor letters*"
+generator_case mim_empty_pattern       "*'pattern' holds no unit*"
+generator_case mim_apart_in_x          "*'pattern' = 'AB/AB' puts the centroid of A off the centre in x*"
+generator_case mim_apart_in_y          "*'pattern' = 'AA/BB' puts the centroid of A off the centre in y*"
+generator_case mim_one_of_three_off    "*'pattern' = 'ABC/BCA' puts the centroid of B off the centre in x*"
+generator_case mim_count_at_limit      ok
+generator_case mim_count_over_limit    "*'pattern' has 1001 units, more than the 1000 unit limit*"
+generator_case mim_beyond_size_limit   "*'pattern', 'w' and 'l' give an array of 10257.260 um by 10.650 um, beyond the 10000 um length limit*"
