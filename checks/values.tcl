@@ -37,9 +37,7 @@ proc split_record {line} {
     return $fields
 }
 
-# tt figures of a values file, keyed by row and netlist
-proc read_values {path} {
-    if {![file isfile $path]} { fail "no values file $path" }
+proc read_text {path} {
     if {[catch {
         set handle [open $path]
         set text [read $handle]
@@ -47,6 +45,13 @@ proc read_values {path} {
     } message]} {
         fail "cannot read $path: $message"
     }
+    return $text
+}
+
+# tt figures of a values file, keyed by row and netlist
+proc read_values {path} {
+    if {![file isfile $path]} { fail "no values file $path" }
+    set text [read_text $path]
     set lines [split [string trimright $text \n] \n]
     if {[string trimright [lindex $lines 0] \r] ne "row,where,value,unit,netlist"} {
         fail "$path is not a signoff values file (header [string range [lindex $lines 0] 0 60])"
@@ -81,13 +86,7 @@ proc figure_rows {figures row} {
 
 # a parameter file: a generator name and a key-value list
 proc read_params {path} {
-    if {[catch {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-    } message]} {
-        fail "cannot read $path: $message"
-    }
+    set text [read_text $path]
     if {[catch {llength $text} count] || $count != 2
             || [catch {dict size [lindex $text 1]}]} {
         fail "$path is garbled"

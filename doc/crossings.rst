@@ -53,3 +53,63 @@ and the balanced offset without mismatch stayed under 0.001 uV.
 
 The skewed process corners (sf, fs) were not run, since a pair of one device
 type has no second type to skew against.
+
+Passive cells
+-------------
+
+The benches of the four passive cells ran on their extracted netlists without
+mismatch at each corner of ``signoff/prims.toml`` (which sets the resistor
+and capacitor corner, high at ss_hot_lv and low at ff_cold_hv) crossed with
+both temperatures, on the layout of commit 4dc1350::
+
+    signoff sim signoff/prims.toml res_unit --samples 0 --at temp=-40,125
+
+and the same for ``res_ratio39``, ``cap_miller`` and ``cap_ratio``. The
+supply does not reach a passive cell, so it was not crossed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, -40 C
+     - tt, 125 C
+     - ss_hot_lv, -40 C
+     - ss_hot_lv, 125 C
+     - ff_cold_hv, -40 C
+     - ff_cold_hv, 125 C
+   * - ``res_unit`` r_kohm
+     - 100.88
+     - 100.67
+     - 115.98
+     - 115.74
+     - 85.79
+     - 85.60
+   * - ``res_ratio39`` ratio_error_ppm
+     - -129.8
+     - -130.1
+     - -129.8
+     - -130.1
+     - -129.7
+     - -130.0
+   * - ``cap_miller`` c_pf
+     - 5.189
+     - 5.189
+     - 5.862
+     - 5.862
+     - 4.563
+     - 4.563
+   * - ``cap_ratio`` ratio_error_ppm
+     - 1653.8
+     - 1653.8
+     - 1463.6
+     - 1463.6
+     - 1881.3
+     - 1881.3
+
+The resistance moves by 0.2 % over 165 K, because ngspice drops the kit's
+temperature coefficients of the xhigh_po body (the open row
+``res_unit_tc``), and the MIM model has no temperature term. The crossings
+therefore add nothing to the locked corners for these cells in simulation,
+and the resistor's drift of about -2370 ppm/K from the kit's coefficients
+has to enter the hand analysis of any block that depends on it. The row
+``res_unit_tc`` missed at every crossing (-12.6 ppm/K to -13.3 ppm/K).

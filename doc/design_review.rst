@@ -442,6 +442,76 @@ signoff/prims.toml --only lvs,drc`` were run on the edited files.
      - The ``generator_`` cases of ``tests/generators.test.tcl``
      - in place
 
+Findings from the passive cells
+-------------------------------
+
+These came up while the MIM and poly-resistor arrays were built and
+characterised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 29 14 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Added by
+   * - B10
+     - ngspice drops the temperature coefficients of the kit's xhigh_po body,
+       whose value is an expression of its own voltage. ``res_unit`` reads
+       -13 ppm/K from -40 C to 125 C, where the kit's coefficients give
+       -2370 ppm/K. A poly Rz in the OTA would then show the same phase margin
+       at 125 C as at -40 C in every bench, although finding 7 puts Rz at 0.68
+       times nominal at ff_hot_lv, so the phase-margin row could pass a
+       design that misses it.
+     - high
+     - The row ``res_unit_tc`` holds the cell to the kit's figure and stands
+       open with a ``tool:`` reason. The OTA's hand analysis carries the
+       resistor's drift wherever a poly resistor is used, and Rz stays a
+       triode MOS as finding 7 plans.
+     - Row ``res_unit_tc``, ``simulator_expression_resistor_drops_tc``
+     - in place, OTA design
+   * - B11
+     - Magic's extraction counts the coupling of each MIM unit's met4 pad to
+       its own met3 plate through the capm, about 10 fF a unit, so the
+       extracted ``cap_miller`` reads 5.19 pF against 4.95 pF of the kit
+       model. If the capm shields it in silicon, Cc is 5 % smaller there than
+       in every extracted bench of the OTA, which raises the UGB and lowers
+       the phase margin.
+     - medium
+     - None in the layout. The figure is stated beside the capacitance, and
+       the OTA's hand analysis takes Cc from the kit model.
+     - Row ``cap_miller_c``, ``make check-passives``
+     - in place, OTA design
+   * - B12
+     - The 39:1 divider ``res_ratio39`` has a ratio sigma of 1.7 % (units of
+       W 0.69 and L 3.84), too large for a gain-40 amplifier whose gain
+       should hold to a fraction of a percent.
+     - medium
+     - The next release sizes its units from the gain accuracy it needs
+       (about 300 times the unit area for 0.1 %).
+     - Row ``res_ratio39_mismatch``
+     - next release
+   * - B13
+     - ``cap_ratio`` has a systematic ratio error of +1650 ppm at tt from its
+       wiring, since a unit of A and one of B see different neighbours and
+       bus lengths. The ratio sigma is only 226 ppm.
+     - medium
+     - None in the layout yet. The sampling array of the next release states
+       its ratio error beside its mismatch.
+     - Row ``cap_ratio_error``
+     - next release
+   * - B14
+     - A test file that used ``pattern`` as a loop variable overwrote the
+       test runner's name pattern, which lives in the same global namespace,
+       so every case after that loop was skipped without a word.
+     - medium
+     - The runner keeps its pattern in its own namespace.
+     - ``tests/run.tcl``
+     - in place
+
 Tests and runs in place
 -----------------------
 
@@ -450,8 +520,10 @@ The repository holds the generators ``guard_ring``, ``mos_array`` and
 ``pair_nmos`` with the characterisation of ``pair_ota``, the guard-ring check
 ``checks/guard_rings.py`` (run by ``make check-rings``, with its tests in
 ``tests/guard_rings.test.tcl``) and the faults ``opened_ring`` and
-``untied_ring``. Of the tests and runs in the tables, those of finding 9 and
-of B1 to B3 and B5 to B9 exist now. Nothing of
+``untied_ring``, and the passive cells ``cap_miller``, ``cap_ratio``,
+``res_ratio39`` and ``res_unit`` with their characterisation and
+``checks/passives.tcl``. Of the tests and runs in the tables, those of finding
+9, of B1 to B3 and of B5 to B14 exist now. Nothing of
 the OTA is built yet, and the rest are added by three later parts of the
 project.
 
@@ -477,3 +549,7 @@ project.
        characterised
      - ``mirror_cascode``, ``chopper`` and ``clock_driver`` with their
        characterisation benches
+   * - next release
+     - Gain-40 instrumentation amplifier with a 1 pF sampling array
+     - The divider and the sampling array sized from the accuracy that the
+       amplifier needs, with their ratio error and sigma stated

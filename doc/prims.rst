@@ -232,6 +232,143 @@ Example::
 
     snofloor::pair_cc pair_ota flavour pfet_01v8_lvt w 9.4 l 1 fingers 48 rows 6
 
+cap_mim_array
+-------------
+
+``snofloor::cap_mim_array cell ?key value ...?`` draws an array of
+``sky130_fd_pr__cap_mim_m3_1`` units of one size. The pattern assigns each
+unit to a capacitor, one capital letter a capacitor, with rows separated by
+``/`` and the first row at the bottom. The generator adds one full ring of
+dummy units around the pattern, both plates of each tied to the ``dummy`` net,
+and stops if the centroid of any capacitor lies off the centre of the pattern
+in x or y.
+
+Each unit is a met3 bottom plate with the capm and its mimcc above it and a
+met4 pad over the capm. Interleaved top plates cannot all be joined in met4
+without crossings, and Magic does not stack a via4 on a mimcc, so each unit's
+met4 runs on beside the capm as a strip that carries a via4 up to a met5 bus of
+its capacitor in that row. Met4 trunks on the right join the met5 buses. The
+bottom plates drop through via2 to met2 buses in the left margin of each unit,
+since met3 straps would come within 1.34 um of another capm (capm.11), and
+met3 trunks on the left join those buses. Every unit of a capacitor has the
+same vias and strips. The met5 buses cover every row of the array, so the level
+above cannot route over it. The cell has no guard ring and no substrate tie,
+since it holds no device with a gate, so the block that places it ties the
+substrate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``w``, ``l``
+     - (required)
+     - capm size of one unit in um along x and y, from 1.0 (capm.1) to 30
+   * - ``pattern``
+     - (required)
+     - unit pattern, for example ``BBBBB/BABAB/BBABB/BABAB/BBBBB``, at most
+       1000 units
+   * - ``dummy``
+     - ``vss``
+     - net of the dummy ring
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``t`` + letter
+     - met4
+     - top plate of each capacitor (``ta``, ``tb``)
+   * - ``b`` + letter
+     - met3
+     - bottom plate of each capacitor (``ba``, ``bb``)
+   * - ``vss`` (the ``dummy`` parameter)
+     - met3
+     - both plates of every dummy unit
+
+In a schematic the top plate comes first, as Magic extracts it, and each
+capacitor is one kit device whose ``mult`` equals its unit count ``m``.
+
+Example::
+
+    snofloor::cap_mim_array cap_ratio w 10 l 10 pattern BBBBB/BABAB/BBABB/BABAB/BBBBB
+
+res_xhigh_array
+---------------
+
+``snofloor::res_xhigh_array cell ?key value ...?`` draws
+``sky130_fd_pr__res_xhigh_po`` units side by side in one row inside a closed
+p-tap ring (``guard_ring_p_CELL``). Each unit is a uhrpoly body of the given
+width and length with a 2.16 um xpc head at each end, and the units sit at the
+precision resistors' spacing of 0.21 um. The pattern assigns each unit to a
+resistor, one capital letter a resistor, and ``dummies`` dummy units are added
+at each end with both heads on the ring net. The generator stops if the
+centroid of any resistor lies off the centre of the row.
+
+In series, the units of one resistor are joined head to head in the order of
+the row, top and bottom ends in turn. In parallel, all bottom heads of a
+resistor are joined and all top heads are joined. The joins run in met1
+tracks above and below the row, each reached from its heads by li1 straps,
+and a track takes the level nearest the heads that is free over its whole
+span. Short joins are placed first, so a join that crosses other units passes
+outside them. Magic extracts a unit as ``sky130_fd_pr__res_xhigh_po_0pNN``
+after its width, with l equal to the drawn body plus 0.16 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``w``
+     - (required)
+     - unit width in um, one of 0.35, 0.69, 1.41, 2.85 and 5.73
+   * - ``l``
+     - (required)
+     - drawn body length of one unit in um, at least 0.35
+   * - ``pattern``
+     - (required)
+     - one row of resistor letters, for example ``AAAABBAAAA``, at most 1000
+       units
+   * - ``connect``
+     - ``series``
+     - ``series`` or ``parallel``, for every resistor of the array
+   * - ``dummies``
+     - 1
+     - dummy units at each end, at least 1
+   * - ``ring``
+     - 0.29
+     - width of the p-tap ring in um
+   * - ``net``
+     - ``vss``
+     - ring, substrate and dummy net
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - letter + ``1``
+     - first end of each resistor (``a1``, ``b1``): the bottom head of its
+       first unit, or the bottom join in parallel
+   * - letter + ``2``
+     - other end of each resistor (``a2``, ``b2``)
+   * - ``vss`` (the ``net`` parameter)
+     - p-tap ring, substrate terminal of every unit and the dummies
+
+The least drawn length is 0.35 um, although the kit's least device length of
+0.5 um would allow 0.34 um of drawn body, because Magic's 0.35 um width rule of
+uhrpoly holds along the body too. The schematics of ``res_ratio39`` and
+``res_unit`` are typed out by ``cells/prims/res_schematics.tcl`` from the
+parameter files, one kit device line a unit.
+
+Example::
+
+    snofloor::res_xhigh_array res_unit w 0.69 l 3.84 pattern AAAAAAAA
+
 Signed-off cells
 ----------------
 
@@ -269,10 +406,42 @@ its mismatch by ``mult`` alone. A schematic Monte Carlo of ``pair_ota`` at tt
 gave an offset sigma of 5.44 mV with ``m`` only and 0.79 mV with ``mult``. A test in ``tests/schematics.test.tcl`` holds
 every schematic to it.
 
+The passive cells are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Pattern
+     - Area (um2)
+   * - ``cap_miller``
+     - 24 of W 10 L 10, about 5 pF for the OTA's Cc
+     - ``AAAAAA/AAAAAA/AAAAAA/AAAAAA``
+     - 6780.9
+   * - ``cap_ratio``
+     - A of 5 and B of 20, of W 10 L 10 (1 pF and 4 pF)
+     - ``BBBBB/BABAB/BBABB/BABAB/BBBBB``
+     - 7241.5
+   * - ``res_ratio39``
+     - A of 78 and B of 2, of W 0.69 and drawn L 3.84, in series
+     - 39 A, ``BB``, 39 A
+     - 890.1
+   * - ``res_unit``
+     - 8 of W 0.69 and drawn L 3.84, in series
+     - ``AAAAAAAA``
+     - 122.4
+
+Each capacitor array carries 24 dummy units, and each resistor row one dummy
+at each end. A single unit of B cannot share the centre of an even row, so
+``res_ratio39`` sets its 39:1 ratio with two units of B at the centre and 39
+units of A on each side.
+
 DRC (KLayout deck and Magic's full rules), LVS and extraction pass for all
-three cells in ``signoff run signoff/prims.toml``. Density and antenna rules
-are not run on these cells. No bench measures ``pair_small`` and
-``pair_nmos``; they are signed off for their layout only.
+seven cells in ``signoff run signoff/prims.toml``, and the guard-ring check
+passes on each. Density and antenna rules are not run on these cells. No bench
+measures ``pair_small`` and ``pair_nmos``; they are signed off for their
+layout only.
 
 Characterisation
 ----------------
@@ -332,3 +501,141 @@ independent estimates, and fails outside its band:
 The kit's AVt is the threshold sigma of one device, so the difference of the
 two devices carries sqrt(2) times it. The bench also sees the current-factor
 mismatch, which the estimate leaves out.
+
+Passive cells
+~~~~~~~~~~~~~
+
+Four benches run on the extracted passive cells. ``cap_miller`` and
+``cap_ratio`` drive each top plate with 1 V of AC at 1 MHz and read the
+capacitance from the current into a 0 V source on the bottom plate, so the
+top plate's wiring to the substrate stays out. ``cap_ratio`` drives one
+capacitor at a time. ``res_ratio39`` joins A and B in series with 0.5 V across
+both, as the divider of the amplifier uses them, so that every unit sees the
+same voltage, and reads each resistance from its voltage and the common
+current. ``res_unit`` has 0.1 V across it, and a DC sweep of the temperature
+from -40 C to 125 C gives its slope over the resistance at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot_lv
+     - ff_cold_hv
+     - Limit
+   * - ``cap_miller_c`` (pF)
+     - 5.189
+     - 5.861
+     - 4.563
+     - printed
+   * - ``cap_ratio_ca`` (pF)
+     - 1.078
+     - 1.218
+     - 0.948
+     - printed
+   * - ``cap_ratio_cb`` (pF)
+     - 4.320
+     - 4.880
+     - 3.798
+     - printed
+   * - ``cap_ratio_error`` (ppm, CB/(4 CA) - 1)
+     - 1653.8
+     - 1463.6
+     - 1881.3
+     - printed
+   * - ``cap_ratio_mismatch`` (ppm, sigma of 30 samples)
+     - 225.9
+     -
+     -
+     - printed
+   * - ``res_unit_r`` (kohm)
+     - 100.92
+     - 115.74
+     - 85.79
+     - printed
+   * - ``res_unit_tc`` (ppm/K)
+     - -12.9
+     - -12.6
+     - -13.3
+     - -2950 to -1780, open
+   * - ``res_ratio39_ra`` (kohm)
+     - 983.9
+     - 1128.3
+     - 836.3
+     - printed
+   * - ``res_ratio39_rb`` (kohm)
+     - 25.23
+     - 28.94
+     - 21.45
+     - printed
+   * - ``res_ratio39_error`` (ppm, RA/(39 RB) - 1)
+     - -129.7
+     - -130.1
+     - -129.7
+     - printed
+   * - ``res_ratio39_mismatch`` (ppm, sigma of 30 samples)
+     - 17150
+     -
+     -
+     - printed
+
+The figures come from ``signoff run signoff/prims.toml`` in ``.ci/run`` on a
+clean clone of commit 4dc1350. The corners set the kit's capacitor and
+resistor corners (high at ss_hot_lv, low at ff_cold_hv), which move the
+capacitors by about 13 % and the resistors by about 15 %. The capacitance
+reads about 5 % above the kit model of 2 fF/um2 over (W + 0.15)(L + 0.15),
+since Magic's extraction adds the coupling of each unit's met4 pad to its own
+met3 plate through the capm (about 10 fF a unit), which the capm probably
+shields in silicon. The systematic error of ``cap_ratio`` comes from the
+wiring, whose share differs between a unit of A and one of B.
+
+The ratio sigma of ``res_ratio39`` is 1.7 %, set by the two small units of B
+(W 0.69, L 3.84). The kit's body mismatch coefficient of 0.0464 um over
+sqrt(W L) puts about 2.8 % on each unit, so a divider for an amplifier gain
+accurate to 0.1 % needs units of about 300 times that area.
+
+The temperature row stands open for the simulator. The kit models the xhigh_po
+body as a resistor whose value is an expression of its own voltage, and
+ngspice turns such a resistor into a behavioural source that drops the
+model's tc1 and tc2. The bench therefore reads -13 ppm/K, the heads' share
+only, where the kit's coefficients give -2370 ppm/K at tt (body tc1 of
+-1.47e-3 - 5e-7 Rsheet = -2.47e-3/K and tc2 of 2.7e-6/K2, averaged from -40 C
+to 125 C, with the heads at -4.3e-4/K). The row's limits lie 25 % either side
+of that figure and take in the kit's corners (-2220 ppm/K to -2510 ppm/K). A
+two-line deck shows the same drop on a resistor with ``r={1000*(1+0*abs(v(a)))}``
+against ``r=1000``, with the same model. Until ngspice applies the
+coefficients, no simulation here shows the resistor's drift over
+temperature, and the OTA's hand analysis must carry it where a poly resistor
+is used (finding 7 of the design review). The kit's issue tracker knows the
+problem as "ngspice does not apply tc1, tc2 to resistors with equation for r".
+
+``checks/passives.tcl`` (``make check-passives``) compares the tt figures with
+hand figures from the parameter files and fails outside its band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand figure
+     - Band
+   * - capacitance
+     - units x (carea W L + cperi 2 (W + L)), with 2.00 fF/um2 and
+       0.19 fF/um from Magic's device defaults
+     - 10 %
+   * - resistance
+     - units x (Rsheet L/W + 2 Rhead) in series, or over units in parallel,
+       with 2000 ohm/sq, the drawn W and L, and the kit's head of
+       188.2/(W + 1.41) ohm
+     - 20 %
+   * - ratio sigma
+     - unit sigma x sqrt(1/nA + 1/nB), with the kit's coefficients 0.0047 um
+       over sqrt(W L) for a MIM unit, and 0.0464 um over sqrt(W L) for the
+       body and 0.063 over sqrt(W) for each head of a resistor unit
+     - ratio 0.6 to 1.6
+
+On commit 4dc1350 it read +4.2 % for ``cap_miller_c``, +3.9 % and +4.0 % for
+the two capacitors of ``cap_ratio``, +11.5 % for every resistance (the kit's
+device length includes 0.16 um under the heads and its body width is 0.056 um
+narrower than drawn), and ratios of 0.961 and 0.853 for the two ratio sigmas.
+The temperature coefficient is held to the kit's figure by its row in
+``signoff/prims.toml`` rather than by this check.

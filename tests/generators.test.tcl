@@ -85,8 +85,8 @@ generator_case ring_box_off_grid       "*'box' = 4.0025 um is off the 0.005 um g
 
 # centroid
 generator_case centroid_shared         ok
-generator_case centroid_apart          "*centroids of A and B apart in x*"
-generator_case centroid_apart_in_y     "*centroids of A and B apart in y*"
+generator_case centroid_apart          "*'pattern' = 'AABB/AABB' puts the centroid of A off the centre in x*"
+generator_case centroid_apart_in_y     "*'pattern' = 'AAAA/BBBB' puts the centroid of A off the centre in y*"
 
 # values that are not finite or lie past the length and count limits
 generator_case array_w_infinite        "*'w' = Inf um is not a finite number*"
@@ -141,8 +141,8 @@ generator_case res_net_on_an_end       "*'net' = 'b1' is also the name of a resi
 # res_xhigh_array: patterns and the common centroid
 generator_case res_pattern_lowercase   "*'pattern' = 'aabbaa' must be one row of capital resistor letters*"
 generator_case res_pattern_two_rows    "*'pattern' = 'AABBAA/AABBAA' must be one row*"
-generator_case res_pattern_apart       "*'pattern' = 'AABB' puts the centroid of A at unit 0.5, off the row's centre at 1.5*"
-generator_case res_single_b_even_row   "*'pattern' = 'AAABAAAA' puts the centroid of A*off the row's centre at 3.5*"
+generator_case res_pattern_apart       "*'pattern' = 'AABB' puts the centroid of A off the centre in x (0.5 against 1.5)*"
+generator_case res_single_b_even_row   "*'pattern' = 'AAABAAAA' puts the centroid of A off the centre in x (* against 3.5)*"
 generator_case res_single_b_odd_row    ok
 generator_case res_pattern_at_limit    ok
 generator_case res_pattern_over_limit  "*'pattern' has 1001 units, more than the 1000 unit limit*"

@@ -2,11 +2,13 @@
 # usage: tclsh tests/run.tcl [pattern]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
 set build [file join $root build tests]
 file mkdir $build
 
+# The pattern lives in the harness's namespace, since the test files share the
+# global one and a loop variable there once skipped every later case.
 namespace eval harness {
+    variable pattern [expr {[llength $::argv] ? [lindex $::argv 0] : "*"}]
     variable passed 0
     variable failed 0
     variable misses {}
@@ -27,8 +29,7 @@ if {[file exists $missfile]} {
 }
 
 proc case {name body} {
-    global pattern
-    if {![string match $pattern $name]} return
+    if {![string match $harness::pattern $name]} return
     lappend harness::seen $name
     set listed [dict exists $harness::misses $name]
     set code [catch {uplevel #0 $body} message]
@@ -105,7 +106,7 @@ foreach file [lsort [glob -nocomplain -directory [file join $root tests] *.test.
 }
 
 dict for {name reason} $harness::misses {
-    if {[string match $pattern $name] && $name ni $harness::seen} {
+    if {[string match $harness::pattern $name] && $name ni $harness::seen} {
         puts "FAIL $name (listed in tests/misses but no such case ran)"
         incr harness::failed
     }

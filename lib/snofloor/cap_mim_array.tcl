@@ -25,7 +25,7 @@ proc snofloor::cap_mim_array {cell args} {
     if {[string tolower $dummy] in $plates} {
         fail "cap_mim_array: parameter 'dummy' = '$dummy' is also the name of a capacitor plate"
     }
-    centre_check cap_mim_array $rows
+    centroid_check cap_mim_array $rows
 
     # The met3 plate reaches 0.2 um past the capm above and below and 0.5 um
     # at the sides, which hold the vias. Any other met3 keeps 1.34 um from a
@@ -206,32 +206,4 @@ proc snofloor::cap_pattern_rows {generator pattern} {
         fail "$generator: parameter 'pattern' has $count units, more than the $count_limit unit limit"
     }
     return $rows
-}
-
-# every capacitor's centroid must lie on the centre of the pattern
-proc snofloor::centre_check {generator rows} {
-    set sums [dict create]
-    set y 0
-    foreach row $rows {
-        set x 0
-        foreach letter [split $row ""] {
-            dict incr sums $letter,n
-            dict incr sums $letter,x $x
-            dict incr sums $letter,y $y
-            incr x
-        }
-        incr y
-    }
-    set size [dict create x [string length [lindex $rows 0]] y [llength $rows]]
-    foreach letter [lsort -unique [split [join $rows ""] ""]] {
-        set count [dict get $sums $letter,n]
-        foreach axis {x y} {
-            set sum [dict get $sums $letter,$axis]
-            set last [expr {[dict get $size $axis] - 1}]
-            if {2 * $sum != $count * $last} {
-                fail [format "%s: parameter 'pattern' = '%s' puts the centroid of %s off the centre in %s (%g against %g)" \
-                    $generator [join $rows /] $letter $axis [expr {double($sum) / $count}] [expr {$last / 2.0}]]
-            }
-        }
-    }
 }

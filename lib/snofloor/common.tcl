@@ -103,6 +103,35 @@ proc snofloor::check_name {generator value} {
     return $value
 }
 
+# the centroid of every letter of a pattern must lie on its centre, which
+# makes the devices or capacitors of a common-centroid pattern share it
+proc snofloor::centroid_check {generator rows} {
+    set sums [dict create]
+    set y 0
+    foreach row $rows {
+        set x 0
+        foreach letter [split $row ""] {
+            dict incr sums $letter,n
+            dict incr sums $letter,x $x
+            dict incr sums $letter,y $y
+            incr x
+        }
+        incr y
+    }
+    set size [dict create x [string length [lindex $rows 0]] y [llength $rows]]
+    foreach letter [lsort -unique [split [join $rows ""] ""]] {
+        set count [dict get $sums $letter,n]
+        foreach axis {x y} {
+            set sum [dict get $sums $letter,$axis]
+            set last [expr {[dict get $size $axis] - 1}]
+            if {2 * $sum != $count * $last} {
+                fail [format "%s: parameter 'pattern' = '%s' puts the centroid of %s off the centre in %s (%g against %g)" \
+                    $generator [join $rows /] $letter $axis [expr {double($sum) / $count}] [expr {$last / 2.0}]]
+            }
+        }
+    }
+}
+
 # geometry on the grid
 
 proc snofloor::snap {value} {

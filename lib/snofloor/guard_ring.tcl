@@ -74,3 +74,12 @@ proc snofloor::guard_ring {cell box args} {
 
     return [finish $cell [list $net]]
 }
+
+# a port pad of the ring's net on the middle of the bottom strip, for the
+# owner of a ring of the given width round the inner box
+proc snofloor::ring_pin {net box width} {
+    lassign $box x1 y1 x2 y2
+    set middle [expr {($x1 + $x2) / 2.0}]
+    set metal [expr {($width - 0.29) / 2.0}]
+    pin $net metal1 [expr {$middle - 0.2}] [expr {$y1 - $width + $metal}] [expr {$middle + 0.2}] [expr {$y1 - $metal}]
+}

@@ -82,36 +82,10 @@ proc snofloor::pair_cc {cell args} {
         lappend ports $net
     }
     set net [dict get $opts net]
-    lassign $outer x1 y1 x2 y2
-    set middle [expr {($x1 + $x2) / 2.0}]
-    set metal [expr {($ring - 0.29) / 2.0}]
-    pin $net metal1 [expr {$middle - 0.2}] [expr {$y1 - $ring + $metal}] [expr {$middle + 0.2}] [expr {$y1 - $metal}]
+    ring_pin $net $outer $ring
     lappend ports $net
 
     set result [finish $cell $ports]
     dict set result pattern $pattern
     return $result
-}
-
-# both devices of a pattern must share one centroid
-proc snofloor::centroid_check {generator pattern} {
-    set sums [dict create A,n 0 A,x 0 A,y 0 B,n 0 B,x 0 B,y 0]
-    set y 0
-    foreach row $pattern {
-        set x 0
-        foreach finger [split $row ""] {
-            dict incr sums $finger,n
-            dict incr sums $finger,x $x
-            dict incr sums $finger,y $y
-            incr x
-        }
-        incr y
-    }
-    foreach axis {x y} {
-        set a [expr {double([dict get $sums A,$axis]) / [dict get $sums A,n]}]
-        set b [expr {double([dict get $sums B,$axis]) / [dict get $sums B,n]}]
-        if {abs($a - $b) > 1e-9} {
-            fail "$generator: pattern [join $pattern /] puts the centroids of A and B apart in $axis ($a against $b)"
-        }
-    }
 }

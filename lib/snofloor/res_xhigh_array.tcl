@@ -53,13 +53,7 @@ proc snofloor::res_xhigh_array {cell args} {
         incr index
     }
     set count [string length $row]
-    foreach name $names {
-        set sum [tcl::mathop::+ {*}[dict get $units $name]]
-        set size [llength [dict get $units $name]]
-        if {2 * $sum != $size * ($count - 1)} {
-            fail "res_xhigh_array: parameter 'pattern' = '$pattern' puts the centroid of $name at unit [format %g [expr {double($sum) / $size - $dummies}]], off the row's centre at [format %g [expr {($count - 1) / 2.0 - $dummies}]]"
-        }
-    }
+    centroid_check res_xhigh_array [list $pattern]
 
     # wires: side, net, units joined and whether the net is a port
     set wires {}
@@ -189,9 +183,7 @@ proc snofloor::res_xhigh_array {cell args} {
     }
 
     # ring net pad on the bottom strip
-    set centre [expr {($rx1 + $rx2) / 2.0}]
-    set metal [expr {($ring - 0.29) / 2.0}]
-    pin $net metal1 [expr {$centre - 0.2}] [expr {$ry1 - $ring + $metal}] [expr {$centre + 0.2}] [expr {$ry1 - $metal}]
+    ring_pin $net $inner $ring
     lappend ports $net
 
     set result [finish $cell $ports]

@@ -1,13 +1,5 @@
 # run inside Magic by tests/generators.test.tcl
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require snofloor
-set out [file join $root build tests generators]
-file mkdir $out
-cd $out
-units microns
-snap internal
-drc off
+source [file join [file dirname [file normalize [info script]]] session.tcl]
 
 set pair {w 2 l 2 pattern AB/BA}
 set cases [list \
@@ -41,14 +33,6 @@ set cases [list \
     mim_dummy_no_net      [dict replace $pair dummy 1x] \
     mim_dummy_on_plate    [dict replace $pair dummy TB] \
 ]
-
-proc report {name code message} {
-    if {$code} {
-        puts "result $name error [string map {\n { }} $message]"
-    } else {
-        puts "result $name ok"
-    }
-}
 
 foreach {name options} $cases {
     report $name [catch {snofloor::cap_mim_array case_$name {*}$options} message] $message

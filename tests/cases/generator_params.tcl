@@ -1,13 +1,5 @@
 # run inside Magic by tests/generators.test.tcl
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require snofloor
-set out [file join $root build tests generators]
-file mkdir $out
-cd $out
-units microns
-snap internal
-drc off
+source [file join [file dirname [file normalize [info script]]] session.tcl]
 
 set pfet {flavour pfet_01v8_lvt w 2 l 0.5 pattern AABB/BBAA}
 set pair {flavour pfet_01v8_lvt w 2 l 0.5 fingers 4 rows 2}
@@ -49,14 +41,6 @@ set cases [list \
     pair_fingers_over_limit pair_cc [dict replace $pair fingers 1004] \
     pair_fingers_no_integer pair_cc [dict replace $pair fingers 99999999999999999999] \
 ]
-
-proc report {name code message} {
-    if {$code} {
-        puts "result $name error [string map {\n { }} $message]"
-    } else {
-        puts "result $name ok"
-    }
-}
 
 foreach {name generator options} $cases {
     set code [catch {snofloor::$generator case_$name {*}$options} message]

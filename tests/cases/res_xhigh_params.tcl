@@ -1,13 +1,5 @@
 # run inside Magic by tests/generators.test.tcl
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require snofloor
-set out [file join $root build tests res_xhigh]
-file mkdir $out
-cd $out
-units microns
-snap internal
-drc off
+source [file join [file dirname [file normalize [info script]]] session.tcl]
 
 set array {w 0.69 l 3.84 pattern AABBAA}
 set cases [list \
@@ -48,14 +40,6 @@ set cases [list \
     res_bad_net             [dict replace $array net 1x] \
     res_net_on_an_end       [dict replace $array net b1] \
 ]
-
-proc report {name code message} {
-    if {$code} {
-        puts "result $name error [string map {\n { }} $message]"
-    } else {
-        puts "result $name ok"
-    }
-}
 
 foreach {name options} $cases {
     report $name [catch {snofloor::res_xhigh_array case_$name {*}$options} message] $message

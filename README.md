@@ -2,14 +2,14 @@
 
 snofloor-prims is a Tcl library of Magic layout generators for SKY130 (sky130A) and, built only from them, a chopper-stabilised two-stage OTA for resistive sensor bridges. Each generator draws one Magic cell with its devices inside a closed guard ring and labels every port on metal. Every layout and netlist is built from source, and the sign-off command `signoff` judges the result.
 
-The library holds the generators `guard_ring`, `mos_array` and `pair_cc`, and three signed-off pair cells (`pair_ota`, `pair_small`, `pair_nmos`). The cascoded mirror, the chopper, the clock driver, the MIM and poly-resistor arrays and the OTA are not built yet. `signoff/pending` lists every item that is still open.
+The library holds the generators `guard_ring`, `mos_array`, `pair_cc`, `cap_mim_array` and `res_xhigh_array`, three signed-off pair cells (`pair_ota`, `pair_small`, `pair_nmos`) and four signed-off passive cells (`cap_miller`, `cap_ratio`, `res_ratio39`, `res_unit`). The cascoded mirror, the chopper, the clock driver and the OTA are not built yet. `signoff/pending` lists every item that is still open.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | Magic 8.3 with the sky130A tech files under `$PDK_ROOT` | running the generators and writing GDS |
-| Netgen, KLayout, ngspice | run by `signoff` for DRC, LVS, extraction and benches; KLayout's Python module (`$PYTHON_EXE`) for the guard-ring check; ngspice for the kit reference of the pair check |
+| Netgen, KLayout, ngspice | run by `signoff` for DRC, LVS, extraction and benches; KLayout's Python module (`$PYTHON_EXE`) for the guard-ring check; ngspice for the kit reference of the pair check and for a test of the simulator's resistor model |
 | tclsh 8.6, GNU make, patch | the build, the tests and the fault patches |
 | `signoff` | the project's sign-off: its last line `SIGNOFF PASS` is the only signed-off verdict (`SIGNOFF OPEN` means every failure stands in `signoff/pending`) |
 
@@ -24,16 +24,18 @@ make
 make test
 ```
 
-`make` builds every layout from its parameter file (`build/gds/`) and runs `signoff run signoff/prims.toml`. `make test` runs the project's own tests and ends with `N passed, N failed`. `make check-rings` runs the guard-ring check on every built GDS, and `make check-pair` compares the pair's characterisation with a Pelgrom estimate and with the kit's own device (after `make`).
+`make` builds every layout from its parameter file (`build/gds/`) and runs `signoff run signoff/prims.toml`. `make test` runs the project's own tests and ends with `N passed, N failed`. `make check-rings` runs the guard-ring check on every built GDS. After `make`, `make check-pair` compares the pair's characterisation with a Pelgrom estimate and with the kit's own device, and `make check-passives` compares the passive cells' capacitance, resistance and ratio sigma with hand figures from the kit.
+
+The sign-off of the primitives ends `SIGNOFF OPEN` while the row `res_unit_tc` stands in `signoff/pending`: ngspice drops the temperature coefficients of the kit's xhigh_po resistor, so no simulation here shows its drift over temperature.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | `lib/snofloor/` | Tcl package `snofloor`: one Magic script for each generator and `common.tcl` |
-| `cells/prims/` | a parameter file (`NAME.params`) and a hand-written schematic (`NAME.spice`) for each signed-off cell; `cells/build.tcl` runs a generator in Magic |
+| `cells/prims/` | a parameter file (`NAME.params`) and a schematic (`NAME.spice`) for each signed-off cell, hand-written or, for the resistor cells, typed out by `res_schematics.tcl`; `cells/build.tcl` runs a generator in Magic |
 | `bench/` | ngspice decks |
-| `checks/` | the guard-ring check and the pair characterisation check |
+| `checks/` | the guard-ring check and the characterisation checks of the pair and of the passive cells |
 | `signoff/` | `prims.toml`, the locked limits copied from the lock, and `pending` |
 | `tests/` | `run.tcl`, the test files `*.test.tcl`, `cases/` (inputs made here), `faults/` (deliberate test bug patches), `misses` (known failing cases, if any) |
 | `doc/` | reference manual: `prims.rst`, `crossings.rst`, `design_review.rst` |
