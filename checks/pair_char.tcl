@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-set usage "usage: tclsh checks/pair_char.tcl VALUES_CSV ?-reference-gm-id VALUE? ?-work DIR?"
+set usage "usage: tclsh checks/pair_char.tcl VALUES_CSV ?-reference-gm-id VALUE? ?-work DIR? ?-params DIR?"
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fail {message} {
@@ -10,8 +10,8 @@ proc fail {message} {
 source [file join $root checks values.tcl]
 
 # size of one device of pair_ota, from the cell's own parameter file
-proc pair_size {root} {
-    set path [file join $root cells prims pair_ota.params]
+proc pair_size {directory} {
+    set path [file join $directory pair_ota.params]
     set options [lindex [read_params $path] 1]
     foreach key {flavour w l fingers} {
         if {![dict exists $options $key]} { fail "$path gives no $key" }
@@ -96,6 +96,7 @@ proc kit_gm_id {root work size} {
 # arguments
 set arguments $argv
 set reference ""
+set directory [file join $root cells prims]
 set work [file join $root build pair_char]
 set path ""
 while {[llength $arguments]} {
@@ -107,6 +108,10 @@ while {[llength $arguments]} {
             if {![is_number $reference] || $reference <= 0} {
                 fail "-reference-gm-id takes a positive number, not '$reference'"
             }
+        }
+        -params {
+            if {![llength $arguments]} { fail $usage }
+            set arguments [lassign $arguments directory]
         }
         -work {
             if {![llength $arguments]} { fail $usage }
@@ -137,7 +142,7 @@ if {![dict size $gm_ids]} { fail "$path holds no pair_gm_id at tt" }
 # The kit's mismatch coefficient of pfet_01v8_lvt (10.89 mV um) is the threshold
 # sigma of one device, so the difference of two devices carries sqrt(2) times it.
 set avt_mv_um 10.89
-set size [pair_size $root]
+set size [pair_size $directory]
 set area_um2 [expr {[dict get $size fingers] * [dict get $size w] * [dict get $size l]}]
 set pelgrom_uv [expr {sqrt(2.0) * 1000.0 * $avt_mv_um / sqrt($area_um2)}]
 

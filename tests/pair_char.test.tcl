@@ -1,9 +1,11 @@
 set pair_char_cases [file join $root tests cases pair_char]
 
+# the cases hold a pair of their own size, 48 fingers of W 9.4 L 1, whatever
+# the product's pair is
 proc pair_char {file args} {
     global root pair_char_cases
     list [info nameofexecutable] [file join $root checks pair_char.tcl] \
-        [file join $pair_char_cases $file] {*}$args
+        [file join $pair_char_cases $file] -params $pair_char_cases {*}$args
 }
 
 # in band
@@ -71,4 +73,9 @@ case pair_char_report_not_values {
 case pair_char_failed_kit_sweep {
     expect_fail "*kit sweep failed*unknown subckt*" env PDK_ROOT=[file join $pair_char_cases nokit] \
         {*}[pair_char in_band.csv -work [file join $build pair_char_nokit]]
+}
+
+case pair_char_missing_params {
+    expect_fail "*cannot read*pair_ota.params*" [info nameofexecutable] [file join $root checks pair_char.tcl] \
+        [file join $pair_char_cases in_band.csv] -params [file join $build pair_char_none] -reference-gm-id 17.2
 }
