@@ -15,7 +15,7 @@ Input pair
 The ``pair`` bench ran on the extracted ``pair_ota`` without mismatch at each
 corner of ``signoff/prims.toml`` (which sets the process, and the resistor and
 capacitor corner) crossed with both supplies and both temperatures, on the
-layout of commit d640ef6::
+layout of commit 2469485 (64 fingers of W 9.4 L 1.5 a device)::
 
     signoff sim signoff/prims.toml pair --samples 0 --at temp=-40,125 --at vdd=1.62,1.98
 
@@ -28,28 +28,29 @@ layout of commit d640ef6::
      - 125 C, 1.62 V
      - 125 C, 1.98 V
    * - tt
-     - 19.32
-     - 19.18
-     - 15.19
-     - 15.13
+     - 19.87
+     - 19.74
+     - 15.46
+     - 15.40
    * - ss_hot_lv (ss)
-     - 19.35
-     - 19.23
-     - 15.29
-     - 15.24
+     - 19.94
+     - 19.83
+     - 15.57
+     - 15.51
    * - ff_cold_hv (ff)
-     - 19.29
-     - 19.13
-     - 15.08
-     - 15.01
+     - 19.77
+     - 19.63
+     - 15.33
+     - 15.27
 
 The row ``pair_gm_id`` (at least 15) holds at every crossing. Temperature sets
 gm/ID at this current density, and the process hardly moves it. The lowest
-figure is fast devices at 125 C and 1.98 V (15.01), which no locked corner
-reaches, and it is lower than the figure at ss_hot_lv (15.29) that the OTA's
+figure is fast devices at 125 C and 1.98 V (15.27), which no locked corner
+reaches, and it is lower than the figure at ss_hot_lv (15.57) that the OTA's
 noise budget takes as the worst. The OTA's noise budget should use the hot
 figure of the fast corner too. The drain current held 18 uA at every point,
-and the balanced offset without mismatch stayed under 0.001 uV.
+and the balanced offset without mismatch stayed under 0.003 uV. The pair at
+L 1 (48 fingers, commit d640ef6) gave the same pattern, 15.01 to 19.35.
 
 The skewed process corners (sf, fs) were not run, since a pair of one device
 type has no second type to skew against.

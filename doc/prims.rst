@@ -230,7 +230,7 @@ body is the substrate net. The ports are labelled on met1 pads in the top cell.
 
 Example::
 
-    snofloor::pair_cc pair_ota flavour pfet_01v8_lvt w 9.4 l 1 fingers 48 rows 6
+    snofloor::pair_cc pair_ota flavour pfet_01v8_lvt w 9.4 l 1.5 fingers 64 rows 16
 
 cap_mim_array
 -------------
@@ -382,9 +382,9 @@ Signed-off cells
      - Area (um2)
    * - ``pair_ota``
      - ``pfet_01v8_lvt``
-     - 48 fingers of W 9.4 L 1 (451.2 um)
-     - 6
-     - 2592.7
+     - 64 fingers of W 9.4 L 1.5 (601.6 um)
+     - 16
+     - 5552.5
    * - ``pair_small``
      - ``pfet_01v8_lvt``
      - 4 fingers of W 2 L 0.5
@@ -396,10 +396,13 @@ Signed-off cells
      - 2
      - 224.0
 
-``pair_ota`` is the plan's input pair for 18 uA a side at gm/ID near 17. It is
-drawn in six rows because Magic's latch-up rule LU.3 wants every p-diffusion
-within 15 um of an n-tap, and four rows of 26 fingers put the middle of a row
-further than that from the n-tap ring.
+``pair_ota`` is the OTA's input pair for 18 uA a side at gm/ID near 17. Its L
+of 1.5 um follows the first stage's gain (finding 11): at L 1 the OTA's A1
+came out 6 dB to 7 dB lower, and L 2 with 48 fingers gave gm/ID 14.7 at
+ss_hot_lv, under the row's 15. It is drawn in sixteen rows because Magic's
+latch-up rule LU.3 wants every p-diffusion within 15 um of an n-tap, which the
+n-tap ring round the pair must provide, and a trial at L 2 in eight rows put
+the middle of a row further than that from the ring.
 
 The schematics give each kit device ``mult`` equal to ``m``, since the kit sizes
 its mismatch by ``mult`` alone. A schematic Monte Carlo of ``pair_ota`` at tt
@@ -462,19 +465,18 @@ with the loop opened.
      - ff_cold_hv
      - Limit
    * - ``pair_offset_sigma`` (uV, sigma of 30 fixed-seed samples)
-     - 863.8
-     - 869.1
-     - 860.6
+     - 413.6
+     - 416.0
+     - 411.7
      - printed
    * - ``pair_gm_id`` (1/V at 18 uA)
-     - 16.99
-     - 15.29
-     - 19.13
+     - 17.52
+     - 15.57
+     - 19.63
      - at least 15
 
-The figures come from ``signoff run signoff/prims.toml`` in ``.ci/run`` on a
-clean clone of commit d640ef6, and the same run on commit 15e0085 (after the
-bus order was made to turn over from row to row) gave the same figures. The gm/ID limit follows the noise budget of the
+The figures come from ``signoff run signoff/prims.toml`` on commit 2469485, the
+first with the pair at L 1.5. The gm/ID limit follows the noise budget of the
 OTA, which takes gm1 about 11 % under its tt figure at ss_hot_lv.
 
 ``checks/pair_char.tcl`` (``make check-pair``) compares two figures at tt with
@@ -488,13 +490,13 @@ independent estimates, and fails outside its band:
      - Estimate
      - Band
    * - offset sigma
-     - 863.8 uV
-     - 725.0 uV from Pelgrom, sqrt(2) AVt / sqrt(W L) with AVt = 10.89 mV um
-       and W L = 451.2 um2 (ratio 1.19)
+     - 413.6 uV
+     - 512.7 uV from Pelgrom, sqrt(2) AVt / sqrt(W L) with AVt = 10.89 mV um
+       and W L = 902.4 um2 (ratio 0.807)
      - ratio 0.6 to 1.6
    * - gm/ID
-     - 16.99 /V
-     - 16.995 /V from one kit device (W 9.4, L 1, m 48) at 18 uA and the same
+     - 17.52 /V
+     - 17.517 /V from one kit device (W 9.4, L 1.5, m 64) at 18 uA and the same
        VSD, read from its own operating point
      - 15 %
 
