@@ -1,0 +1,334 @@
+#!/usr/bin/env tclsh
+set usage "usage: tclsh bench/two_states.tcl DECK"
+set states {p1 p2}
+set margin 0.5
+
+proc fail {message} {
+    puts "two_states: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {[catch {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+    } message]} {
+        fail "cannot read $path: $message"
+    }
+    return [string map [list \r ""] $text]
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# a finite number as ngspice prints it
+proc is_number {text} {
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] && abs($text) < 1e300}
+}
+
+# netlist lines with their continuations joined
+proc cards {text} {
+    regsub -all {\n[ \t]*\+} $text " " text
+    split $text \n
+}
+
+proc words {card} {
+    regexp -all -inline {\S+} [string tolower $card]
+}
+
+# the subcircuit of an instance card
+proc instance_cell {words} {
+    lindex [lmap word $words { expr {[string match *=* $word] ? [continue] : $word} }] end
+}
+
+# subcircuits and the ones each instantiates
+proc subcircuits {text} {
+    set cells {}
+    set current ""
+    foreach card [cards $text] {
+        set words [words $card]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                set current [lindex $words 1]
+                dict set cells $current {}
+            }
+            .ends { set current "" }
+            x* {
+                if {$current ne ""} { dict lappend cells $current [instance_cell $words] }
+            }
+        }
+    }
+    return $cells
+}
+
+# Rewrite xdut.xclock.slave as xdut.xclock_slave where the netlist's cell is flat,
+# as the sign-off does for its decks, since the extraction names inner nets by path.
+proc flatten {text instance} {
+    regsub -all {\W} $instance {\\&} quoted
+    set pattern "(?:^|\[^\\w.\])$quoted\\.((?:x\[\\w\\\[\\\]\]*\\.)+)"
+    set start 0
+    while {[regexp -nocase -indices -start $start $pattern $text -> path]} {
+        lassign $path first last
+        set text [string replace $text $first $last [string map {. _} [string range $text $first $last]]]
+        set start [expr {$last + 1}]
+    }
+    return $text
+}
+
+# name = number lines of a run
+proc printed {text state} {
+    set values {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*(?:(?:const|[a-z]+[0-9]+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$} $line -> name value rest]} {
+            continue
+        }
+        set name [string tolower $name]
+        regexp {^([^,]+),-?0\.0*e\+00$} $value -> value
+        if {![regexp {^(\s+\w+\s*=\s*\S+)*\s*$} $rest]} {
+            set value [string trim "$value$rest"]
+        }
+        if {[dict exists $values $name]} { fail "state $state printed $name twice" }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# arguments and environment
+if {[llength $argv] != 1} { fail $usage }
+set deck [file normalize [lindex $argv 0]]
+if {![file isfile $deck]} { fail "no deck $deck" }
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)] || $env($name) eq ""} { fail "$name is not set" }
+}
+set header [file normalize $env(SIGNOFF_HEADER)]
+set netlist [file normalize $env(SIGNOFF_NETLIST)]
+set work [file normalize $env(SIGNOFF_DIR)]
+foreach path [list $header $netlist] {
+    if {![file isfile $path]} { fail "no file $path" }
+}
+if {![file isdirectory $work]} { fail "SIGNOFF_DIR $work is no folder" }
+set ngspice [auto_execok ngspice]
+if {$ngspice eq ""} { fail "no ngspice on PATH" }
+
+# Copy the sign-off's start-up lines into each run folder, since ngspice reads
+# the .spiceinit there in place of the one in SPICE_USERINIT_DIR.
+set startup [list "set num_threads=1"]
+if {[info exists env(SPICE_USERINIT_DIR)] && $env(SPICE_USERINIT_DIR) ne ""} {
+    set path [file join $env(SPICE_USERINIT_DIR) .spiceinit]
+    if {![file isfile $path]} { fail "SPICE_USERINIT_DIR holds no .spiceinit ($path)" }
+    foreach line [split [read_text $path] \n] {
+        if {[string trim $line] eq "" || [string match -nocase *num_threads* $line]} continue
+        lappend startup $line
+    }
+}
+
+# deck, its states and rules
+set lines [split [string trimright [read_text $deck] \n] \n]
+set title [lindex $lines 0]
+if {[string trim $title] eq "" || [string match {\*@*} $title]} {
+    fail "the first line of $deck must be its title"
+}
+set body {}
+foreach line [lrange $lines 1 end] {
+    if {[regexp -nocase {^\s*\.end\s*$} $line]} break
+    lappend body $line
+}
+set cards {}
+set rules {}
+foreach line $body {
+    if {![string match {\*@*} $line]} continue
+    if {[regexp {^\*@state\s+(\S+)\s+(.*\S)\s*$} $line -> state card]} {
+        if {$state ni $states} { fail "$deck names a state $state, not p1 or p2" }
+        if {![regexp -nocase {^\.nodeset\s} $card]} { fail "the card of state $state is no .nodeset: $card" }
+        dict lappend cards $state $card
+    } elseif {[regexp {^\*@worst\s+(\S+)\s+(min|max)\s*$} $line -> name rule]} {
+        set name [string tolower $name]
+        if {$name eq "p1_minus_p2"} { fail "p1_minus_p2 takes no *@worst rule" }
+        if {[dict exists $rules $name]} { fail "$deck gives $name two *@worst rules" }
+        dict set rules $name $rule
+    } else {
+        fail "$deck line is garbled: $line"
+    }
+}
+foreach state $states {
+    set count [expr {[dict exists $cards $state] ? [llength [dict get $cards $state]] : 0}]
+    if {$count != 1} { fail "$deck holds $count *@state $state lines, exactly one expected" }
+    dict set cards $state [lindex [dict get $cards $state] 0]
+}
+
+# cards of the header, netlist and states; flat cells
+set owned {}
+foreach card [cards [read_text $header]] {
+    if {[regexp -nocase {^\s*\.param\s+(.*)$} $card -> assignments]} {
+        foreach {match name} [regexp -all -inline {([A-Za-z_]\w*)\s*=} $assignments] {
+            lappend owned [string tolower $name]
+        }
+    }
+}
+set cells [subcircuits [read_text $netlist]]
+set instances {}
+set control 0
+foreach card [cards [join $body \n]] {
+    set words [words $card]
+    set first [lindex $words 0]
+    if {$first eq ".control"} { set control 1 }
+    if {$first eq ".endc"} { set control 0 }
+    if {$control} continue
+    switch -glob -- $first {
+        .lib - .inc - .include {
+            fail "$deck includes $card, but the header and the netlist bring the models and cells"
+        }
+        .temp {
+            fail "$deck sets its own temperature ($card), but the header sets the corner's"
+        }
+        .option* {
+            if {[string match *seed* $card]} { fail "$deck sets its own seed ($card), but the header sets it" }
+        }
+        .param {
+            foreach {match name} [regexp -all -inline {([a-z_]\w*)\s*=} [string tolower $card]] {
+                if {$name in $owned} { fail "$deck sets $name ($card), which the header sets for the corner" }
+            }
+        }
+        .subckt {
+            if {[dict exists $cells [lindex $words 1]]} {
+                fail "$deck defines [lindex $words 1], which the netlist holds"
+            }
+        }
+        .nodeset - .ic {
+            fail "$deck holds $card, but only its *@state lines set the state"
+        }
+        x* {
+            set cell [instance_cell $words]
+            if {[dict exists $cells $cell]} {
+                set flat 1
+                foreach inner [dict get $cells $cell] {
+                    if {[dict exists $cells $inner]} { set flat 0 }
+                }
+                if {$flat} { lappend instances $first }
+            }
+        }
+    }
+}
+set body [join $body \n]
+foreach instance $instances {
+    set body [flatten $body $instance]
+    foreach state $states {
+        dict set cards $state [flatten [dict get $cards $state] $instance]
+    }
+}
+
+# lines that void a run
+set errors {
+    {(?i)^\s*(error|fatal)\M(?!\s*=)}
+    {(?i)simulation\(s\) aborted}
+    {(?i)interrupted due to error}
+    {(?i)timestep too small}
+    {(?i)no such command}
+    {(?i)is not a valid .* line, ignored}
+    {(?i)^\s*undefined parameter}
+    {(?i)unable to open}
+    {(?i)too (few|many) parameters for subcircuit}
+    {(?i)^\s*\.?meas(ure)?\s.*\sfailed!}
+}
+
+# one run in each state
+set start [pwd]
+foreach state $states {
+    set folder [file join $work $state]
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder .spiceinit] "[join $startup \n]\n"
+    write_text [file join $folder run.sp] [join [list $title \
+        ".include \"$header\"" ".include \"$netlist\"" $body [dict get $cards $state] .end] \n]\n
+
+    cd $folder
+    set status [catch {exec {*}$ngspice -b run.sp >run.log 2>run.err} message options]
+    cd $start
+    set log [file join $folder run.log]
+    if {$status && [lindex [dict get $options -errorcode] 0] ni {CHILDSTATUS CHILDKILLED}} {
+        fail "ngspice did not run in state $state: [lindex [split $message \n] 0]"
+    }
+    set output [read_text $log]
+    foreach line [split "[read_text [file join $folder run.err]]\n$output" \n] {
+        foreach pattern $errors {
+            if {[regexp $pattern $line]} {
+                fail "ngspice failed in state $state: [string trim $line] (log $log)"
+            }
+        }
+    }
+    if {$status} {
+        lassign [dict get $options -errorcode] kind process code
+        if {$kind eq "CHILDSTATUS"} {
+            fail "ngspice exited with status $code in state $state (log $log)"
+        }
+        fail "ngspice was killed by $code in state $state (log $log)"
+    }
+    set values($state) [printed $output $state]
+}
+
+# state of each run
+set problems {}
+foreach state $states sign {1 -1} {
+    if {![dict exists $values($state) p1_minus_p2]} {
+        lappend problems "state $state printed no p1_minus_p2"
+        continue
+    }
+    set difference [dict get $values($state) p1_minus_p2]
+    if {![is_number $difference]} {
+        lappend problems "state $state printed p1_minus_p2 as '$difference', no number"
+    } elseif {$sign * $difference <= $margin} {
+        lappend problems [format "state %s left v(p1) - v(p2) at %s V, not %s %+.1f V, so its .nodeset did not take" \
+            $state $difference [expr {$sign > 0 ? "above" : "below"}] [expr {$sign * $margin}]]
+    }
+}
+
+# figures of both runs
+set names {}
+foreach state $states {
+    foreach name [dict keys $values($state)] {
+        if {$name ne "p1_minus_p2" && $name ni $names} { lappend names $name }
+    }
+}
+foreach name $names {
+    if {![dict exists $rules $name]} { lappend problems "$name has no *@worst rule" }
+    foreach state $states {
+        if {![dict exists $values($state) $name]} {
+            lappend problems "$name is missing in state $state"
+        } elseif {![is_number [dict get $values($state) $name]]} {
+            lappend problems "$name in state $state reads '[dict get $values($state) $name]', no number"
+        }
+    }
+}
+set outputs [lmap state $states { string cat p1_minus_p2_ $state }]
+foreach name $names {
+    lappend outputs ${name}_p1 ${name}_p2 $name
+}
+foreach name [lsort -unique $outputs] {
+    if {[llength [lsearch -all -exact $outputs $name]] > 1} {
+        lappend problems "$name would be printed twice, as a figure and as a state's copy of another"
+    }
+}
+dict for {name rule} $rules {
+    if {$name ni $names} { lappend problems "the *@worst rule names $name, which neither state printed" }
+}
+if {[llength $problems]} {
+    foreach problem $problems { puts "two_states: $problem" }
+    exit 1
+}
+
+# Print the report only when it is complete. An error halfway must leave no figure behind.
+set report [lmap state $states { string cat "p1_minus_p2_$state = " [dict get $values($state) p1_minus_p2] }]
+foreach name $names {
+    set first [dict get $values(p1) $name]
+    set second [dict get $values(p2) $name]
+    set worse $first
+    if {[dict get $rules $name] eq "min" ? $second < $first : $second > $first} {
+        set worse $second
+    }
+    lappend report "${name}_p1 = $first" "${name}_p2 = $second" "$name = $worse"
+}
+puts [join $report \n]
