@@ -6,7 +6,7 @@ PRIMS := $(sort $(basename $(notdir $(wildcard cells/prims/*.params))))
 GDS := $(PRIMS:%=build/gds/%.gds)
 LIBRARY := $(wildcard lib/snofloor/*.tcl) cells/build.tcl
 
-.PHONY: all gds signoff test check-rings check-pair check-passives clean
+.PHONY: all gds netlists signoff test check-rings check-pair check-passives clean
 
 all: signoff
 
@@ -19,8 +19,14 @@ build/gds/%.gds: cells/prims/%.params $(LIBRARY)
 		|| { tail -20 build/gds/$*.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
-signoff: gds
+# typed-out schematics, which are committed beside their scripts
+netlists:
+	tclsh cells/ota/netlist.tcl
+	tclsh cells/prims/res_schematics.tcl
+
+signoff: gds netlists
 	signoff run signoff/prims.toml
+	signoff run signoff/ota.toml
 
 check-rings: gds
 	$(PYTHON_EXE) checks/guard_rings.py $(GDS)

@@ -139,9 +139,14 @@ foreach line [lrange $lines 1 end] {
 }
 set cards {}
 set rules {}
+set hold ""
 foreach line $body {
     if {![string match {\*@*} $line]} continue
-    if {[regexp {^\*@state\s+(\S+)\s+(.*\S)\s*$} $line -> state card]} {
+    if {[regexp {^\*@hold\s+(\S+)\s*$} $line -> hold]} {
+        if {![regexp -nocase {^[0-9.]+(e[-+]?[0-9]+|[kmg]|meg)?$} $hold]} {
+            fail "$deck holds its state nodes through '$hold', no resistance"
+        }
+    } elseif {[regexp {^\*@state\s+(\S+)\s+(.*\S)\s*$} $line -> state card]} {
         if {$state ni $states} { fail "$deck names a state $state, not p1 or p2" }
         if {![regexp -nocase {^\.nodeset\s} $card]} { fail "the card of state $state is no .nodeset: $card" }
         dict lappend cards $state $card
@@ -219,6 +224,26 @@ foreach instance $instances {
     foreach state $states {
         dict set cards $state [flatten [dict get $cards $state] $instance]
     }
+}
+
+# A deck with *@hold also ties every node of its .nodeset to the level given
+# there through the hold resistance. The operating point of a large block
+# may fall back to gmin or source stepping, which starts from zero and
+# forgets a .nodeset, while the tie holds on through every step and carries
+# no current once the latch sits at that level.
+foreach state $states {
+    set card [dict get $cards $state]
+    if {$hold ne ""} {
+        set ties {}
+        set index 0
+        foreach {match node level} [regexp -all -inline -nocase {v\(\s*([^)\s]+)\s*\)\s*=\s*(\S+)} $card] {
+            incr index
+            lappend ties "vhold$index hold$index 0 dc $level" "rhold$index $node hold$index $hold"
+        }
+        if {!$index} { fail "state $state has no v(node)=level in its .nodeset to hold" }
+        set card [join [concat [list $card] $ties] \n]
+    }
+    dict set cards $state $card
 }
 
 # lines that void a run

@@ -223,3 +223,22 @@ case two_states_deck_sets_supply {
     set deck [two_states_deck deck_sets_supply "vss vss 0 0" "vss vss 0 0\n.param vdd=1.8"]
     two_states_fails "*sets vdd (.param vdd=1.8), which the header sets for the corner*" [two_states $deck]
 }
+
+# nodes of the .nodeset held through a resistance as well
+case two_states_hold {
+    set deck [two_states_deck hold "*@worst gain_a_db min" "*@hold 10k\n*@worst gain_a_db min"]
+    set output [expect_pass {*}[two_states $deck]]
+    two_states_expect [two_states_figures $output] {gain_a_db p2 gain_b_db p1}
+    set handle [open [file join [file dirname $deck] run p1 run.sp]]
+    set text [read $handle]
+    close $handle
+    foreach line {{vhold1 hold1 0 dc {vdd}} {rhold1 xdut.xclock.slave hold1 10k} {vhold2 hold2 0 dc 0}
+            {rhold2 xdut.xclock.master hold2 10k}} {
+        if {[string first $line $text] < 0} { error "no line '$line' in the run deck of state p1" }
+    }
+}
+
+case two_states_hold_garbled {
+    set deck [two_states_deck hold_garbled "*@worst gain_a_db min" "*@hold ten\n*@worst gain_a_db min"]
+    two_states_fails "*holds its state nodes through 'ten', no resistance*" [two_states $deck]
+}
