@@ -6,7 +6,7 @@ PRIMS := $(sort $(basename $(notdir $(wildcard cells/prims/*.params))))
 GDS := $(PRIMS:%=build/gds/%.gds)
 LIBRARY := $(wildcard lib/snofloor/*.tcl) cells/build.tcl
 
-.PHONY: all gds netlists signoff test check-rings check-pair check-passives clean
+.PHONY: all gds netlists signoff test check-rings check-pair check-passives check-sizing clean
 
 all: signoff
 
@@ -23,6 +23,7 @@ build/gds/%.gds: cells/prims/%.params $(LIBRARY)
 netlists:
 	tclsh cells/ota/netlist.tcl
 	tclsh cells/prims/res_schematics.tcl
+	tclsh cells/ota/sizing.tcl
 
 signoff: gds netlists
 	signoff run signoff/prims.toml
@@ -44,3 +45,7 @@ check-pair:
 # the passive cells' capacitance, resistance and ratio sigma against hand figures
 check-passives:
 	tclsh checks/passives.tcl build/signoff/prims/spec/values.csv
+
+# the OTA's hand analysis against its schematic at tt
+check-sizing:
+	tclsh checks/sizing.tcl build/signoff/ota/spec/values.csv

@@ -34,3 +34,18 @@ case netlist_resistor_schematics_current {
         }
     }
 }
+
+case netlist_sizing_report_current {
+    global root build
+    set fresh [file join $build ota_sizing_fresh.rst]
+    expect_pass [info nameofexecutable] [file join $root cells ota sizing.tcl] -report $fresh
+    set texts {}
+    foreach path [list $fresh [file join $root doc ota_sizing.rst]] {
+        set handle [open $path]
+        lappend texts [read $handle]
+        close $handle
+    }
+    if {[lindex $texts 0] ne [lindex $texts 1]} {
+        error "doc/ota_sizing.rst differs from what cells/ota/sizing.tcl writes: run it and commit the result"
+    }
+}

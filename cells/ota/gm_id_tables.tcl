@@ -17,10 +17,11 @@ set lengths {
 }
 set width_um 10
 set vds 0.5
-set vgs_max 1.2
+set vgs_max(main) 1.2
+set vgs_max(bias) 1.8
 set vgs_step 0.01
-set gm_id_rows {}
-for {set value 5} {$value <= 25} {incr value} { lappend gm_id_rows $value }
+set gm_id_rows(main) {}
+for {set value 5} {$value <= 25} {incr value} { lappend gm_id_rows(main) $value }
 set noise_points 6
 set boltzmann 1.380649e-23
 set parallel 4
@@ -28,6 +29,25 @@ set columns {
     corner l_um gm_id(1/V) id_w(uA/um) vgs(V) vdsat(V) gds_id(1/V) gm_gds cgg_w(fF/um)
     sid_thermal_w(A^2/Hz/um) gamma sid_flicker_1hz_w(A^2/Hz/um) corner_hz
 }
+
+# for the hand analysis, the OTA's own devices at their finger widths and
+# lengths in design.tcl and a few drain and source-bulk voltages (tables/bias),
+# and its switches and the triode Rz at VDS = 0 (tables/triode)
+source [file join [file dirname [file normalize [info script]]] design.tcl]
+set gm_id_rows(bias) {}
+for {set value 2} {$value <= 25} {incr value} { lappend gm_id_rows(bias) $value }
+set bias_vds {0.25 0.5 0.9}
+# the NMOS cascodes and the upper Rz gate diode sit off the rail, at L 1
+set bias_vsb {nfet_01v8_lvt/1 {0 0.4 0.8}}
+set bias_columns {
+    corner vds(V) vsb(V) w_um l_um gm_id(1/V) id_w(uA/um) vgs(V) vdsat(V) gds_id(1/V) gm_gds cgg_w(fF/um)
+    cdd_w(fF/um) sid_thermal_w(A^2/Hz/um) gamma sid_flicker_1hz_w(A^2/Hz/um) corner_hz
+}
+set triode_vsb {0.3 0.6 0.9 1.2 1.5}
+set triode_vgs_min 0.4
+set triode_vgs_max 1.5
+set triode_vgs_step 0.02
+set triode_columns {corner vsb(V) w_um l_um vgs(V) gds_w(uS/um) cgg_w(fF/um) qch_w(fC/um)}
 
 proc write_text {path text} {
     if {[catch {
@@ -127,9 +147,93 @@ proc new_folder {path} {
     write_text [file join $path .spiceinit] "set num_threads=1\n"
 }
 
-# gm/ID sweep of every length of one device, gates tied
-proc sweep_deck {device corner settings lengths} {
-    global width_um vds vgs_max vgs_step
+# finger sizes of the OTA's devices of one flavour, saturated (kind bias) or in
+# triode (kind triode), from design.tcl
+proc design_sizes {device kind} {
+    global design cells
+    set sizes {}
+    if {$kind eq "bias"} {
+        dict for {name size} $design {
+            if {$name ne "rz"} { lappend sizes [list [dict get $size flavour] [dict get $size w] [dict get $size l]] }
+        }
+        set pair [dict get $cells pair]
+        set load [dict get $cells load]
+        lappend sizes [list [dict get $pair flavour] [dict get $pair w] [dict get $pair l]] \
+            [list [dict get $load flavour] [dict get $load w] [dict get $load l]] \
+            [list [dict get $load flavour] [dict get $load cascode_w] [dict get $load cascode_l]]
+    } else {
+        set rz [dict get $design rz]
+        lappend sizes [list [dict get $rz flavour] [dict get $rz w] [dict get $rz l]]
+        foreach name {ch1 ch2} {
+            set chopper [dict get $cells $name]
+            lappend sizes [list nfet_01v8_lvt [dict get $chopper nmos_w] [dict get $chopper nmos_l]] \
+                [list pfet_01v8_lvt [dict get $chopper pmos_w] [dict get $chopper pmos_l]]
+        }
+    }
+    set result {}
+    foreach size [lsort -unique $sizes] {
+        lassign $size flavour w l
+        if {$flavour eq $device} { lappend result [list $w $l] }
+    }
+    return $result
+}
+
+# the instances of one device: each a finger width and length, a drain voltage
+# and a source-bulk voltage, those of the main tables (kind main), of the bias
+# tables (kind bias) or of the triode tables (kind triode)
+proc device_instances {device kind} {
+    global lengths vds width_um bias_vds bias_vsb triode_vsb
+    set instances {}
+    if {$kind eq "main"} {
+        foreach length [dict get $lengths $device] {
+            lappend instances [dict create w $width_um l $length vds $vds vsb 0]
+        }
+        return $instances
+    }
+    set drains [expr {$kind eq "bias" ? $bias_vds : {0}}]
+    foreach size [design_sizes $device $kind] {
+        lassign $size w l
+        set bulks {0}
+        if {$kind eq "triode"} {
+            set bulks $triode_vsb
+        } elseif {[dict exists $bias_vsb $device/$l]} {
+            set bulks [dict get $bias_vsb $device/$l]
+        }
+        foreach drain $drains {
+            foreach bulk $bulks {
+                lappend instances [dict create w $w l $l vds $drain vsb $bulk]
+            }
+        }
+    }
+    return $instances
+}
+
+# run folder of one device, corner and kind of sweep
+proc sweep_folder {device corner kind} {
+    global sweep
+    file join $sweep ${device}_$corner[expr {$kind eq "main" ? "" : "_$kind"}]
+}
+
+proc instance_label {instance} {
+    set label "W [dict get $instance w] L [dict get $instance l]"
+    if {[dict get $instance vds] != 0} { append label ", VDS [dict get $instance vds] V" }
+    if {[dict get $instance vsb] != 0} { append label ", VSB [dict get $instance vsb] V" }
+    return $label
+}
+
+proc instance_size {instance} {
+    return "w=[dict get $instance w] l=[dict get $instance l] mult=1 m=1"
+}
+
+# the bulk of instance index: the rail, or a source below (NMOS) or above (PMOS) it
+proc bulk_lines {device index vsb} {
+    if {$vsb == 0} { return [list rail {}] }
+    return [list bulk$index [list "vbulk$index bulk$index rail [expr {-[polarity $device] * $vsb}]"]]
+}
+
+# gm/ID sweep of every instance of one device, gates tied
+proc sweep_deck {device corner settings instances vgs_max} {
+    global vgs_step
     set sign [polarity $device]
     set rail [expr {$sign > 0 ? 0 : [dict get $settings vdd]}]
     set lines [list "* gm/ID sweep of sky130_fd_pr__$device at $corner" \
@@ -138,11 +242,12 @@ proc sweep_deck {device corner settings lengths} {
     set saves {}
     set vectors {}
     set index 0
-    foreach length $lengths {
+    foreach instance $instances {
         incr index
-        lappend lines "xm$index drain$index gate rail rail sky130_fd_pr__$device w=$width_um l=$length mult=1 m=1" \
-            "vdrain$index drain$index rail [expr {$sign * $vds}]"
-        foreach name {gm id gds vdsat cgg} {
+        lassign [bulk_lines $device $index [dict get $instance vsb]] bulk extra
+        lappend lines "xm$index drain$index gate rail $bulk sky130_fd_pr__$device [instance_size $instance]" \
+            "vdrain$index drain$index rail [expr {$sign * [dict get $instance vds]}]" {*}$extra
+        foreach name {gm id gds vdsat cgg cdd} {
             lappend saves "[instance $device $index]\[$name\]"
             lappend vectors "let ${name}_$index = [instance $device $index]\[$name\]"
         }
@@ -154,26 +259,55 @@ proc sweep_deck {device corner settings lengths} {
     return [join $lines \n]\n
 }
 
-# drain noise at a few gate voltages of every length, one gate source for each
-proc noise_deck {device corner settings lengths voltages} {
-    global width_um vds
+# on-conductance, gate capacitance and channel charge at VDS = 0 over VGS
+proc triode_deck {device corner settings instances} {
+    global triode_vgs_max triode_vgs_step
+    set sign [polarity $device]
+    set rail [expr {$sign > 0 ? 0 : [dict get $settings vdd]}]
+    set lines [list "* triode sweep of sky130_fd_pr__$device at $corner" \
+        [kit_header [dict get $settings process] [dict get $settings temp]] \
+        "vrail rail 0 $rail" "vgate gate rail 0"]
+    set saves {}
+    set vectors {}
+    set index 0
+    foreach instance $instances {
+        incr index
+        lassign [bulk_lines $device $index [dict get $instance vsb]] bulk extra
+        lappend lines "xm$index drain$index gate rail $bulk sky130_fd_pr__$device [instance_size $instance]" \
+            "vdrain$index drain$index rail 0" {*}$extra
+        foreach name {gds cgg qd qs} {
+            lappend saves "[instance $device $index]\[$name\]"
+            lappend vectors "let ${name}_$index = [instance $device $index]\[$name\]"
+        }
+    }
+    lappend lines .control "set wr_vecnames" "set wr_singlescale" "option numdgt=12" \
+        "save [join $saves]" \
+        "dc vgate 0 [expr {$sign * $triode_vgs_max}] [expr {$sign * $triode_vgs_step}]" {*}$vectors \
+        "wrdata triode.txt [join [lmap line $vectors { lindex $line 1 }]]" .endc .end
+    return [join $lines \n]\n
+}
+
+# drain noise at a few gate voltages of every instance, one gate source for each
+proc noise_deck {device corner settings instances voltages} {
     set sign [polarity $device]
     set rail [expr {$sign > 0 ? 0 : [dict get $settings vdd]}]
     set lines [list "* drain noise of sky130_fd_pr__$device at $corner" \
         [kit_header [dict get $settings process] [dict get $settings temp]] "vrail rail 0 $rail"]
     set index 0
-    foreach length $lengths {
+    foreach instance $instances {
         incr index
-        lappend lines "xm$index drain$index gate$index rail rail sky130_fd_pr__$device w=$width_um l=$length mult=1 m=1" \
+        lassign [bulk_lines $device $index [dict get $instance vsb]] bulk extra
+        lappend lines "xm$index drain$index gate$index rail $bulk sky130_fd_pr__$device [instance_size $instance]" \
             "vgate$index gate$index rail dc 0 ac 1" \
             "vsense$index drain$index node$index 0" \
-            "vdrain$index node$index rail [expr {$sign * $vds}]" \
-            "hsense$index out$index 0 vsense$index 1"
+            "vdrain$index node$index rail [expr {$sign * [dict get $instance vds]}]" \
+            "hsense$index out$index 0 vsense$index 1" {*}$extra
     }
+    set count [llength $instances]
     lappend lines .control "set wr_vecnames" "set wr_singlescale" "option numdgt=12"
     for {set point 0} {$point < [llength [lindex $voltages 0]]} {incr point} {
         set vectors {}
-        for {set index 1} {$index <= [llength $lengths]} {incr index} {
+        for {set index 1} {$index <= $count} {incr index} {
             set vgs [lindex $voltages $index-1 $point]
             lappend lines [format "alter vgate$index dc = %.9f" [expr {$sign * $vgs}]]
             foreach name {gm id} {
@@ -181,13 +315,13 @@ proc noise_deck {device corner settings lengths voltages} {
             }
         }
         lappend lines op
-        for {set index 1} {$index <= [llength $lengths]} {incr index} {
+        for {set index 1} {$index <= $count} {incr index} {
             foreach name {gm id} {
                 lappend lines "let ${name}_$index = [instance $device $index]\[$name\]"
             }
         }
         lappend lines "wrdata op_$point.txt [join $vectors]"
-        for {set index 1} {$index <= [llength $lengths]} {incr index} {
+        for {set index 1} {$index <= $count} {incr index} {
             lappend lines "noise v(out$index) vgate$index dec 1 1e3 1e6" "setplot previous" \
                 "wrdata noise_${point}_$index.txt onoise_spectrum"
         }
@@ -198,8 +332,9 @@ proc noise_deck {device corner settings lengths voltages} {
 
 # ngspice runs, at most $parallel at a time
 # The kit's ss parameters take BSIM4's Eta0 below zero in some bins of nfet_01v8,
-# nfet_01v8_lvt and pfet_01v8, and ngspice warns on every load, so that one
-# warning is let through.
+# nfet_01v8_lvt and pfet_01v8, and its ff parameters take Pdibl2 below zero for
+# nfet_01v8_lvt at L 0.15. ngspice warns on every load, so those two warnings
+# are let through.
 proc run_decks {decks} {
     global pool parallel
     if {[auto_execok ngspice] eq ""} { fail "no ngspice on PATH" }
@@ -213,7 +348,8 @@ proc run_decks {decks} {
             if {[string match -nocase *error* $line]} {
                 fail "ngspice printed '[string trim $line]' (log $log)"
             }
-            if {[string match -nocase *warning* $line] && ![string match "Warning: Eta0 = * is negative." $line]} {
+            if {[string match -nocase *warning* $line] && ![string match "Warning: Eta0 = * is negative." $line]
+                    && ![string match "Warning: Pdibl2 = * is negative." $line]} {
                 fail "ngspice printed '[string trim $line]' (log $log)"
             }
         }
@@ -296,10 +432,11 @@ proc densities {path} {
 proc sweep_branch {data index label} {
     set points {}
     foreach vgs [dict get $data v-sweep] gm [dict get $data gm_$index] id [dict get $data id_$index] \
-            gds [dict get $data gds_$index] vdsat [dict get $data vdsat_$index] cgg [dict get $data cgg_$index] {
+            gds [dict get $data gds_$index] vdsat [dict get $data vdsat_$index] cgg [dict get $data cgg_$index] \
+            cdd [dict get $data cdd_$index] {
         set id [expr {abs($id)}]
         lappend points [dict create vgs [expr {abs($vgs)}] gm $gm id $id gds $gds \
-            vdsat [expr {abs($vdsat)}] cgg $cgg gm_id [expr {$id > 0 ? $gm / $id : 0.0}]]
+            vdsat [expr {abs($vdsat)}] cgg $cgg cdd [expr {abs($cdd)}] gm_id [expr {$id > 0 ? $gm / $id : 0.0}]]
     }
     set peak 0
     for {set index 1} {$index < [llength $points]} {incr index} {
@@ -337,7 +474,7 @@ proc at_gm_id {branch target} {
     set high [lindex $branch $index+1]
     set fraction [expr {([dict get $low gm_id] - $target) / ([dict get $low gm_id] - [dict get $high gm_id])}]
     set result [dict create gm_id $target crossings [llength $crossings]]
-    foreach key {vgs gds vdsat cgg} {
+    foreach key {vgs gds vdsat cgg cdd} {
         dict set result $key [expr {[dict get $low $key] + $fraction * ([dict get $high $key] - [dict get $low $key])}]
     }
     dict set result id [expr {exp(log([dict get $low id]) + $fraction * (log([dict get $high id]) - log([dict get $low id])))}]
@@ -433,130 +570,236 @@ set start [clock milliseconds]
 set sweep [file join $work sweep]
 file delete -force $sweep
 
-# gm/ID sweeps
+# gm/ID and triode sweeps
+# The bias instances run in decks of their own, since more devices in one deck
+# move the last digit of some figures of the main tables.
+set kinds {main bias}
 set decks {}
+foreach kind $kinds {
+    dict for {device device_lengths} $lengths {
+        set instances($device,$kind) [device_instances $device $kind]
+        if {![llength $instances($device,$kind)]} continue
+        dict for {corner settings} $corners {
+            set folder [sweep_folder $device $corner $kind]
+            new_folder $folder
+            write_text [file join $folder sweep.sp] \
+                [sweep_deck $device $corner $settings $instances($device,$kind) $vgs_max($kind)]
+            lappend decks [file join $folder sweep.sp]
+        }
+    }
+}
+set triode_devices {}
 dict for {device device_lengths} $lengths {
+    set instances($device,triode) [device_instances $device triode]
+    if {[llength $instances($device,triode)]} { lappend triode_devices $device }
+}
+foreach device $triode_devices {
     dict for {corner settings} $corners {
-        set folder [file join $sweep ${device}_$corner]
+        set folder [sweep_folder $device $corner triode]
         new_folder $folder
-        write_text [file join $folder sweep.sp] [sweep_deck $device $corner $settings $device_lengths]
-        lappend decks [file join $folder sweep.sp]
+        write_text [file join $folder triode.sp] [triode_deck $device $corner $settings $instances($device,triode)]
+        lappend decks [file join $folder triode.sp]
     }
 }
 run_decks $decks
 
 # table rows and noise points from the sweeps
 set decks {}
-set count [expr {round($vgs_max / $vgs_step) + 1}]
-dict for {device device_lengths} $lengths {
-    dict for {corner settings} $corners {
-        set folder [file join $sweep ${device}_$corner]
-        set names v-sweep
-        for {set index 1} {$index <= [llength $device_lengths]} {incr index} {
-            lappend names gm_$index id_$index gds_$index vdsat_$index cgg_$index
-        }
-        set data [read_columns [file join $folder sweep.txt] $names $count]
-        set points {}
-        set index 0
-        foreach length $device_lengths {
-            incr index
-            set label "$device at $corner, L $length"
-            set branch [sweep_branch $data $index $label]
-            set rows {}
-            foreach target $gm_id_rows {
-                set row [at_gm_id $branch $target]
-                if {$row eq ""} continue
-                lappend rows $row
-                if {[dict get $row crossings] > 1} {
-                    puts "$label: gm/ID $target /V is also reached at a lower VGS, the row holds the highest"
+foreach kind $kinds {
+    set count [expr {round($vgs_max($kind) / $vgs_step) + 1}]
+    dict for {device device_lengths} $lengths {
+        if {![llength $instances($device,$kind)]} continue
+        dict for {corner settings} $corners {
+            set folder [sweep_folder $device $corner $kind]
+            set names v-sweep
+            for {set index 1} {$index <= [llength $instances($device,$kind)]} {incr index} {
+                lappend names gm_$index id_$index gds_$index vdsat_$index cgg_$index cdd_$index
+            }
+            set data [read_columns [file join $folder sweep.txt] $names $count]
+            set points {}
+            set index 0
+            foreach instance $instances($device,$kind) {
+                incr index
+                set key $device,$corner,$kind,$index
+                set label "$device at $corner, [instance_label $instance]"
+                set branch [sweep_branch $data $index $label]
+                set rows {}
+                foreach target $gm_id_rows($kind) {
+                    set row [at_gm_id $branch $target]
+                    if {$row eq ""} continue
+                    lappend rows $row
+                    if {[dict get $row crossings] > 1} {
+                        puts "$label: gm/ID $target /V is also reached at a lower VGS, the row holds the highest"
+                    }
                 }
+                if {[llength $rows] < $noise_points} {
+                    fail "$label: [llength $rows] rows between gm/ID [lindex $gm_id_rows($kind) 0] and\
+                        [lindex $gm_id_rows($kind) end], at least $noise_points needed"
+                }
+                set voltages {}
+                set noise_rows($key) {}
+                for {set point 0} {$point < $noise_points} {incr point} {
+                    set row [expr {round(([llength $rows] - 1) * $point / ($noise_points - 1.0))}]
+                    lappend voltages [dict get [lindex $rows $row] vgs]
+                    lappend noise_rows($key) $row
+                }
+                lappend points $voltages
+                set table($key) $rows
             }
-            if {[llength $rows] < $noise_points} {
-                fail "$label: [llength $rows] rows between gm/ID 5 and 25, at least $noise_points needed"
-            }
-            set voltages {}
-            set noise_rows($device,$corner,$length) {}
-            for {set point 0} {$point < $noise_points} {incr point} {
-                set row [expr {round(([llength $rows] - 1) * $point / ($noise_points - 1.0))}]
-                lappend voltages [dict get [lindex $rows $row] vgs]
-                lappend noise_rows($device,$corner,$length) $row
-            }
-            lappend points $voltages
-            set table($device,$corner,$length) $rows
+            write_text [file join $folder noise.sp] [noise_deck $device $corner $settings $instances($device,$kind) $points]
+            lappend decks [file join $folder noise.sp]
         }
-        write_text [file join $folder noise.sp] [noise_deck $device $corner $settings $device_lengths $points]
-        lappend decks [file join $folder noise.sp]
     }
 }
 run_decks $decks
 
-# noise at the rows
+# noise at the rows, one formatted row for each table row of every instance
+foreach kind $kinds {
+    dict for {device device_lengths} $lengths {
+        if {![llength $instances($device,$kind)]} continue
+        dict for {corner settings} $corners {
+            set folder [sweep_folder $device $corner $kind]
+            set thermal_energy [expr {4 * $boltzmann * ([dict get $settings temp] + 273.15)}]
+            set biases {}
+            for {set point 0} {$point < $noise_points} {incr point} {
+                set names {}
+                for {set index 1} {$index <= [llength $instances($device,$kind)]} {incr index} {
+                    lappend names gm_$index id_$index
+                }
+                lappend biases [read_columns [file join $folder op_$point.txt] $names 1]
+            }
+            set index 0
+            foreach instance $instances($device,$kind) {
+                incr index
+                set key $device,$corner,$kind,$index
+                set label "$device at $corner, [instance_label $instance]"
+                set points {}
+                for {set point 0} {$point < $noise_points} {incr point} {
+                    set gm [dict get [lindex $biases $point] gm_$index]
+                    set id [expr {abs([dict get [lindex $biases $point] id_$index])}]
+                    lassign [densities [file join $folder noise_${point}_$index.txt]] low_density high_density
+                    set thermal [expr {$high_density ** 2}]
+                    set flicker [expr {1e3 * ($low_density ** 2 - $thermal)}]
+                    if {$gm <= 0 || $id <= 0 || $flicker <= 0} {
+                        fail "$label: gm, id or the 1 kHz flicker part not positive at noise point $point"
+                    }
+                    set row [lindex $noise_rows($key) $point]
+                    set target [dict get [lindex $table($key) $row] gm_id]
+                    if {abs($gm / $id - $target) > 0.02 * $target} {
+                        fail "$label: noise point $point came out at gm/ID [format %.3f [expr {$gm / $id}]] /V, $target /V expected"
+                    }
+                    lappend points [dict create gm_id [expr {$gm / $id}] \
+                        gamma [expr {$thermal / ($thermal_energy * $gm)}] flicker_gate [expr {$flicker / $gm ** 2}]]
+                }
+                set formatted {}
+                set width [dict get $instance w]
+                foreach row $table($key) {
+                    dict with row {
+                        set gm_total [expr {$gm_id * $id}]
+                        set gamma_row [noise_at $points $gm_id gamma]
+                        set sid_thermal [expr {$gamma_row * $thermal_energy * $gm_total}]
+                        set sid_flicker [expr {[noise_at $points $gm_id flicker_gate] * $gm_total ** 2}]
+                        if {$gamma_row <= 0 || $sid_flicker <= 0} { fail "$label: noise not positive at gm/ID $gm_id" }
+                        lappend formatted [dict create gm_id $gm_id \
+                            id_w [format %.5g [expr {1e6 * $id / $width}]] vgs [format %.4f $vgs] \
+                            vdsat [format %.4f $vdsat] gds_id [format %.5g [expr {$gds / $id}]] \
+                            gm_gds [format %.5g [expr {$gm_total / $gds}]] cgg_w [format %.5g [expr {1e15 * $cgg / $width}]] \
+                            cdd_w [format %.5g [expr {1e15 * $cdd / $width}]] \
+                            sid_thermal_w [format %.5g [expr {$sid_thermal / $width}]] gamma [format %.4f $gamma_row] \
+                            sid_flicker_1hz_w [format %.5g [expr {$sid_flicker / $width}]] \
+                            corner_hz [format %.5g [expr {$sid_flicker / $sid_thermal}]]]
+                    }
+                }
+                set formatted_rows($key) $formatted
+            }
+        }
+    }
+}
+
+# the main tables, whose rows and columns the tests hold
+set names {gm_id id_w vgs vdsat gds_id gm_gds cgg_w sid_thermal_w gamma sid_flicker_1hz_w corner_hz}
 dict for {device device_lengths} $lengths {
     set text "# generated by cells/ota/gm_id_tables.tcl, do not edit (sky130_fd_pr__$device, one finger of W $width_um um,\
         |VDS| $vds V, source and bulk on the rail, magnitudes per um of W, sid_thermal_w is all drain noise at 1 MHz,\
         the flicker is scaled from 1 kHz as 1/f)\n"
     append text [join $columns \t]\n
     dict for {corner settings} $corners {
-        set folder [file join $sweep ${device}_$corner]
-        set thermal_energy [expr {4 * $boltzmann * ([dict get $settings temp] + 273.15)}]
-        set biases {}
-        for {set point 0} {$point < $noise_points} {incr point} {
-            set names {}
-            for {set index 1} {$index <= [llength $device_lengths]} {incr index} { lappend names gm_$index id_$index }
-            lappend biases [read_columns [file join $folder op_$point.txt] $names 1]
-        }
         set index 0
         foreach length $device_lengths {
             incr index
-            set label "$device at $corner, L $length"
-            set points {}
-            for {set point 0} {$point < $noise_points} {incr point} {
-                set gm [dict get [lindex $biases $point] gm_$index]
-                set id [expr {abs([dict get [lindex $biases $point] id_$index])}]
-                lassign [densities [file join $folder noise_${point}_$index.txt]] low_density high_density
-                set thermal [expr {$high_density ** 2}]
-                set flicker [expr {1e3 * ($low_density ** 2 - $thermal)}]
-                if {$gm <= 0 || $id <= 0 || $flicker <= 0} {
-                    fail "$label: gm, id or the 1 kHz flicker part not positive at noise point $point"
-                }
-                set row [lindex $noise_rows($device,$corner,$length) $point]
-                set target [dict get [lindex $table($device,$corner,$length) $row] gm_id]
-                if {abs($gm / $id - $target) > 0.02 * $target} {
-                    fail "$label: noise point $point came out at gm/ID [format %.3f [expr {$gm / $id}]] /V, $target /V expected"
-                }
-                lappend points [dict create gm_id [expr {$gm / $id}] \
-                    gamma [expr {$thermal / ($thermal_energy * $gm)}] flicker_gate [expr {$flicker / $gm ** 2}]]
-            }
-            foreach row $table($device,$corner,$length) {
-                dict with row {
-                    set gm_total [expr {$gm_id * $id}]
-                    set gamma_row [noise_at $points $gm_id gamma]
-                    set sid_thermal [expr {$gamma_row * $thermal_energy * $gm_total}]
-                    set sid_flicker [expr {[noise_at $points $gm_id flicker_gate] * $gm_total ** 2}]
-                    if {$gamma_row <= 0 || $sid_flicker <= 0} { fail "$label: noise not positive at gm/ID $gm_id" }
-                    append text [join [list $corner $length $gm_id \
-                        [format %.5g [expr {1e6 * $id / $width_um}]] [format %.4f $vgs] [format %.4f $vdsat] \
-                        [format %.5g [expr {$gds / $id}]] [format %.5g [expr {$gm_total / $gds}]] \
-                        [format %.5g [expr {1e15 * $cgg / $width_um}]] \
-                        [format %.5g [expr {$sid_thermal / $width_um}]] [format %.4f $gamma_row] \
-                        [format %.5g [expr {$sid_flicker / $width_um}]] \
-                        [format %.5g [expr {$sid_flicker / $sid_thermal}]]] \t]\n
-                }
+            foreach row $formatted_rows($device,$corner,main,$index) {
+                append text [join [list $corner $length {*}[lmap name $names { dict get $row $name }]] \t]\n
             }
         }
     }
-    set tables($device) $text
+    dict set outputs $device.tsv $text
+}
+
+# the tables of the OTA's devices at their bias points
+set names {gm_id id_w vgs vdsat gds_id gm_gds cgg_w cdd_w sid_thermal_w gamma sid_flicker_1hz_w corner_hz}
+dict for {device device_lengths} $lengths {
+    if {![llength $instances($device,bias)]} continue
+    set text "# generated by cells/ota/gm_id_tables.tcl, do not edit (sky130_fd_pr__$device, one finger of each W and L\
+        of cells/ota/design.tcl, source on the rail, |VDS| and |VSB| as given, magnitudes per um of W, cdd_w is the\
+        drain capacitance without junctions (AD = 0 as in the schematic), sid_thermal_w is all drain noise at 1 MHz,\
+        the flicker is scaled from 1 kHz as 1/f)\n"
+    append text [join $bias_columns \t]\n
+    dict for {corner settings} $corners {
+        set index 0
+        foreach instance $instances($device,bias) {
+            incr index
+            foreach row $formatted_rows($device,$corner,bias,$index) {
+                append text [join [list $corner {*}[lmap name {vds vsb w l} { dict get $instance $name }] \
+                    {*}[lmap name $names { dict get $row $name }]] \t]\n
+            }
+        }
+    }
+    dict set outputs bias/$device.tsv $text
+}
+
+# the triode tables
+set count [expr {round($triode_vgs_max / $triode_vgs_step) + 1}]
+foreach device $triode_devices {
+    set text "# generated by cells/ota/gm_id_tables.tcl, do not edit (sky130_fd_pr__$device, one finger of each W and L\
+        of Rz and the choppers in cells/ota/design.tcl, source and drain on the rail, |VSB| as given, magnitudes per um\
+        of W, qch_w is the magnitude of the BSIM4 drain and source charges together)\n"
+    append text [join $triode_columns \t]\n
+    dict for {corner settings} $corners {
+        set path [file join [sweep_folder $device $corner triode] triode.txt]
+        set names v-sweep
+        for {set index 1} {$index <= [llength $instances($device,triode)]} {incr index} {
+            lappend names gds_$index cgg_$index qd_$index qs_$index
+        }
+        set data [read_columns $path $names $count]
+        set index 0
+        foreach instance $instances($device,triode) {
+            incr index
+            set width [dict get $instance w]
+            foreach vgs [dict get $data v-sweep] gds [dict get $data gds_$index] cgg [dict get $data cgg_$index] \
+                    qd [dict get $data qd_$index] qs [dict get $data qs_$index] {
+                set vgs [expr {abs($vgs)}]
+                if {$vgs < $triode_vgs_min - 1e-9} continue
+                if {$gds <= 0 || $cgg <= 0} {
+                    fail "$device at $corner, [instance_label $instance]: gds or cgg not positive at VGS $vgs V"
+                }
+                append text [join [list $corner {*}[lmap name {vsb w l} { dict get $instance $name }] [format %.2f $vgs] \
+                    [format %.5g [expr {1e6 * $gds / $width}]] [format %.5g [expr {1e15 * $cgg / $width}]] \
+                    [format %.5g [expr {1e15 * abs($qd + $qs) / $width}]]] \t]\n
+            }
+        }
+    }
+    dict set outputs triode/$device.tsv $text
 }
 
 # tables, each written whole after every run has passed
 set folder [file join $root cells ota tables]
-file mkdir $folder
-foreach device [dict keys $lengths] {
-    write_text [file join $folder $device.tsv.new] $tables($device)
+foreach name [dict keys $outputs] {
+    file mkdir [file dirname [file join $folder $name]]
+    write_text [file join $folder $name.new] [dict get $outputs $name]
 }
-foreach device [dict keys $lengths] {
-    file rename -force [file join $folder $device.tsv.new] [file join $folder $device.tsv]
-    puts "wrote cells/ota/tables/$device.tsv ([expr {[llength [split [string trim $tables($device)] \n]] - 2}] rows)"
+foreach name [dict keys $outputs] {
+    file rename -force [file join $folder $name.new] [file join $folder $name]
+    puts "wrote cells/ota/tables/$name ([expr {[llength [split [string trim [dict get $outputs $name]] \n]] - 2}] rows)"
 }
-puts [format "gm_id_tables: %d runs in %.1f s" [expr {2 * [dict size $lengths] * [dict size $corners]}] \
+puts [format "gm_id_tables: %d runs in %.1f s" [llength [glob -directory $sweep */*.sp]] \
     [expr {([clock milliseconds] - $start) / 1000.0}]]
