@@ -281,8 +281,8 @@ row of the clock driver too.
        phase widths do not follow the input duty cycle. The static benches
        set the divider state by nodeset. The offset bench runs with a 45 %
        duty clock.
-     - ``offset`` with a 45 % duty clock, and ``ota:case:clock_duty`` in
-       ``signoff/pending`` until built
+     - ``offset`` with a 45 % duty clock, and the reason of
+       ``ota:spec:offset_chopped`` in ``signoff/pending`` until built
      - primitives, chopped benches
    * - R2
      - The offset row is measured with matched 99 ohm sources, which a bridge
@@ -296,8 +296,8 @@ row of the clock driver too.
        largest mismatch between the source resistances at ``inp`` and
        ``inn``. The offset bench runs at that mismatch in both directions,
        and the 30 uV limit stays.
-     - ``offset`` at the stated mismatch in both directions, and
-       ``ota:case:source_mismatch`` in ``signoff/pending`` until built
+     - ``offset`` at the stated mismatch in both directions, and the reason
+       of ``ota:spec:offset_chopped`` in ``signoff/pending`` until built
      - chopped benches
    * - R3
      - The static benches print figures for both clock states, but each
@@ -311,9 +311,10 @@ row of the clock driver too.
        locked name (the least gain, UGB, phase margin and polarity, the
        greatest noise) and fail when either state's figure is missing. The
        figures of each state go under other names.
-     - ``loop`` and ``noise`` at five corners, and
-       ``ota:case:clock_states`` in ``signoff/pending`` until built
-     - OTA design
+     - ``loop``, ``noise`` and ``current`` at five corners in both states
+       through ``bench/two_states.tcl``, and ``tests/ota_states.test.tcl``
+       (closed, see `Coverage by the OTA schematic`_)
+     - in place
 
 Findings while building the first cells
 ---------------------------------------
@@ -512,6 +513,82 @@ characterised.
      - ``tests/run.tcl``
      - in place
 
+Coverage by the OTA schematic
+-----------------------------
+
+The OTA now exists as a schematic (``cells/ota/ota.spice``) with its hand
+analysis (``doc/ota_sizing.rst``, from ``cells/ota/sizing.tcl``) and its static
+benches in both divider states under ``signoff/ota.toml``. The runs below are
+``signoff run signoff/ota.toml`` and ``make check-sizing`` in ``.ci/run`` on a
+clean clone of commit 9a9b6b9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Finding
+     - Run that covers it now
+     - What it shows
+   * - 1, 3, 4, 11
+     - The headroom table of ``doc/ota_sizing.rst`` at five corners
+     - Every device keeps 50 mV over its Vdsat at every corner after the
+       tail was widened to 16 fingers (it missed by 15 mV at ss_cold_lv with
+       8). vbpc stays from 0.51 V to 0.62 V.
+   * - 3, 11
+     - The A1 and imbalance lines of ``doc/ota_sizing.rst``, the row
+       ``loop_a1``, and ``checks/sizing.tcl``
+     - abs(V(b) - V(a)) is at most 18 mV. A1 is 55.8 dB (ff_hot_lv) to
+       68.0 dB, short of the 75 dB that the offset budget takes, so finding
+       11 stays open for the chopped benches, where the offset row judges it.
+   * - 4
+     - The CH1 lines of ``doc/ota_sizing.rst``, ``noise_white`` and
+       ``phase_margin`` at ss_cold_lv
+     - 893 ohm at ss_cold_lv and a switch pole 8.6 times the UGB there, by
+       hand; 11.6 nV/rtHz and 69.8 degrees simulated.
+   * - 7
+     - The phase margin line of ``doc/ota_sizing.rst`` and ``phase_margin``
+       at five corners
+     - 63.3 degrees (ff_hot_lv) to 72.8 degrees with the tracking Rz.
+   * - 8
+     - The noise table of ``doc/ota_sizing.rst`` and ``noise_white``;
+       ``checks/sizing.tcl`` at tt
+     - 17.1 nV/rtHz at the hot corners against 20; the hand figure is within
+       1 % of ``.noise`` at tt.
+   * - 15, R3
+     - ``loop``, ``noise`` and ``current`` through ``bench/two_states.tcl``
+       and ``tests/ota_states.test.tcl``
+     - Both states take at every corner, each row reads the worse state, and
+       a ``.nodeset`` on the transparent latch fails the bench. R3 is closed.
+   * - 17
+     - The CH1 charge line of ``doc/ota_sizing.rst``
+     - An estimated 6.7 fC per edge at ff_hot_lv against 9.6 fC; the
+       chopper's own input-bias bench follows with its cell.
+
+One more case came up while the benches were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 29 14 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Added by
+   * - B15
+     - The operating point of the whole OTA does not converge directly, and
+       ngspice's gmin and source stepping start from zero and drop every
+       ``.nodeset``. Both runs of each static bench came out in state p2 at
+       every corner, and the runner failed them.
+     - high
+     - Each node of a state's ``.nodeset`` is also tied to its level through
+       10 kohm (``*@hold`` in the deck), which holds through every stepping
+       and carries no current at the solution. The ``.nodeset`` also covers
+       both NOR outputs of the clock driver.
+     - ``tests/ota_states.test.tcl``, ``two_states_hold``
+     - in place
+
 Tests and runs in place
 -----------------------
 
@@ -522,9 +599,11 @@ The repository holds the generators ``guard_ring``, ``mos_array`` and
 ``tests/guard_rings.test.tcl``) and the faults ``opened_ring`` and
 ``untied_ring``, and the passive cells ``cap_miller``, ``cap_ratio``,
 ``res_ratio39`` and ``res_unit`` with their characterisation and
-``checks/passives.tcl``. Of the tests and runs in the tables, those of finding
-9, of B1 to B3 and of B5 to B14 exist now. Nothing of
-the OTA is built yet, and the rest are added by three later parts of the
+``checks/passives.tcl``, and the OTA's schematic with its hand analysis, the
+sizing check and the static benches in both divider states (see `Coverage by
+the OTA schematic`_). Of the tests and runs in the tables, those of findings
+1, 3, 4, 7, 8, 9, 15 and 17, of R3, of B1 to B3 and of B5 to B15 exist now.
+The OTA has no layout yet, and the rest are added by later parts of the
 project.
 
 .. list-table::

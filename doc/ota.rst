@@ -1,0 +1,269 @@
+Chopper OTA
+===========
+
+The OTA is the plan's two-stage design with chopping around the first stage:
+a PMOS input pair near gm/ID 17 with PMOS cascodes, a cascoded NMOS load of
+long L, a second stage of M6 and M7, and Miller compensation through a
+tracking Rz. Its schematic ``cells/ota/ota.spice`` is typed out by
+``cells/ota/netlist.tcl`` from the sizes in ``cells/ota/design.tcl``, and the
+pair, the load, the three choppers, the clock driver and both capacitors are
+subcircuits of the primitives in ``cells/prims``. The layout does not exist
+yet, so every row of ``signoff/ota.toml`` is held on the schematic.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Description
+   * - ``inp``, ``inn``
+     - inputs, common mode VDD/2
+   * - ``out``
+     - output, 10 pF load
+   * - ``ibias``
+     - 5 uA reference current sunk by the block
+   * - ``clk``
+     - clock at 2 fch (200 kHz for fch = 100 kHz), divided by two inside
+   * - ``vdd``, ``vss``
+     - supply, 1.62 V to 1.98 V, and ground
+
+Design
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Cell or flavour
+     - Size (W of a finger, L, fingers)
+     - Role
+   * - MB1, MB2
+     - ``nfet_01v8``
+     - 2, 4, 1 each
+     - diode on ``ibias`` and its 5 uA mirror into MB3
+   * - MB3, MB4, MB6
+     - ``pfet_01v8``
+     - 7.25, 1, 2 each
+     - ``vbp`` diode, and 5 uA into the ``vbnc`` diode and the Rz gate stack
+   * - MB5
+     - ``nfet_01v8_lvt``
+     - 2, 6, 1
+     - ``vbnc`` diode
+   * - MZA, MZB
+     - ``nfet_01v8_lvt``
+     - 1, 1, 1 and 2.67, 1, 1
+     - stacked diodes that set the gate of Rz; MZB runs at the current
+       density of M6
+   * - divider
+     - ``sky130_fd_pr__res_xhigh_po_0p69``
+     - 22 and 10 units of l 4
+     - ``vbpc`` at 10/32 of VDD (0.51 V to 0.62 V)
+   * - M5
+     - ``pfet_01v8``
+     - 7.25, 1, 16
+     - tail, 39 uA at tt
+   * - M1, M2
+     - ``pair_ota``
+     - 9.4, 1.5, 64 each
+     - input pair, 19 uA a side
+   * - M1c, M2c
+     - ``pfet_01v8_lvt``
+     - 10, 1, 10 each
+     - PMOS cascodes, gate ``vbpc``, each in an n-well of its own on its
+       source
+   * - M3, M4, M3c, M4c
+     - ``mirror_ota``
+     - 6, 4, 4 and 10, 1, 4 each
+     - cascoded NMOS load, gates of M3 and M4 on node ``a``
+   * - CH1
+     - ``chopper_in``
+     - NMOS 10/0.15, PMOS 20/0.35
+     - input chopper, straight on phase 1
+   * - CH2, CH3
+     - ``chopper_out``
+     - NMOS 2/0.15, PMOS 4/0.35
+     - demodulator (crossed on phase 1) and load chopper
+   * - M6
+     - ``nfet_01v8_lvt``
+     - 10, 1, 4
+     - second stage, gate on node ``b``
+   * - M7
+     - ``pfet_01v8``
+     - 10, 1, 22
+     - second-stage current source, 76 uA at tt
+   * - Rz
+     - ``nfet_01v8_lvt``
+     - 5, 1, 1
+     - triode resistor from ``z`` to ``b``
+   * - Cc, the ``vbp`` filter
+     - ``cap_miller``
+     - 24 units of 10 x 10 each
+     - Miller capacitor from ``z`` to ``out``, and the filter on ``vbp``
+   * - clock
+     - ``clock_driver``
+     - 50 fingers
+     - divide-by-two and the non-overlapping phases ``p1 p1b p2 p2b``
+
+The gate of Rz sits one diode above a diode at the current density of M6, so
+the gate drive of Rz follows VGS6 and Rz follows 1/gm6 over the process and
+the supply. In an earlier design run (pair at L 2, M6 of 4 fingers), Rz with
+its gate on VDD gave a phase margin from 48.6 degrees at ff_cold_hv to 74.5
+degrees at ss_hot_lv, against 63 degrees to 73 degrees now. M6 has the current density of the load
+at L 1, which holds abs(V(b) - V(a)) under 20 mV at every corner. The tail is
+drawn with 16 fingers so that its Vdsat stays near 0.09 V at ss_cold_lv,
+where the pair's VSG leaves it about 0.15 V. The cascodes sit in wells on
+their sources, which lowers their VSG and leaves the pair 0.25 V to 0.3 V of
+VSD.
+
+The block holds 338 MOS fingers, 98 MIM units and 32 resistor units in its
+flattened schematic.
+
+Clock and divider states
+------------------------
+
+``clock_driver`` is a static master-slave flip-flop of transmission gates and
+inverters that toggles on each rising edge of ``clk``, followed by a
+cross-coupled NOR pair with a long-L delay into a small MIM in each arm and
+equal buffers for the four rails. With ``clk`` held low the master latch is
+transparent and equal to the slave, and the state is set on both latches and
+on both NOR outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - ``.nodeset`` (``clk`` at 0 V)
+   * - p1 (p1 high)
+     - ``xclock.master``, ``xclock.slave``, ``xclock.nor1`` at VDD,
+       ``xclock.nor2`` at 0
+   * - p2 (p2 high)
+     - ``xclock.master``, ``xclock.slave``, ``xclock.nor1`` at 0,
+       ``xclock.nor2`` at VDD
+
+The operating point of the whole OTA does not converge directly, and ngspice's
+gmin and source stepping start again from zero and drop every ``.nodeset``, so
+both states came out as p2 at every corner. The benches therefore also tie each
+node of the ``.nodeset`` to its level through 10 kohm (``*@hold 10k``). The ties
+carry no current once the latches sit at those levels. A tie on the
+transparent master alone still leaves both runs in one state at tt, which
+``tests/ota_states.test.tcl`` shows.
+
+A designer's deck, ``bench/clock_driver_tran.sp``, drove the clock driver
+alone at 200 kHz into the gates of one ``chopper_in`` and two ``chopper_out``.
+It ran outside CI at the five corners on the schematic of commit 1ff423f and
+gave a non-overlap gap of 1.68 ns (ff_cold_hv) to 5.77 ns (ss_hot_lv), edges of
+0.073 ns to 0.139 ns, skew of at most 0.121 ns and a phase balance of at most
+0.198 ns, with 10 toggles of ``p1`` in 20 periods at every corner and the same
+figures at 40 % and 60 % duty at tt. The sign-off rows of the clock driver come
+with its own cell.
+
+Benches
+-------
+
+The static benches are plain decks run by ``bench/two_states.tcl``, once in
+each divider state. Each prints its figures under the state's name
+(``pm_deg_p1``, ``pm_deg_p2``) and the worse under the name that a row reads,
+and fails unless state p1 reads v(p1) - v(p2) above 0.5 V and state p2 below
+-0.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - Set-up
+     - Prints
+   * - ``loop``
+     - ``bench/ota_loop.sp``
+     - unity feedback broken at ``out`` by a voltage and a current injection,
+       10 pF load; T = (Tv Ti - 1)/(Tv + Ti + 2)
+     - ``dc_gain_db`` at 10 Hz, ``ugb_mhz``, ``pm_deg``, ``polarity``,
+       ``a1_db`` (v(b)/v(inn) at 10 Hz)
+   * - ``noise``
+     - ``bench/ota_noise.sp``
+     - unity follower, ``.noise`` from 1 Hz to 100 MHz
+     - ``vn_1mhz_nv``, ``corner_khz`` (where the density squared is twice
+       its value at 1 MHz)
+   * - ``current``
+     - ``bench/ota_current.sp``
+     - operating point of the unity follower
+     - ``idd_ua``, all current from ``vdd`` with the reference
+
+``tests/loop_probe.test.tcl`` runs the same probe on a loop of known gain (a
+transconductor into 1 Mohm and 1 pF, a buffer with 1 kohm out into 11 pF) and
+holds its magnitude and phase at 10 Hz and 10 MHz to the hand figures.
+
+Results on the schematic
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Range over the corners
+   * - ``dc_gain`` (dB)
+     - at least 70
+     - 94.0
+     - ff_hot_lv
+     - 94.0 to 106.8
+   * - ``ugb`` (MHz)
+     - at least 5
+     - 10.28
+     - ss_hot_lv
+     - 10.28 to 13.67
+   * - ``phase_margin`` (deg)
+     - at least 55
+     - 63.3
+     - ff_hot_lv
+     - 63.3 to 72.8
+   * - ``noise_white`` (nV/rtHz)
+     - at most 20
+     - 17.09
+     - ff_hot_lv
+     - 10.80 to 17.09
+   * - ``supply_current`` (uA)
+     - at most 150
+     - 139.2
+     - ff_hot_lv
+     - 130.8 to 139.2
+   * - ``loop_polarity``
+     - at least 1
+     - 1
+     - every corner
+     - 1
+   * - ``loop_a1`` (dB)
+     - printed
+     - 55.8
+     - ff_hot_lv
+     - 55.8 to 68.0
+
+The figures come from ``signoff run signoff/ota.toml`` in ``.ci/run`` on a
+clean clone of commit 9a9b6b9. Both divider states gave the same figures to
+four digits at every corner, as the symmetric legs should. The flicker corner
+of the static chopper's input noise was 5.8 kHz to 10.0 kHz.
+
+The hand analysis (``doc/ota_sizing.rst``) gives every budget at every corner,
+and ``checks/sizing.tcl`` (``make check-sizing``) holds it to the schematic at
+tt within 30 %. On commit 9a9b6b9 the pair and load currents and gm agreed
+within 0.5 %, A1 within 9 % as a ratio, the GBW within 5 % of the UGB, the
+noise within 1 % and the supply current within 0.1 %.
+
+Open items
+----------
+
+A1 reaches 55.8 dB to 68.0 dB, short of the 75 dB that the offset budget
+takes, lowest at the hot corners, where the pair, the PMOS cascodes and the
+NMOS cascodes all lose gm/gds. In an earlier design run, PMOS cascodes at L 2
+raised A1 by 2.5 dB at tt and not at ff_hot_lv, and took the phase margin
+there to 54.3 degrees. By hand, the chopped offset then reaches 36 uV at ff_hot_lv
+against the 30 uV limit, mostly from abs(V(b) - V(a)) over A1. The offset
+bench, which judges it, comes with the chopped benches; until then the row
+``offset_chopped`` stands open.
+
+The layout does not exist yet, so every row stands open for its layout item,
+and the crossings outside CI have not been run for the OTA.
