@@ -32,16 +32,6 @@ set op_figures {
     m4_gm load_gm_us uS "load M4 gm"
 }
 
-proc write_text {path text} {
-    if {[catch {
-        set handle [open $path w]
-        puts -nonewline $handle $text
-        close $handle
-    } message]} {
-        fail "cannot write $path: $message"
-    }
-}
-
 # name = number lines, every non-empty line of them
 proc figure_lines {text source} {
     set figures {}
@@ -68,57 +58,6 @@ proc hand_figures {} {
         fail "the hand analysis failed: [lindex [split [string trim $output] \n] end]"
     }
     return [figure_lines $output "the hand analysis"]
-}
-
-# kit header of one corner, as signoff writes it
-proc kit_header {settings} {
-    global env
-    set pdk [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne "" ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set combined [file join $pdk sky130A libs.tech combined]
-    set process [dict get $settings process]
-    set passives {nom typical high high low low}
-    set res [dict get $settings res]
-    set cap [dict get $settings cap]
-    set files {}
-    foreach name [list parameters_fet_$process parameters_res_$res parameters_cap_$cap models_global \
-            models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        lappend files [file join $combined continuous $name.spice]
-    }
-    lappend files [file join $combined corners $process.spice] [file join $combined corners $process specialized_cells.spice]
-    set rescap res_[dict get $passives $res]__cap_[dict get $passives $cap]
-    lappend files [file join $combined rescap $rescap.spice] [file join $combined rescap ${rescap}__lin.spice]
-    set lines [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
-        ".param process_mc_factor=1" ".param mismatch_factor=1"]
-    foreach path $files {
-        if {![file isfile $path]} { fail "no model file $path" }
-        lappend lines ".include $path"
-    }
-    lappend lines ".option seed=1" ".temp [dict get $settings temp]" ".param vdd=[dict get $settings vdd]"
-    return $lines
-}
-
-# the tt corner of the locked limits
-proc tt_corner {path} {
-    if {![file isfile $path]} { fail "no limits file $path" }
-    set corner ""
-    set inside 0
-    foreach line [split [read_text $path] \n] {
-        set line [string trim $line]
-        if {$line eq {[[corner]]}} {
-            if {[dict exists $corner name] && [dict get $corner name] eq "tt"} break
-            set corner {res nom cap nom}
-            set inside 1
-            continue
-        }
-        if {[string index $line 0] eq "\["} { set inside 0 }
-        if {!$inside || ![regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} continue
-        dict set corner $key $value
-    }
-    if {![dict exists $corner name] || [dict get $corner name] ne "tt"} { fail "$path holds no corner tt" }
-    foreach key {process vdd temp} {
-        if {![dict exists $corner $key]} { fail "$path gives corner tt no $key" }
-    }
-    return $corner
 }
 
 # the schematic: ota.spice and the netlist of every cell it places, in cells/prims
@@ -189,7 +128,7 @@ proc run_op {work} {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} break
         lappend body $line
     }
-    set run [list [lindex $lines 0] {*}[kit_header [tt_corner [file join $root signoff ota.limits.toml]]]]
+    set run [list [lindex $lines 0] {*}[kit_header [dict get [read_corners [file join $root signoff ota.limits.toml]] tt]]]
     foreach path [schematic_files] { lappend run ".include $path" }
     lappend run {*}$body
     set card [state_card]

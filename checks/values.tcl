@@ -93,3 +93,81 @@ proc read_params {path} {
     }
     return $text
 }
+
+proc write_text {path text} {
+    if {[catch {
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+    } message]} {
+        fail "cannot write $path: $message"
+    }
+}
+
+# corners
+proc read_corners {path} {
+    if {![file isfile $path]} { fail "no limits file $path" }
+    set corners {}
+    set current ""
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {$line eq {[[corner]]}} {
+            set current [llength $corners]
+            lappend corners {res nom cap nom}
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            set current ""
+            continue
+        }
+        if {$current eq ""} continue
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key text]} { fail "$path line $number is garbled: $line" }
+        regexp {^"(.*)"$} $text -> text
+        lset corners $current [dict replace [lindex $corners $current] $key $text]
+    }
+    set result {}
+    foreach corner $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} { fail "$path has a corner without $key" }
+        }
+        foreach key {vdd temp res cap} {
+            set text [dict get $corner $key]
+            if {$key in {vdd temp} ? ![is_number $text] : $text ni {nom high low}} {
+                fail "$path gives corner [dict get $corner name] the $key '$text'"
+            }
+        }
+        dict set result [dict get $corner name] $corner
+    }
+    if {![dict size $result]} { fail "$path holds no \[\[corner\]\]" }
+    return $result
+}
+
+# kit header of one corner, as signoff writes it
+proc kit_header {settings} {
+    global env
+    set pdk [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne "" ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set combined [file join $pdk sky130A libs.tech combined]
+    set process [dict get $settings process]
+    set passives {nom typical high high low low}
+    set res [dict get $settings res]
+    set cap [dict get $settings cap]
+    set files {}
+    foreach name [list parameters_fet_$process parameters_res_$res parameters_cap_$cap models_global \
+            models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend files [file join $combined continuous $name.spice]
+    }
+    lappend files [file join $combined corners $process.spice] [file join $combined corners $process specialized_cells.spice]
+    set rescap res_[dict get $passives $res]__cap_[dict get $passives $cap]
+    lappend files [file join $combined rescap $rescap.spice] [file join $combined rescap ${rescap}__lin.spice]
+    set lines [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    foreach path $files {
+        if {![file isfile $path]} { fail "no model file $path" }
+        lappend lines ".include $path"
+    }
+    lappend lines ".option seed=1" ".temp [dict get $settings temp]" ".param vdd=[dict get $settings vdd]"
+    return $lines
+}

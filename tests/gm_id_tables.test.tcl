@@ -163,13 +163,16 @@ case gm_id_tables_kit_error {
     set kit [file join $gm_id_tables_work empty_kit]
     set combined [file join $kit sky130A libs.tech combined]
     file delete -force $kit
-    file mkdir [file join $combined continuous] [file join $combined corners tt]
+    file mkdir [file join $combined continuous] [file join $combined corners tt] [file join $combined rescap]
     foreach name {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
             models_bjt models_diodes models_resistors models_capacitors} {
         close [open [file join $combined continuous $name.spice] w]
     }
     close [open [file join $combined corners tt.spice] w]
     close [open [file join $combined corners tt specialized_cells.spice] w]
+    foreach name {res_typical__cap_typical res_typical__cap_typical__lin} {
+        close [open [file join $combined rescap $name.spice] w]
+    }
     expect_fail "*ngspice failed*unknown subckt*" env PDK_ROOT=$kit \
         [info nameofexecutable] $gm_id_tables_script -work $gm_id_tables_work -point nfet_01v8 tt 6 4 18 0.5
 }

@@ -1,4 +1,4 @@
-# The loop bench's two injections on a loop whose gain is known by hand:
+# The loop bench's two injections on a loop whose gain is known in closed form:
 # T = gm R/(1 + s R C) over (1 + s Rout (CL + Cin)), since the probe puts the
 # input's capacitance in parallel with the load.
 proc loop_probe_hand {frequency} {
@@ -30,10 +30,10 @@ case loop_probe_known_loop {
     foreach frequency {10 10e6} suffix {10hz 10mhz} {
         lassign [loop_probe_hand $frequency] magnitude phase
         if {abs($read(magnitude_$suffix) / $magnitude - 1) > 1e-3} {
-            error "|T| at $suffix read $read(magnitude_$suffix), $magnitude by hand"
+            error "|T| at $suffix read $read(magnitude_$suffix), $magnitude in closed form"
         }
         if {abs($read(phase_$suffix) - $phase) > 0.1} {
-            error "the phase of T at $suffix read $read(phase_$suffix), $phase by hand"
+            error "the phase of T at $suffix read $read(phase_$suffix), $phase in closed form"
         }
     }
 }

@@ -49,90 +49,6 @@ set triode_vgs_max 1.5
 set triode_vgs_step 0.02
 set triode_columns {corner vsb(V) w_um l_um vgs(V) gds_w(uS/um) cgg_w(fF/um) qch_w(fC/um)}
 
-proc write_text {path text} {
-    if {[catch {
-        set handle [open $path w]
-        puts -nonewline $handle $text
-        close $handle
-    } message]} {
-        fail "cannot write $path: $message"
-    }
-}
-
-# corners
-proc read_corners {path} {
-    if {![file isfile $path]} { fail "no limits file $path" }
-    set corners {}
-    set current ""
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {$line eq {[[corner]]}} {
-            set current [llength $corners]
-            lappend corners {}
-            continue
-        }
-        if {[string index $line 0] eq "\["} {
-            set current ""
-            continue
-        }
-        if {$current eq ""} continue
-        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            fail "$path line $number is garbled: $line"
-        }
-        regexp {^"(.*)"$} $value -> value
-        lset corners $current [dict replace [lindex $corners $current] $key $value]
-    }
-    if {![llength $corners]} { fail "$path holds no \[\[corner\]\]" }
-    set result {}
-    foreach corner $corners {
-        foreach key {name process vdd temp} {
-            if {![dict exists $corner $key]} { fail "$path has a corner without $key" }
-        }
-        set name [dict get $corner name]
-        foreach key {vdd temp} {
-            if {![is_number [dict get $corner $key]]} {
-                fail "$path gives corner $name the $key '[dict get $corner $key]'"
-            }
-        }
-        if {![regexp {^[a-z]+$} [dict get $corner process]]} {
-            fail "$path gives corner $name the process '[dict get $corner process]'"
-        }
-        dict set result $name [dict filter $corner key process vdd temp]
-    }
-    return $result
-}
-
-# kit header of one corner, as signoff writes it
-proc kit_header {process temp} {
-    global env
-    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set combined [file join $pdk sky130A libs.tech combined]
-    set files {}
-    foreach name [list parameters_fet_$process parameters_res_nom parameters_cap_nom models_global \
-            models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        lappend files [file join $combined continuous $name.spice]
-    }
-    lappend files [file join $combined corners $process.spice]
-    lappend files [file join $combined corners $process specialized_cells.spice]
-    set lines {
-        .param MC_MM_SWITCH=0
-        .param MC_PR_SWITCH=0
-        .param corner_factor=1
-        .param process_mc_factor=1
-        .param mismatch_factor=1
-    }
-    set lines [lmap line [split [string trim $lines] \n] { string trim $line }]
-    foreach path $files {
-        if {![file isfile $path]} { fail "no model file $path" }
-        lappend lines ".include $path"
-    }
-    lappend lines ".temp $temp"
-    return [join $lines \n]
-}
-
 proc polarity {device} {
     expr {[string match p* $device] ? -1 : 1}
 }
@@ -237,7 +153,7 @@ proc sweep_deck {device corner settings instances vgs_max} {
     set sign [polarity $device]
     set rail [expr {$sign > 0 ? 0 : [dict get $settings vdd]}]
     set lines [list "* gm/ID sweep of sky130_fd_pr__$device at $corner" \
-        [kit_header [dict get $settings process] [dict get $settings temp]] \
+        [join [kit_header $settings] \n] \
         "vrail rail 0 $rail" "vgate gate rail 0"]
     set saves {}
     set vectors {}
@@ -265,7 +181,7 @@ proc triode_deck {device corner settings instances} {
     set sign [polarity $device]
     set rail [expr {$sign > 0 ? 0 : [dict get $settings vdd]}]
     set lines [list "* triode sweep of sky130_fd_pr__$device at $corner" \
-        [kit_header [dict get $settings process] [dict get $settings temp]] \
+        [join [kit_header $settings] \n] \
         "vrail rail 0 $rail" "vgate gate rail 0"]
     set saves {}
     set vectors {}
@@ -292,7 +208,7 @@ proc noise_deck {device corner settings instances voltages} {
     set sign [polarity $device]
     set rail [expr {$sign > 0 ? 0 : [dict get $settings vdd]}]
     set lines [list "* drain noise of sky130_fd_pr__$device at $corner" \
-        [kit_header [dict get $settings process] [dict get $settings temp]] "vrail rail 0 $rail"]
+        [join [kit_header $settings] \n] "vrail rail 0 $rail"]
     set index 0
     foreach instance $instances {
         incr index
@@ -537,7 +453,7 @@ if {$point ne ""} {
     new_folder $folder
     set model [instance $device 1]
     set deck [join [list "* drain noise of sky130_fd_pr__$device at one current" \
-        [kit_header [dict get $settings process] [dict get $settings temp]] \
+        [join [kit_header $settings] \n] \
         "vrail rail 0 $rail" \
         "xm1 drain gate rail rail sky130_fd_pr__$device w=$width l=$length mult=1 m=1" \
         "vgate gate rail dc 0 ac 1" "vsense drain node 0" "vdrain node rail [expr {$sign * $vds_point}]" \
