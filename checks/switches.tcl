@@ -1,0 +1,188 @@
+#!/usr/bin/env tclsh
+set usage "usage: tclsh checks/switches.tcl VALUES_CSV ?-cells DIR? ?-tables DIR?"
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc fail {message} {
+    puts "switches: $message"
+    exit 1
+}
+
+source [file join $root checks values.tcl]
+
+# kit figures
+# The threshold mismatch of nfet_01v8_lvt is the kit's sw_mm_vth0 of
+# 5.456 mV um over sqrt(W L); the chopper's gates are driven to the rails with
+# both switch terminals at VDD/2 = 0.9 V at tt.
+set avt_v_um 5.456e-3
+set mid_rail 0.9
+set ron_band 0.25
+set sigma_band {0.6 1.6}
+
+# rows read at tt: the cell and what the row holds
+set ron_rows {chopper_in_ron chopper_in chopper_out_ron chopper_out}
+set ratio_rows {mirror_ota_ratio mirror_ota 18 mirror_ratio4_ratio mirror_ratio4 4.5}
+
+# kit device lines of a schematic, by instance name: flavour, w, l, m
+proc devices {directory cell} {
+    set path [file join $directory $cell.spice]
+    set found {}
+    foreach line [split [read_text $path] \n] {
+        if {![regexp -nocase {^(x\S+)\s.*\ssky130_fd_pr__(\S+)\s(.*)$} $line -> name flavour rest]} continue
+        set size {}
+        foreach key {w l m} {
+            if {![regexp -nocase "(?:^|\\s)$key=(\\S+)" $rest -> value] || ![is_number $value]} {
+                fail "$path gives $name no number for $key"
+            }
+            dict set size $key $value
+        }
+        dict set found [string tolower $name] [dict merge [dict create flavour $flavour] $size]
+    }
+    if {![dict size $found]} { fail "$path holds no kit device" }
+    return $found
+}
+
+proc device {devices cell name} {
+    if {![dict exists $devices $name]} { fail "the schematic of $cell has no device $name" }
+    return [dict get $devices $name]
+}
+
+# rows of a tab-separated table after its two header lines
+proc table {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[llength $lines] < 3 || ![string match "# generated*" [lindex $lines 0]]} {
+        fail "$path is no generated table"
+    }
+    set columns [split [lindex $lines 1] \t]
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $columns]} { fail "$path holds a garbled row: $line" }
+        lappend rows [dict create {*}[concat {*}[lmap column $columns field $fields { list $column $field }]]]
+    }
+    return $rows
+}
+
+# conductance per um of W at VGS and VSB of the triode table, at the L given
+proc triode_gds {directory flavour l vgs vsb} {
+    foreach row [table [file join $directory triode $flavour.tsv]] {
+        if {[dict get $row corner] eq "tt" && abs([dict get $row l_um] - $l) < 1e-6
+                && abs([dict get $row vsb(V)] - $vsb) < 1e-6 && abs([dict get $row vgs(V)] - $vgs) < 1e-6} {
+            return [expr {1e-6 * [dict get $row gds_w(uS/um)]}]
+        }
+    }
+    fail "the triode table of $flavour holds no tt row at L $l, VGS $vgs V and VSB $vsb V"
+}
+
+# gm/ID at a current density, interpolated in the log of id_w
+proc gm_id_at {directory flavour l id_w} {
+    set points {}
+    foreach row [table [file join $directory $flavour.tsv]] {
+        if {[dict get $row corner] eq "tt" && abs([dict get $row l_um] - $l) < 1e-6} {
+            lappend points [list [dict get $row id_w(uA/um)] [dict get $row gm_id(1/V)]]
+        }
+    }
+    set points [lsort -real -index 0 $points]
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        lassign $low x0 y0
+        lassign $high x1 y1
+        if {$id_w >= $x0 && $id_w <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * log($id_w / $x0) / log($x1 / $x0)}]
+        }
+    }
+    fail "the table of $flavour at L $l holds no row about $id_w uA/um"
+}
+
+proc tt_figure {figures path row sampled} {
+    set records [figure_rows $figures $row]
+    dict for {key record} $records {
+        set where [lindex $record 2]
+        if {$sampled ? ![string match "tt, sigma of * samples" $where] : $where ne "tt"} {
+            dict unset records $key
+        }
+    }
+    if {![dict size $records]} {
+        fail "$path holds no [expr {$sampled ? "sigma of " : ""}]$row at tt"
+    }
+    return $records
+}
+
+# arguments
+set arguments $argv
+set cells [file join $root cells prims]
+set tables [file join $root cells ota tables]
+set path ""
+while {[llength $arguments]} {
+    set arguments [lassign $arguments argument]
+    switch -- $argument {
+        -cells - -tables {
+            if {![llength $arguments]} { fail $usage }
+            set arguments [lassign $arguments [string range $argument 1 end]]
+        }
+        default {
+            if {$path ne "" || [string match -* $argument]} { fail $usage }
+            set path $argument
+        }
+    }
+}
+if {$path eq ""} { fail $usage }
+
+set figures [read_values $path]
+set failed 0
+set count 0
+
+# on-resistance of one transmission gate, NMOS and PMOS in parallel
+foreach {row cell} $ron_rows {
+    set found [devices $cells $cell]
+    set nmos [device $found $cell xnax]
+    set pmos [device $found $cell xpax]
+    set conductance [expr {
+        [triode_gds $tables [dict get $nmos flavour] [dict get $nmos l] $mid_rail $mid_rail]
+            * [dict get $nmos w] * [dict get $nmos m]
+        + [triode_gds $tables [dict get $pmos flavour] [dict get $pmos l] $mid_rail $mid_rail]
+            * [dict get $pmos w] * [dict get $pmos m]}]
+    set hand [expr {1.0 / $conductance}]
+    dict for {key record} [tt_figure $figures $path $row 0] {
+        lassign $record value unit
+        if {$unit ne "ohm"} { fail "$row ([lindex $key 1]) is in '$unit', ohm expected" }
+        set difference [expr {($value - $hand) / $hand}]
+        set verdict ok
+        if {abs($difference) > $ron_band} {
+            set verdict "more than [expr {round(100 * $ron_band)}] % apart, FAIL"
+            incr failed
+        }
+        puts [format "%s (%s): bench %.1f ohm, hand %.1f ohm, difference %+.2f %%, %s" \
+            $row [lindex $key 1] $value $hand [expr {100.0 * $difference}] $verdict]
+        incr count
+    }
+}
+
+# sigma of the current ratio from the threshold mismatch of both bottom devices
+foreach {row cell reference_ua} $ratio_rows {
+    set found [devices $cells $cell]
+    set first [device $found $cell xm3]
+    set second [device $found $cell xm4]
+    set width [expr {double([dict get $first w]) * [dict get $first m]}]
+    set gm_id [gm_id_at $tables [dict get $first flavour] [dict get $first l] [expr {double($reference_ua) / $width}]]
+    set spread 0.0
+    foreach size [list $first $second] {
+        set area [expr {double([dict get $size w]) * [dict get $size m] * [dict get $size l]}]
+        set spread [expr {$spread + $avt_v_um ** 2 / $area}]
+    }
+    set hand [expr {1e6 * $gm_id * sqrt($spread)}]
+    dict for {key record} [tt_figure $figures $path $row 1] {
+        lassign $record value unit
+        if {$unit ne "ppm"} { fail "$row ([lindex $key 1]) is in '$unit', ppm expected" }
+        set ratio [expr {$value / $hand}]
+        set verdict ok
+        if {$ratio < [lindex $sigma_band 0] || $ratio > [lindex $sigma_band 1]} {
+            set verdict "outside [join $sigma_band { to }], FAIL"
+            incr failed
+        }
+        puts [format "%s (%s): bench sigma %.1f ppm, hand %.1f ppm (gm/ID %.2f /V), ratio %.3f, %s" \
+            $row [lindex $key 1] $value $hand $gm_id $ratio $verdict]
+        incr count
+    }
+}
+
+if {$failed} { fail "$failed of $count comparisons out of band" }
+puts "switches: $count comparisons in band"
