@@ -184,3 +184,53 @@ generator_case mim_one_of_three_off    "*'pattern' = 'ABC/BCA' puts the centroid
 generator_case mim_count_at_limit      ok
 generator_case mim_count_over_limit    "*'pattern' has 1001 units, more than the 1000 unit limit*"
 generator_case mim_beyond_size_limit   "*'pattern', 'w' and 'l' give an array of 10257.260 um by 10.650 um, beyond the 10000 um length limit*"
+
+# mirror_cascode: bottom and cascode sizes at the kit minimum and the finger limit
+generator_case mirror_w_at_minimum          ok
+generator_case mirror_w_below_minimum       "*'w' = 0.415 um is below the minimum of 0.42 um*"
+generator_case mirror_w_at_finger_limit     ok
+generator_case mirror_w_above_limit         "*'w' = 10.005 um is above the 10 um finger limit*"
+generator_case mirror_l_at_minimum          ok
+generator_case mirror_l_below_minimum       "*'l' = 0.145 um is below the minimum of 0.15 um*"
+generator_case mirror_cascode_w_at_minimum  ok
+generator_case mirror_cascode_w_below_min   "*'cascode_w' = 0.415 um is below the minimum of 0.42 um*"
+generator_case mirror_cascode_w_at_limit    ok
+generator_case mirror_cascode_w_above_limit "*'cascode_w' = 10.005 um is above the 10 um finger limit*"
+generator_case mirror_cascode_l_at_minimum  ok
+generator_case mirror_cascode_l_below_min   "*'cascode_l' = 0.145 um is below the minimum of 0.15 um*"
+
+# mirror_cascode: types, keys and names
+generator_case mirror_l_off_grid            "*'l' = 4.002 um is off the 0.005 um grid*"
+generator_case mirror_w_not_number          "*'w' must be a number*"
+generator_case mirror_cascode_l_nan         "*'cascode_l' = nan um is not a finite number*"
+generator_case mirror_nfet_standard         ok
+generator_case mirror_pfet_flavour          "*'flavour' = 'pfet_01v8_lvt' is not one of: nfet_01v8 nfet_01v8_lvt*"
+generator_case mirror_unknown_key           "*unknown parameter 'width'*"
+generator_case mirror_missing_w             "*missing parameter 'w'*"
+generator_case mirror_missing_cascode_l     "*missing parameter 'cascode_l'*"
+generator_case mirror_missing_fingers       "*missing parameter 'fingers'*"
+generator_case mirror_odd_list              "*key-value pairs*"
+generator_case mirror_fractional_fingers    "*'fingers' must be a whole number*"
+generator_case mirror_ratio_zero            "*'ratio' must be a whole number of at least 1*"
+generator_case mirror_ratio_not_number      "*'ratio' must be a whole number*"
+generator_case mirror_no_dummies            "*'dummies' must be a whole number of at least 1*"
+generator_case mirror_two_dummies           ok
+generator_case mirror_ring_too_narrow       "*'ring' = 0.285 um is below the minimum of 0.29 um*"
+generator_case mirror_ring_off_grid         "*'ring' = 0.292 um is off the 0.005 um grid*"
+generator_case mirror_bad_net               "*'net' = '1x' is no net name*"
+generator_case mirror_bad_name              "*cell name '1mirror' must be letters*"
+generator_case mirror_ports                 ok
+
+# mirror_cascode: ratios, rows and the common centroid of the bottom devices
+generator_case mirror_one_to_one            ok
+generator_case mirror_ratio_four            ok
+generator_case mirror_ratio_four_pattern    ok
+generator_case mirror_two_rows              ok
+generator_case mirror_odd_fingers           "*'fingers' = 3 must be a multiple of 2*"
+generator_case mirror_fingers_not_units     "*'fingers' = 2 must be a multiple of 4 (two fingers a unit in each of 2 rows)*"
+generator_case mirror_no_centroid           "*'fingers' = 2, 'ratio' = 1 and 'rows' = 1 give the pattern 'BBAA', whose legs share no centroid*"
+generator_case mirror_three_rows_off        "*'rows' = 3 give the pattern 'BBAA/AABB/BBAA', whose legs share no centroid*"
+generator_case mirror_count_at_limit        ok
+generator_case mirror_count_over_limit      "*'fingers' = 4 and 'ratio' = 250 give 1004 fingers a group, more than the 1000 finger limit*"
+generator_case mirror_latchup_reach         "*'rows' = 2 puts the middle of array case_mirror_latchup_reach_bottom 15.01 um from the ring's tap contacts, beyond the 14.9 um latch-up reach (LU.2)*"
+generator_case mirror_latchup_one_row       ok
