@@ -369,6 +369,66 @@ Example::
 
     snofloor::res_xhigh_array res_unit w 0.69 l 3.84 pattern AAAAAAAA
 
+mirror_cascode
+--------------
+
+``snofloor::mirror_cascode cell ?key value ...?`` draws a cascoded NMOS current
+mirror of two legs inside a closed p-tap ring. The bottom devices are one
+``mos_array`` in a common-centroid pattern (``BBAAAABB`` for 1:1, with the
+dummies at the row ends), their gates strapped to ``g`` and their sources on
+the rail, which is bridged onto the ring in met1. Each cascode leg is a
+``mos_array`` of its own, since a shared diffusion strip would join the two
+cascode sources, and the cascode gates are strapped to ``gc``. The bottom
+drains, the cascode sources and the cascode drains are separate ports, and the
+diode connection is made outside the cell, so a chopper can sit between any of
+them. The generator stops if any array lies further than 14.9 um from the
+ring's tap contacts, inside Magic's latch-up rule.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``flavour``
+     - (required)
+     - ``nfet_01v8`` or ``nfet_01v8_lvt``
+   * - ``w``, ``l``
+     - (required)
+     - finger size of the bottom devices in um
+   * - ``cascode_w``, ``cascode_l``
+     - (required)
+     - finger size of the cascodes in um
+   * - ``fingers``
+     - (required)
+     - fingers of the reference leg, bottom and cascode alike
+   * - ``ratio``
+     - 1
+     - the output leg has ``ratio`` times the fingers
+   * - ``rows``, ``dummies``, ``ring``, ``net``
+     - 1, 1, 0.29, ``vss``
+     - rows of the bottom array, dummies at each row end, ring width, rail
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - ``d1``, ``d2``
+     - bottom drains of the reference and the output leg
+   * - ``s1``, ``s2``
+     - cascode sources
+   * - ``o1``, ``o2``
+     - cascode drains
+   * - ``g``, ``gc``
+     - bottom gates and cascode gates
+   * - ``vss`` (the ``net`` parameter)
+     - rail and p-tap ring
+
+Example::
+
+    snofloor::mirror_cascode mirror_ota flavour nfet_01v8_lvt w 6 l 4 cascode_w 10 cascode_l 1 fingers 4 ratio 1
+
 Signed-off cells
 ----------------
 
@@ -435,13 +495,19 @@ The passive cells are these.
      - ``AAAAAAAA``
      - 122.4
 
+The mirrors are ``mirror_ota`` (1:1, four fingers of W 6 L 4 and four cascode
+fingers of W 10 L 1 a leg, 1268.5 um2), the OTA's first-stage load, and
+``mirror_ratio4`` (1:4, two and eight fingers, 1495.4 um2). A two-row layout
+of ``mirror_ota`` put the middle of the array 15.01 um from the ring's taps and
+failed LU.3, so both are drawn in one row.
+
 Each capacitor array carries 24 dummy units, and each resistor row one dummy
 at each end. A single unit of B cannot share the centre of an even row, so
 ``res_ratio39`` sets its 39:1 ratio with two units of B at the centre and 39
 units of A on each side.
 
 DRC (KLayout deck and Magic's full rules), LVS and extraction pass for all
-seven cells in ``signoff run signoff/prims.toml``, and the guard-ring check
+nine cells in ``signoff run signoff/prims.toml``, and the guard-ring check
 passes on each. Density and antenna rules are not run on these cells. No bench
 measures ``pair_small`` and ``pair_nmos``; they are signed off for their
 layout only.
@@ -641,3 +707,71 @@ device length includes 0.16 um under the heads and its body width is 0.056 um
 narrower than drawn), and ratios of 0.961 and 0.853 for the two ratio sigmas.
 The temperature coefficient is held to the kit's figure by its row in
 ``signoff/prims.toml`` rather than by this check.
+
+Mirrors
+~~~~~~~
+
+The mirror benches run the reference leg as a diode through its cascode at
+18 uA (``mirror_ota``) or 4.5 uA (``mirror_ratio4``), with the cascode gate
+at 0.85 V, about the OTA's ``vbnc``, and hold the output leg at 0.6 V through
+a source whose current gives the ratio error and, from a 1 Hz ``.ac``, the
+output resistance. The corners are the five of ``signoff/prims.toml``, which
+adds the OTA's ss_cold_lv and ff_hot_lv to the locked three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot_lv
+     - ff_cold_hv
+     - ss_cold_lv
+     - ff_hot_lv
+   * - ``mirror_ota_error`` (ppm)
+     - 21.9
+     - 44.7
+     - 15.1
+     - -44.2
+     - 119.5
+   * - ``mirror_ota_ratio`` (ppm, sigma of 30 samples)
+     - 9272
+     -
+     -
+     -
+     -
+   * - ``mirror_ota_rout`` (Mohm)
+     - 47.6
+     - 44.2
+     - 43.9
+     - 35.7
+     - 48.0
+   * - ``mirror_ratio4_error`` (ppm)
+     - 89.8
+     - 57.2
+     - 80.4
+     - 22.9
+     - 525.1
+   * - ``mirror_ratio4_ratio`` (ppm, sigma of 30 samples)
+     - 12119
+     -
+     -
+     -
+     -
+   * - ``mirror_ratio4_rout`` (Mohm)
+     - 47.5
+     - 50.1
+     - 39.6
+     - 37.4
+     - 45.0
+
+The figures come from ``signoff run signoff/prims.toml`` in ``.ci/run`` on a
+clean clone of commit e9ecb91. ``pair_gm_id`` holds at the two new corners
+(19.94 at ss_cold_lv and 15.33 at ff_hot_lv). The ratio sigma of about 0.9 %
+for 24 um of W at L 4 is the threshold mismatch of the kit's
+``nfet_01v8_lvt`` (5.456 mV um) times the gm/ID of 11.6 of the bottom devices,
+which ``checks/switches.tcl`` computes as its hand figure: 9144 ppm for
+``mirror_ota`` and 13181 ppm for ``mirror_ratio4``, so the bench reads 1.01
+and 0.92 times it. The check also needs the chopper rows, so it does not run
+in ``.ci/run`` until the chopper cells are signed off. In
+the OTA both legs of the load are chopped, so this mismatch moves to fch.
+
