@@ -6,7 +6,7 @@ PRIMS := $(sort $(basename $(notdir $(wildcard cells/prims/*.params))))
 GDS := $(PRIMS:%=build/gds/%.gds)
 LIBRARY := $(wildcard lib/snofloor/*.tcl) cells/build.tcl
 
-.PHONY: all gds netlists signoff test check-rings check-pair check-passives check-sizing clean
+.PHONY: all gds netlists signoff test check-rings check-pair check-passives check-sizing check-switches clean
 
 all: signoff
 
@@ -49,3 +49,7 @@ check-passives:
 # the OTA's hand analysis against its schematic at tt
 check-sizing:
 	tclsh checks/sizing.tcl build/signoff/ota/spec/values.csv
+
+# the choppers' on-resistance and the mirrors' ratio sigma against hand figures
+check-switches:
+	tclsh checks/switches.tcl build/signoff/prims/spec/values.csv

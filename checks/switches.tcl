@@ -18,9 +18,14 @@ set mid_rail 0.9
 set ron_band 0.25
 set sigma_band {0.6 1.6}
 
-# rows read at tt: the cell and what the row holds
+# rows read at tt and the cell each one measures
 set ron_rows {chopper_in_ron chopper_in chopper_out_ron chopper_out}
-set ratio_rows {mirror_ota_ratio mirror_ota 18 mirror_ratio4_ratio mirror_ratio4 4.5}
+# rows read at tt: the cell, the reference current in uA and the names of
+# the bottom devices of the reference and the output leg
+set ratio_rows {
+    mirror_ota_ratio    mirror_ota    18  xm3 xm4
+    mirror_ratio4_ratio mirror_ratio4 4.5 xm1 xm2
+}
 
 # kit device lines of a schematic, by instance name: flavour, w, l, m
 proc devices {directory cell} {
@@ -157,10 +162,10 @@ foreach {row cell} $ron_rows {
 }
 
 # sigma of the current ratio from the threshold mismatch of both bottom devices
-foreach {row cell reference_ua} $ratio_rows {
+foreach {row cell reference_ua reference output} $ratio_rows {
     set found [devices $cells $cell]
-    set first [device $found $cell xm3]
-    set second [device $found $cell xm4]
+    set first [device $found $cell $reference]
+    set second [device $found $cell $output]
     set width [expr {double([dict get $first w]) * [dict get $first m]}]
     set gm_id [gm_id_at $tables [dict get $first flavour] [dict get $first l] [expr {double($reference_ua) / $width}]]
     set spread 0.0

@@ -185,6 +185,47 @@ generator_case mim_count_at_limit      ok
 generator_case mim_count_over_limit    "*'pattern' has 1001 units, more than the 1000 unit limit*"
 generator_case mim_beyond_size_limit   "*'pattern', 'w' and 'l' give an array of 10257.260 um by 10.650 um, beyond the 10000 um length limit*"
 
+# chopper: switch sizes at the kit minimum and the finger limit
+generator_case chop_nmos_w_at_minimum  ok
+generator_case chop_nmos_w_below_min   "*'nmos_w' = 0.415 um is below the minimum of 0.42 um*"
+generator_case chop_pmos_w_at_minimum  ok
+generator_case chop_pmos_w_below_min   "*'pmos_w' = 0.415 um is below the minimum of 0.42 um*"
+generator_case chop_nmos_w_at_limit    ok
+generator_case chop_nmos_w_above_limit "*'nmos_w' = 10.005 um is above the 10 um finger limit*"
+generator_case chop_pmos_w_at_limit    ok
+generator_case chop_pmos_w_above_limit "*'pmos_w' = 10.005 um is above the 10 um finger limit*"
+generator_case chop_nmos_l_at_minimum  ok
+generator_case chop_nmos_l_below_min   "*'nmos_l' = 0.145 um is below the minimum of 0.15 um*"
+generator_case chop_pmos_l_at_minimum  ok
+generator_case chop_pmos_l_below_min   "*'pmos_l' = 0.345 um is below the minimum of 0.35 um*"
+generator_case chop_at_size_limit      ok
+generator_case chop_beyond_size_limit  "*give a cell of 12007.840 um by 17.800 um, beyond the 10000 um length limit*"
+
+# chopper: types, keys and names
+generator_case chop_nmos_l_off_grid    "*'nmos_l' = 0.152 um is off the 0.005 um grid*"
+generator_case chop_pmos_w_not_number  "*'pmos_w' must be a number*"
+generator_case chop_nmos_l_nan         "*'nmos_l' = nan um is not a finite number*"
+generator_case chop_fingers_fraction   "*'nmos_fingers' must be a whole number of at least 1*"
+generator_case chop_fingers_zero       "*'pmos_fingers' must be a whole number of at least 1*"
+generator_case chop_fingers_over_limit "*'nmos_fingers' must be a whole number of at least 1 and at most 1000*"
+generator_case chop_no_dummies         "*'dummies' must be a whole number of at least 1*"
+generator_case chop_two_dummies        ok
+generator_case chop_ring_at_minimum    ok
+generator_case chop_ring_too_narrow    "*'ring' = 0.285 um is below the minimum of 0.29 um*"
+generator_case chop_ring_off_grid      "*'ring' = 0.292 um is off the 0.005 um grid*"
+generator_case chop_ring_wide          ok
+generator_case chop_unknown_key        "*unknown parameter 'fingers'*"
+generator_case chop_missing_pmos_l     "*missing parameter 'pmos_l'*"
+generator_case chop_missing_fingers    "*missing parameter 'nmos_fingers'*"
+generator_case chop_odd_list           "*key-value pairs*"
+generator_case chop_bad_name           "*cell name '1chopper' must be letters*"
+generator_case chop_ports              ok
+
+# chopper: the common centroid of the four switches
+generator_case chop_fingers_even       ok
+generator_case chop_nmos_fingers_odd   "*'nmos_fingers' = 3 must be 1 or even*the row 'ADBCCBDAADBC' puts the centroid of A off the centre in x (5 against 5.5)*"
+generator_case chop_pmos_fingers_odd   "*'pmos_fingers' = 5 must be 1 or even*puts the centroid of A off the centre in x*"
+
 # mirror_cascode: bottom and cascode sizes at the kit minimum and the finger limit
 generator_case mirror_w_at_minimum          ok
 generator_case mirror_w_below_minimum       "*'w' = 0.415 um is below the minimum of 0.42 um*"

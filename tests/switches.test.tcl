@@ -5,7 +5,8 @@ file mkdir $switches_work
 
 proc switches {file args} {
     global root switches_cases
-    list [info nameofexecutable] [file join $root checks switches.tcl] $file -cells $switches_cases {*}$args
+    list [info nameofexecutable] [file join $root checks switches.tcl] $file -cells $switches_cases \
+        -tables [file join $switches_cases tables] {*}$args
 }
 
 # the in-band file with the tt figure of one row scaled
@@ -31,7 +32,7 @@ proc switches_scaled {name row factor} {
 # tables, and gm/ID times the kit's 5.456 mV um over sqrt(W L) of both devices
 case switches_in_band {
     set output [expect_pass {*}[switches [file join $switches_cases in_band.csv]]]
-    foreach {row hand} {chopper_in_ron "hand 182.2 ohm" chopper_out_ron "hand 1039.4 ohm"
+    foreach {row hand} {chopper_in_ron "hand 182.1 ohm" chopper_out_ron "hand 1038.9 ohm"
             mirror_ota_ratio "hand 9143.8 ppm" mirror_ratio4_ratio "hand 13180.7 ppm"} {
         if {![regexp -line "^$row \\(layout\\): bench .*, $hand.*, ok$" $output]} {
             error "no in-band line for $row with $hand in: $output"
@@ -80,12 +81,12 @@ case switches_garbled_value {
     global switches_cases switches_work
     set path [file join $switches_work garbled.csv]
     set handle [open [file join $switches_cases in_band.csv]]
-    set text [string map {182.2 182.2x} [read $handle]]
+    set text [string map {182.1 182.1x} [read $handle]]
     close $handle
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
-    expect_fail "*line 2 is garbled*182.2x*" {*}[switches $path]
+    expect_fail "*line 2 is garbled*182.1x*" {*}[switches $path]
 }
 
 case switches_missing_file {
@@ -95,7 +96,7 @@ case switches_missing_file {
 case switches_missing_schematic {
     global root switches_cases switches_work
     expect_fail "*cannot read*chopper_in.spice*" [info nameofexecutable] [file join $root checks switches.tcl] \
-        [file join $switches_cases in_band.csv] -cells $switches_work
+        [file join $switches_cases in_band.csv] -cells $switches_work -tables [file join $switches_cases tables]
 }
 
 case switches_garbled_table {
@@ -105,5 +106,6 @@ case switches_garbled_table {
     set handle [open [file join $tables triode nfet_01v8_lvt.tsv] w]
     puts $handle "corner\tvsb(V)\nnot a table"
     close $handle
-    expect_fail "*is no generated table*" {*}[switches [file join $switches_cases in_band.csv] -tables $tables]
+    expect_fail "*is no generated table*" [info nameofexecutable] [file join $root checks switches.tcl] \
+        [file join $switches_cases in_band.csv] -cells $switches_cases -tables $tables
 }

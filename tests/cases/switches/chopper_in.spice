@@ -1,5 +1,5 @@
-* chopper_in: input chopper CH1, four transmission gates of nfet_01v8_lvt W 10 L 0.15
-* (2 fingers of 5) and pfet_01v8_lvt W 20 L 0.35 (4 fingers of 5); a to x and b to y
+* chopper_in: input chopper CH1, four transmission gates of nfet_01v8_lvt W 12 L 0.15
+* (2 fingers of 6) and pfet_01v8_lvt W 20 L 0.35 (4 fingers of 5); a to x and b to y
 * while s is high, a to y and b to x while c is high
 .subckt chopper_in a b x y s sb c cb vdd vss
 xnax a s x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 mult=2 m=2
