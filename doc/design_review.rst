@@ -519,8 +519,7 @@ Coverage by the OTA schematic
 The OTA now exists as a schematic (``cells/ota/ota.spice``) with its hand
 analysis (``doc/ota_sizing.rst``, from ``cells/ota/sizing.tcl``) and its static
 benches in both divider states under ``signoff/ota.toml``. The runs below are
-``signoff run signoff/ota.toml`` and ``make check-sizing`` in ``.ci/run`` on a
-clean clone of commit 9a9b6b9.
+``signoff run signoff/ota.toml`` and ``make check-sizing`` on commit 254f6dc.
 
 .. list-table::
    :header-rows: 1
@@ -543,12 +542,13 @@ clean clone of commit 9a9b6b9.
    * - 4
      - The CH1 lines of ``doc/ota_sizing.rst``, ``noise_white`` and
        ``phase_margin`` at ss_cold_lv
-     - 893 ohm at ss_cold_lv and a switch pole 8.6 times the UGB there, by
-       hand; 11.6 nV/rtHz and 69.8 degrees simulated.
+     - 779 ohm at ss_cold_lv and a switch pole 9.8 times the UGB there, by
+       hand; 841 ohm in ``chopper_in_ron`` after CH1's NMOS went from 10 um to
+       12 um (it read 1004 ohm), and 11.5 nV/rtHz and 70.9 degrees simulated.
    * - 7
      - The phase margin line of ``doc/ota_sizing.rst`` and ``phase_margin``
        at five corners
-     - 63.3 degrees (ff_hot_lv) to 72.8 degrees with the tracking Rz.
+     - 63.5 degrees (ff_hot_lv) to 73.2 degrees with the tracking Rz.
    * - 8
      - The noise table of ``doc/ota_sizing.rst`` and ``noise_white``;
        ``checks/sizing.tcl`` at tt
@@ -561,10 +561,11 @@ clean clone of commit 9a9b6b9.
        a ``.nodeset`` on the transparent latch fails the bench. R3 is closed.
    * - 17
      - The CH1 charge line of ``doc/ota_sizing.rst``
-     - An estimated 6.7 fC per edge at ff_hot_lv against 9.6 fC; the
-       chopper's own input-bias bench follows with its cell.
+     - An estimated 6.5 fC per edge at ff_hot_lv against 9.6 fC by hand;
+       ``chopper_in_bias`` reads 0.82 nA there, 4.1 fC an edge.
 
-One more case came up while the benches were built.
+Three more cases came up while the benches and the mirror and chopper cells
+were built.
 
 .. list-table::
    :header-rows: 1
@@ -589,6 +590,24 @@ One more case came up while the benches were built.
      - ``tests/ota_states.test.tcl``, ``two_states_hold``
      - in place
 
+   * - B16
+     - ``mos_array`` leaves a 0.265 um npc gap between gate contacts at a
+       finger pitch of 0.635 um (pfet_01v8_lvt at L 0.355), which Magic does
+       not merge and the KLayout deck fails (npc.2, 14 errors in a
+       ``pair_cc`` tried while the chopper was drawn).
+     - medium
+     - None yet in ``mos_array``; no signed-off cell uses that L.
+       ``chopper`` widens that pitch to 0.64 um itself.
+     - none yet
+     - primitives
+   * - B17
+     - ``chopper_in`` drawn to the prototype's 10 um of NMOS a switch read
+       1004 ohm at ss_cold_lv against the 1 kohm of finding 4.
+     - high
+     - CH1's NMOS is 12 um a switch (841 ohm there).
+     - Row ``chopper_in_ron``, ``make check-switches``
+     - in place
+
 Tests and runs in place
 -----------------------
 
@@ -599,10 +618,12 @@ The repository holds the generators ``guard_ring``, ``mos_array`` and
 ``tests/guard_rings.test.tcl``) and the faults ``opened_ring`` and
 ``untied_ring``, and the passive cells ``cap_miller``, ``cap_ratio``,
 ``res_ratio39`` and ``res_unit`` with their characterisation and
-``checks/passives.tcl``, and the OTA's schematic with its hand analysis, the
+``checks/passives.tcl``, the generators ``mirror_cascode`` and ``chopper`` with
+their four cells and ``checks/switches.tcl``, and the OTA's schematic with its
+hand analysis, the
 sizing check and the static benches in both divider states (see `Coverage by
 the OTA schematic`_). Of the tests and runs in the tables, those of findings
-1, 3, 4, 7, 8, 9, 15 and 17, of R3, of B1 to B3 and of B5 to B15 exist now.
+1, 3, 4, 7, 8, 9, 15 and 17, of R3, of B1 to B3, of B5 to B15 and of B17 exist now.
 The OTA has no layout yet, and the rest are added by later parts of the
 project.
 

@@ -429,6 +429,51 @@ Example::
 
     snofloor::mirror_cascode mirror_ota flavour nfet_01v8_lvt w 6 l 4 cascode_w 10 cascode_l 1 fingers 4 ratio 1
 
+chopper
+-------
+
+``snofloor::chopper cell ?key value ...?`` draws the CMOS cross-coupled
+chopper quad: four transmission gates, straight (``a`` to ``x`` and ``b`` to
+``y``) while ``s`` is high and crossed (``a`` to ``y`` and ``b`` to ``x``) while
+``c`` is high. The four NMOS switches share one row and the four PMOS switches
+another, and neighbouring fingers of different switches share the strip between
+them. The NMOS row runs ``a x b y a`` and then its mirror ``a y b x a``, the
+PMOS row the same with ``a`` and ``b`` swapped, so with an even finger count
+all four switches of a type share one centroid and each has as many fingers one
+way round as the other. Every gate is strapped through the buses of ``s`` and
+``c`` (or ``sb`` and ``cb``) below its row, and every strip strap crosses the
+whole bus stack. The shorted dummies sit on diffusion of their own at each row
+end, since a dummy on the switch diffusion would join a signal strip to the
+rail through an off device. A p-tap ring on ``vss`` encloses the cell, and an
+n-tap ring on ``vdd`` the PMOS in their n-well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``nmos_w``, ``nmos_l``
+     - (required)
+     - finger size of the nfet_01v8_lvt switches in um
+   * - ``pmos_w``, ``pmos_l``
+     - (required)
+     - finger size of the pfet_01v8_lvt switches in um (L at least 0.35)
+   * - ``nmos_fingers``, ``pmos_fingers``
+     - (required)
+     - fingers of each switch, 1 or even
+   * - ``ring``, ``dummies``
+     - 0.29, 1
+     - ring width and dummies at each row end
+
+The ports are ``a b x y`` on met1 pads, ``s`` and ``sb`` at the left ends of
+their gate buses and ``c`` and ``cb`` at the right ends (met2), and ``vdd`` and
+``vss`` on their rings.
+
+Example::
+
+    snofloor::chopper chopper_in nmos_w 6 nmos_l 0.15 nmos_fingers 2 pmos_w 5 pmos_l 0.35 pmos_fingers 4
+
 Signed-off cells
 ----------------
 
@@ -501,13 +546,19 @@ fingers of W 10 L 1 a leg, 1268.5 um2), the OTA's first-stage load, and
 of ``mirror_ota`` put the middle of the array 15.01 um from the ring's taps and
 failed LU.3, so both are drawn in one row.
 
+The choppers are ``chopper_in`` (CH1: NMOS of 2 fingers of W 6 L 0.15 and
+PMOS of 4 fingers of W 5 L 0.35 a switch, 433.1 um2) and ``chopper_out`` (CH2
+and CH3: one finger of W 2 L 0.15 and of W 4 L 0.35 a switch, 200.7 um2). With
+one finger a switch the four switches of ``chopper_out`` sit side by side and
+share no centroid.
+
 Each capacitor array carries 24 dummy units, and each resistor row one dummy
 at each end. A single unit of B cannot share the centre of an even row, so
 ``res_ratio39`` sets its 39:1 ratio with two units of B at the centre and 39
 units of A on each side.
 
 DRC (KLayout deck and Magic's full rules), LVS and extraction pass for all
-nine cells in ``signoff run signoff/prims.toml``, and the guard-ring check
+eleven cells in ``signoff run signoff/prims.toml``, and the guard-ring check
 passes on each. Density and antenna rules are not run on these cells. No bench
 measures ``pair_small`` and ``pair_nmos``; they are signed off for their
 layout only.
@@ -769,9 +820,70 @@ clean clone of commit e9ecb91. ``pair_gm_id`` holds at the two new corners
 (19.94 at ss_cold_lv and 15.33 at ff_hot_lv). The ratio sigma of about 0.9 %
 for 24 um of W at L 4 is the threshold mismatch of the kit's
 ``nfet_01v8_lvt`` (5.456 mV um) times the gm/ID of 11.6 of the bottom devices,
-which ``checks/switches.tcl`` computes as its hand figure: 9144 ppm for
-``mirror_ota`` and 13181 ppm for ``mirror_ratio4``, so the bench reads 1.01
-and 0.92 times it. The check also needs the chopper rows, so it does not run
-in ``.ci/run`` until the chopper cells are signed off. In
+which ``checks/switches.tcl`` (``make check-switches``) computes as its hand
+figure: 9144 ppm for ``mirror_ota`` and 13181 ppm for ``mirror_ratio4``, so
+the bench reads 1.01 and 0.92 times it, within its band of 0.6 to 1.6. In
 the OTA both legs of the load are chopped, so this mismatch moves to fch.
+
+Choppers
+~~~~~~~~
+
+The on-resistance benches hold the straight phase with both switch terminals
+at VDD/2 and 1 mV across one gate. The bias bench chops ``chopper_in`` at
+100 kHz with break-before-make phases of 0.3 ns edges and 2 ns gaps, ``a`` fed
+from VDD/2 through 2.5 kohm and ``b`` through 99 ohm (the supported bridge
+against the feedback network), ``x`` and ``y`` loaded by 4 pF each, about the
+pair's gate capacitance, and averages the current into ``a`` over two whole
+periods after one. The charge bench feeds both inputs through 2.5 kohm and
+gives the difference of the charge they receive in one edge. A time step of
+0.25 ns agreed with 0.1 ns within 0.1 % on the charge into either input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot_lv
+     - ff_cold_hv
+     - ss_cold_lv
+     - ff_hot_lv
+     - Limit
+   * - ``chopper_in_ron`` (ohm)
+     - 192.4
+     - 433.3
+     - 91.7
+     - 841.5
+     - 232.5
+     - at most 1000
+   * - ``chopper_out_ron`` (ohm)
+     - 1205.8
+     - 2626.8
+     - 577.9
+     - 6827.7
+     - 1309.1
+     - printed
+   * - ``chopper_in_bias`` (nA)
+     - 0.238
+     - 0.436
+     - 0.406
+     - -0.007
+     - 0.822
+     - -1.9 to 1.9
+   * - ``chopper_in_charge`` (fC, sigma of 30 samples)
+     - 0.257
+     -
+     -
+     -
+     -
+     - printed
+
+The figures come from ``signoff run signoff/prims.toml`` on commit 254f6dc.
+CH1 was first drawn with 10 um of NMOS a switch, as the plan's prototype, and
+read 1004 ohm at ss_cold_lv, over its 1 kohm, so its NMOS is now 12 um. The
+input bias of 0.82 nA at ff_hot_lv is 4.1 fC an edge, against the 9.5 fC of
+the offset budget's CH1 line. ``checks/switches.tcl`` puts the on-resistance
+at 182 ohm for ``chopper_in`` and 1039 ohm for ``chopper_out`` at tt, from the
+triode conductance of the kit's devices at 0.9 V of gate drive and of
+source-bulk voltage, and the benches read 5.6 % and 16 % above it. The
+injected charge has no hand comparison yet.
 

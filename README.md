@@ -2,7 +2,7 @@
 
 snofloor-prims is a Tcl library of Magic layout generators for SKY130 (sky130A) and, built only from them, a chopper-stabilised two-stage OTA for resistive sensor bridges. Each generator draws one Magic cell with its devices inside a closed guard ring and labels every port on metal. Every layout and netlist is built from source, and the sign-off command `signoff` judges the result.
 
-The library holds the generators `guard_ring`, `mos_array`, `pair_cc`, `cap_mim_array` and `res_xhigh_array`, three signed-off pair cells (`pair_ota`, `pair_small`, `pair_nmos`) and four signed-off passive cells (`cap_miller`, `cap_ratio`, `res_ratio39`, `res_unit`). The chopper OTA exists as a schematic (`cells/ota/ota.spice`, typed out from `cells/ota/design.tcl`) on the schematics of its primitives, with a hand analysis and its static benches in both clock-divider states; its layout and the layouts of the cascoded mirror, the chopper and the clock driver are not built yet. `signoff/pending` lists every item that is still open.
+The library holds the generators `guard_ring`, `mos_array`, `pair_cc`, `mirror_cascode`, `chopper`, `cap_mim_array` and `res_xhigh_array`, three signed-off pair cells (`pair_ota`, `pair_small`, `pair_nmos`), two mirrors (`mirror_ota`, `mirror_ratio4`), two choppers (`chopper_in`, `chopper_out`) and four passive cells (`cap_miller`, `cap_ratio`, `res_ratio39`, `res_unit`). The chopper OTA exists as a schematic (`cells/ota/ota.spice`, typed out from `cells/ota/design.tcl`) on the schematics of its primitives, with a hand analysis and its static benches in both clock-divider states; its layout and the layout of the clock driver are not built yet. `signoff/pending` lists every item that is still open.
 
 ## Tools
 
@@ -24,7 +24,7 @@ make
 make test
 ```
 
-`make` builds every layout from its parameter file (`build/gds/`), types out the generated netlists and the OTA's sizing report, and runs `signoff run signoff/prims.toml` and `signoff run signoff/ota.toml`. `make test` runs the project's own tests and ends with `N passed, N failed`. `make check-rings` runs the guard-ring check on every built GDS. After `make`, `make check-pair` compares the pair's characterisation with a Pelgrom estimate and with the kit's own device, `make check-passives` compares the passive cells' capacitance, resistance and ratio sigma with hand figures from the kit, and `make check-sizing` compares the OTA's hand analysis with its schematic at tt.
+`make` builds every layout from its parameter file (`build/gds/`), types out the generated netlists and the OTA's sizing report, and runs `signoff run signoff/prims.toml` and `signoff run signoff/ota.toml`. `make test` runs the project's own tests and ends with `N passed, N failed`. `make check-rings` runs the guard-ring check on every built GDS. After `make`, `make check-pair` compares the pair's characterisation with a Pelgrom estimate and with the kit's own device, `make check-passives` compares the passive cells' capacitance, resistance and ratio sigma with hand figures from the kit, `make check-switches` compares the choppers' on-resistance and the mirrors' ratio sigma with hand figures, and `make check-sizing` compares the OTA's hand analysis with its schematic at tt.
 
 The OTA's sign-off ends `SIGNOFF OPEN` while it has no layout: each row's schematic item must pass, and the row itself stands in `signoff/pending`. The sign-off of the primitives ends `SIGNOFF OPEN` while the row `res_unit_tc` stands in `signoff/pending`: ngspice drops the temperature coefficients of the kit's xhigh_po resistor, so no simulation here shows its drift over temperature.
 
@@ -36,7 +36,7 @@ The OTA's sign-off ends `SIGNOFF OPEN` while it has no layout: each row's schema
 | `cells/prims/` | a parameter file (`NAME.params`) and a schematic (`NAME.spice`) for each signed-off cell, hand-written or, for the resistor cells, typed out by `res_schematics.tcl`; `cells/build.tcl` runs a generator in Magic |
 | `cells/ota/` | `design.tcl` (device sizes), `netlist.tcl` and the schematic it types out, `sizing.tcl` (hand analysis), `gm_id_tables.tcl` and the tables it writes |
 | `bench/` | ngspice decks, and `two_states.tcl`, which runs a static OTA bench in both divider states |
-| `checks/` | the guard-ring check, the characterisation checks of the pair and of the passive cells, and the sizing check of the OTA |
+| `checks/` | the guard-ring check, the characterisation checks of the pair, the passive cells, the choppers and the mirrors, and the sizing check of the OTA |
 | `signoff/` | `prims.toml`, `ota.toml`, the locked limits copied from the lock, and `pending` |
 | `tests/` | `run.tcl`, the test files `*.test.tcl`, `cases/` (inputs made here), `faults/` (deliberate test bug patches), `misses` (known failing cases, if any) |
 | `doc/` | reference manual: `prims.rst`, `ota.rst`, `ota_sizing.rst` (generated), `crossings.rst`, `design_review.rst` |
