@@ -561,7 +561,7 @@ benches in both divider states under ``signoff/ota.toml``. The runs below are
        a ``.nodeset`` on the transparent latch fails the bench. R3 is closed.
    * - 17
      - The CH1 charge line of ``doc/ota_sizing.rst``
-     - An estimated 6.5 fC per edge at ff_hot_lv against 9.6 fC by hand;
+     - The hand analysis estimates 6.5 fC per edge at ff_hot_lv against 9.6 fC;
        ``chopper_in_bias`` reads 0.82 nA there, 4.1 fC an edge.
 
 Three more cases came up while the benches and the mirror and chopper cells
