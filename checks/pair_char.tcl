@@ -128,15 +128,8 @@ if {$path eq ""} { fail $usage }
 
 # figures
 set figures [read_values $path]
-set offsets [figure_rows $figures pair_offset_sigma]
-set gm_ids [figure_rows $figures pair_gm_id]
-dict for {key record} $offsets {
-    if {![string match "tt, sigma of * samples" [lindex $record 2]]} {
-        dict unset offsets $key
-    }
-}
-if {![dict size $offsets]} { fail "$path holds no sigma of pair_offset_sigma at tt" }
-if {![dict size $gm_ids]} { fail "$path holds no pair_gm_id at tt" }
+set offsets [tt_records $figures $path pair_offset_sigma 1]
+set gm_ids [tt_records $figures $path pair_gm_id 0]
 
 # Pelgrom estimate
 # The kit's mismatch coefficient of pfet_01v8_lvt (10.89 mV um) is the threshold

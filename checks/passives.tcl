@@ -140,16 +140,10 @@ set failed 0
 set count 0
 foreach {row cell letters kind unit} $rows {
     set units [cell_units $directory $cell]
-    set records [figure_rows $figures $row]
     if {$kind eq "mismatch"} {
         set kind [expr {[string match cap_* $cell] ? "capacitance" : "resistance"}]
         set hand [mismatch_ppm $units $kind]
-        dict for {key record} $records {
-            if {![string match "tt, sigma of * samples" [lindex $record 2]]} {
-                dict unset records $key
-            }
-        }
-        if {![dict size $records]} { fail "$path holds no sigma of $row at tt" }
+        set records [tt_records $figures $path $row 1]
         dict for {key record} $records {
             lassign $record value given
             if {$given ne $unit} { fail "$row ([lindex $key 1]) is in '$given', $unit expected" }
@@ -168,10 +162,7 @@ foreach {row cell letters kind unit} $rows {
 
     set hand [expr {$kind eq "capacitance" ? [capacitance_pf $units $letters] : [resistance_kohm $units $letters]}]
     set band [dict get $bands $kind]
-    dict for {key record} $records {
-        if {[lindex $record 2] ne "tt"} { dict unset records $key }
-    }
-    if {![dict size $records]} { fail "$path holds no $row at tt" }
+    set records [tt_records $figures $path $row 0]
     dict for {key record} $records {
         lassign $record value given
         if {$given ne $unit} { fail "$row ([lindex $key 1]) is in '$given', $unit expected" }

@@ -97,20 +97,6 @@ proc gm_id_at {directory flavour l id_w} {
     fail "the table of $flavour at L $l holds no row about $id_w uA/um"
 }
 
-proc tt_figure {figures path row sampled} {
-    set records [figure_rows $figures $row]
-    dict for {key record} $records {
-        set where [lindex $record 2]
-        if {$sampled ? ![string match "tt, sigma of * samples" $where] : $where ne "tt"} {
-            dict unset records $key
-        }
-    }
-    if {![dict size $records]} {
-        fail "$path holds no [expr {$sampled ? "sigma of " : ""}]$row at tt"
-    }
-    return $records
-}
-
 # arguments
 set arguments $argv
 set cells [file join $root cells prims]
@@ -146,7 +132,7 @@ foreach {row cell} $ron_rows {
         + [triode_gds $tables [dict get $pmos flavour] [dict get $pmos l] $mid_rail $mid_rail]
             * [dict get $pmos w] * [dict get $pmos m]}]
     set hand [expr {1.0 / $conductance}]
-    dict for {key record} [tt_figure $figures $path $row 0] {
+    dict for {key record} [tt_records $figures $path $row 0] {
         lassign $record value unit
         if {$unit ne "ohm"} { fail "$row ([lindex $key 1]) is in '$unit', ohm expected" }
         set difference [expr {($value - $hand) / $hand}]
@@ -174,7 +160,7 @@ foreach {row cell reference_ua reference output} $ratio_rows {
         set spread [expr {$spread + $avt_v_um ** 2 / $area}]
     }
     set hand [expr {1e6 * $gm_id * sqrt($spread)}]
-    dict for {key record} [tt_figure $figures $path $row 1] {
+    dict for {key record} [tt_records $figures $path $row 1] {
         lassign $record value unit
         if {$unit ne "ppm"} { fail "$row ([lindex $key 1]) is in '$unit', ppm expected" }
         set ratio [expr {$value / $hand}]

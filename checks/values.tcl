@@ -84,6 +84,21 @@ proc figure_rows {figures row} {
     dict filter $figures script {key value} { expr {[lindex $key 0] eq $row} }
 }
 
+# the tt figures of one row, or its sigma over samples at tt; none is a failure
+proc tt_records {figures path row sampled} {
+    set records [figure_rows $figures $row]
+    dict for {key record} $records {
+        set where [lindex $record 2]
+        if {$sampled ? ![string match "tt, sigma of * samples" $where] : $where ne "tt"} {
+            dict unset records $key
+        }
+    }
+    if {![dict size $records]} {
+        fail "$path holds no [expr {$sampled ? "sigma of " : ""}]$row at tt"
+    }
+    return $records
+}
+
 # a parameter file: a generator name and a key-value list
 proc read_params {path} {
     set text [read_text $path]

@@ -13,20 +13,8 @@ proc loop_probe_hand {frequency} {
 }
 
 case loop_probe_known_loop {
-    global root build
-    set work [file join $build loop_probe]
-    file delete -force $work
-    file mkdir $work
-    file copy [file join $root tests cases loop_probe.sp] $work
-    set handle [open [file join $work .spiceinit] w]
-    puts $handle "set num_threads=1"
-    close $handle
-    set output [expect_pass sh -c {cd "$1" && exec ngspice -b loop_probe.sp} sh $work]
-    foreach figure {magnitude_10hz phase_10hz magnitude_10mhz phase_10mhz} {
-        if {![regexp -line "^$figure = (\\S+)\\s*$" $output -> read($figure)]} {
-            error "ngspice printed no $figure: [string range $output end-400 end]"
-        }
-    }
+    set figures [ngspice_figures loop_probe.sp {magnitude_10hz phase_10hz magnitude_10mhz phase_10mhz}]
+    dict for {figure number} $figures { set read($figure) $number }
     foreach frequency {10 10e6} suffix {10hz 10mhz} {
         lassign [loop_probe_hand $frequency] magnitude phase
         if {abs($read(magnitude_$suffix) / $magnitude - 1) > 1e-3} {

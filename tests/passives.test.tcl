@@ -12,24 +12,7 @@ proc passives {file args} {
 # the in-band file with the tt figure of one row scaled, written for one case
 proc passives_scaled {name row factor} {
     global passives_cases passives_work
-    set handle [open [file join $passives_cases in_band.csv]]
-    set lines [split [string trimright [read $handle] \n] \n]
-    close $handle
-    set found 0
-    set result {}
-    foreach line $lines {
-        if {[regexp "^$row,(tt|\"tt, sigma of 30 samples\"),(\[^,\]+),(.*)$" $line -> where value rest]} {
-            set line "$row,$where,[expr {$value * $factor}],$rest"
-            incr found
-        }
-        lappend result $line
-    }
-    if {$found != 1} { error "in_band.csv holds $found tt lines of $row" }
-    set path [file join $passives_work $name.csv]
-    set handle [open $path w]
-    puts $handle [join $result \n]
-    close $handle
-    return $path
+    values_scaled [file join $passives_cases in_band.csv] [file join $passives_work $name.csv] $row $factor
 }
 
 # the in-band file with one line replaced, or removed where the new line is empty

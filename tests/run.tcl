@@ -96,6 +96,50 @@ proc expect_error {pattern script} {
     }
 }
 
+# a copy of a signoff values file with the tt figure of one row, or its
+# sigma over 30 samples, multiplied by a factor
+proc values_scaled {source target row factor} {
+    set handle [open $source]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set found 0
+    set result {}
+    foreach line $lines {
+        if {[regexp "^$row,(tt|\"tt, sigma of 30 samples\"),(\[^,\]+),(.*)$" $line -> where figure rest]} {
+            set line "$row,$where,[expr {$figure * $factor}],$rest"
+            incr found
+        }
+        lappend result $line
+    }
+    if {$found != 1} { error "$source holds $found tt lines of $row" }
+    set handle [open $target w]
+    puts $handle [join $result \n]
+    close $handle
+    return $target
+}
+
+# run a deck of tests/cases with ngspice in a folder of its own, on one
+# thread, and return the figures it prints under the given names
+proc ngspice_figures {deck names} {
+    global root build
+    set work [file join $build ngspice [file rootname $deck]]
+    file delete -force $work
+    file mkdir $work
+    file copy [file join $root tests cases $deck] $work
+    set handle [open [file join $work .spiceinit] w]
+    puts $handle "set num_threads=1"
+    close $handle
+    set output [expect_pass sh -c {cd "$1" && exec ngspice -b "$2"} sh $work $deck]
+    set figures {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $output -> figure]} {
+            error "ngspice printed no $name: [string range $output end-400 end]"
+        }
+        dict set figures $name $figure
+    }
+    return $figures
+}
+
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
 
 foreach file [lsort [glob -nocomplain -directory [file join $root tests] *.test.tcl]] {

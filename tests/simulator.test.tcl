@@ -2,20 +2,9 @@
 # value is an expression of its voltage loses the model's tc1. Should a newer
 # ngspice apply it, this case fails, and the row and its reason need a new look.
 case simulator_expression_resistor_drops_tc {
-    global root build
-    set work [file join $build simulator]
-    file delete -force $work
-    file mkdir $work
-    file copy [file join $root tests cases resistor_tc.sp] $work
-    set handle [open [file join $work .spiceinit] w]
-    puts $handle "set num_threads=1"
-    close $handle
-    set output [expect_pass sh -c {cd "$1" && exec ngspice -b resistor_tc.sp} sh $work]
-    foreach name {fixed_ratio expression_ratio} {
-        if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value($name)]} {
-            error "ngspice printed no $name: [string range $output end-400 end]"
-        }
-    }
+    set figures [ngspice_figures resistor_tc.sp {fixed_ratio expression_ratio}]
+    set value(fixed_ratio) [dict get $figures fixed_ratio]
+    set value(expression_ratio) [dict get $figures expression_ratio]
 
     # R(125 C)/R(-40 C) with tc1 = -2.47e-3/K about 25 C
     set expected [expr {(1 - 2.47e-3 * 100) / (1 + 2.47e-3 * 65)}]

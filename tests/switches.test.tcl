@@ -12,20 +12,7 @@ proc switches {file args} {
 # the in-band file with the tt figure of one row scaled
 proc switches_scaled {name row factor} {
     global switches_cases switches_work
-    set handle [open [file join $switches_cases in_band.csv]]
-    set lines [split [string trimright [read $handle] \n] \n]
-    close $handle
-    set result [lmap line $lines {
-        if {[regexp "^$row,(tt|\"tt, sigma of 30 samples\"),(\[^,\]+),(.*)$" $line -> where figure rest]} {
-            set line "$row,$where,[expr {$figure * $factor}],$rest"
-        }
-        set line
-    }]
-    set path [file join $switches_work $name.csv]
-    set handle [open $path w]
-    puts $handle [join $result \n]
-    close $handle
-    return $path
+    values_scaled [file join $switches_cases in_band.csv] [file join $switches_work $name.csv] $row $factor
 }
 
 # the hand figures: 1/(gds W) of both switches at 0.9 V from the triode
