@@ -6,7 +6,7 @@ PRIMS := $(sort $(basename $(notdir $(wildcard cells/prims/*.params))))
 GDS := $(PRIMS:%=build/gds/%.gds)
 LIBRARY := $(wildcard lib/snofloor/*.tcl) cells/build.tcl
 
-.PHONY: all gds netlists signoff test check-rings check-pair check-passives check-sizing check-switches clean
+.PHONY: all gds netlists signoff test check-rings check-pair check-passives check-sizing check-switches check-injection clean
 
 all: signoff
 
@@ -53,3 +53,8 @@ check-sizing:
 # the choppers' on-resistance and the mirrors' ratio sigma against hand figures
 check-switches:
 	tclsh checks/switches.tcl build/signoff/prims/spec/values.csv
+
+# chopper_in's injected charge against its switches' channel charge and
+# against one edge of its extracted netlist
+check-injection:
+	tclsh checks/injection.tcl build/signoff/prims/spec/values.csv -netlist build/signoff/prims/netlists/chopper_in.spice

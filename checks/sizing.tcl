@@ -121,7 +121,6 @@ proc run_op {work} {
     global root nodeset_given
     set deck [file join $root bench ota_op.sp]
     if {![file isfile $deck]} { fail "no op deck $deck" }
-    if {[auto_execok ngspice] eq ""} { fail "no ngspice on PATH" }
     set lines [split [string trimright [read_text $deck] \n] \n]
     set body {}
     foreach line [lrange $lines 1 end] {
@@ -136,31 +135,7 @@ proc run_op {work} {
     if {$nodeset_given} { lappend run $card }
     lappend run .end
 
-    file delete -force $work
-    file mkdir $work
-    write_text [file join $work .spiceinit] "set num_threads=1\n"
-    write_text [file join $work run.sp] [join $run \n]\n
-    set log [file join $work run.log]
-    set status [catch {exec sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh $work} message]
-    set output [expr {[file isfile $log] ? [read_text $log] : ""}]
-    foreach line [split $output \n] {
-        foreach pattern {
-            {(?i)^\s*(error|fatal)\M}
-            {(?i)simulation\(s\) aborted}
-            {(?i)timestep too small}
-            {(?i)no such (command|vector|device)}
-            {(?i)unable to open}
-            {(?i)^\s*undefined parameter}
-            {(?i)too (few|many) parameters for subcircuit}
-            {(?i)could not find}
-        } {
-            if {[regexp $pattern $line]} { fail "ngspice failed on the op deck: [string trim $line] (log $log)" }
-        }
-    }
-    if {$status} { fail "ngspice failed on the op deck: [lindex [split [string trim $message] \n] 0] (log $log)" }
-    set result [file join $work op.txt]
-    if {![file isfile $result]} { fail "ngspice wrote no $result (log $log)" }
-    return $result
+    return [run_ngspice $work $run "the op deck" op.txt]
 }
 
 # arguments

@@ -27,46 +27,6 @@ set ratio_rows {
     mirror_ratio4_ratio mirror_ratio4 4.5 xm1 xm2
 }
 
-# kit device lines of a schematic, by instance name: flavour, w, l, m
-proc devices {directory cell} {
-    set path [file join $directory $cell.spice]
-    set found {}
-    foreach line [split [read_text $path] \n] {
-        if {![regexp -nocase {^(x\S+)\s.*\ssky130_fd_pr__(\S+)\s(.*)$} $line -> name flavour rest]} continue
-        set size {}
-        foreach key {w l m} {
-            if {![regexp -nocase "(?:^|\\s)$key=(\\S+)" $rest -> value] || ![is_number $value]} {
-                fail "$path gives $name no number for $key"
-            }
-            dict set size $key $value
-        }
-        dict set found [string tolower $name] [dict merge [dict create flavour $flavour] $size]
-    }
-    if {![dict size $found]} { fail "$path holds no kit device" }
-    return $found
-}
-
-proc device {devices cell name} {
-    if {![dict exists $devices $name]} { fail "the schematic of $cell has no device $name" }
-    return [dict get $devices $name]
-}
-
-# rows of a tab-separated table after its two header lines
-proc table {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    if {[llength $lines] < 3 || ![string match "# generated*" [lindex $lines 0]]} {
-        fail "$path is no generated table"
-    }
-    set columns [split [lindex $lines 1] \t]
-    set rows {}
-    foreach line [lrange $lines 2 end] {
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $columns]} { fail "$path holds a garbled row: $line" }
-        lappend rows [dict create {*}[concat {*}[lmap column $columns field $fields { list $column $field }]]]
-    }
-    return $rows
-}
-
 # conductance per um of W at VGS and VSB of the triode table, at the L given
 proc triode_gds {directory flavour l vgs vsb} {
     foreach row [table [file join $directory triode $flavour.tsv]] {

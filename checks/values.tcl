@@ -186,3 +186,75 @@ proc kit_header {settings} {
     lappend lines ".option seed=1" ".temp [dict get $settings temp]" ".param vdd=[dict get $settings vdd]"
     return $lines
 }
+
+# kit device lines of a schematic, by instance name: flavour, w, l, m
+proc devices {directory cell} {
+    set path [file join $directory $cell.spice]
+    set found {}
+    foreach line [split [read_text $path] \n] {
+        if {![regexp -nocase {^(x\S+)\s.*\ssky130_fd_pr__(\S+)\s(.*)$} $line -> name flavour rest]} continue
+        set size {}
+        foreach key {w l m} {
+            if {![regexp -nocase "(?:^|\\s)$key=(\\S+)" $rest -> value] || ![is_number $value]} {
+                fail "$path gives $name no number for $key"
+            }
+            dict set size $key $value
+        }
+        dict set found [string tolower $name] [dict merge [dict create flavour $flavour] $size]
+    }
+    if {![dict size $found]} { fail "$path holds no kit device" }
+    return $found
+}
+
+proc device {devices cell name} {
+    if {![dict exists $devices $name]} { fail "the schematic of $cell has no device $name" }
+    return [dict get $devices $name]
+}
+
+# rows of a tab-separated table after its two header lines
+proc table {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[llength $lines] < 3 || ![string match "# generated*" [lindex $lines 0]]} {
+        fail "$path is no generated table"
+    }
+    set columns [split [lindex $lines 1] \t]
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $columns]} { fail "$path holds a garbled row: $line" }
+        lappend rows [dict create {*}[concat {*}[lmap column $columns field $fields { list $column $field }]]]
+    }
+    return $rows
+}
+
+# ngspice in batch mode on the deck given as lines, in a fresh folder WORK
+# with one thread; any error line of the log, a failed exit or a missing
+# result file fails with LABEL
+proc run_ngspice {work lines label result} {
+    if {[auto_execok ngspice] eq ""} { fail "no ngspice on PATH" }
+    file delete -force $work
+    file mkdir $work
+    write_text [file join $work .spiceinit] "set num_threads=1\n"
+    write_text [file join $work run.sp] [join $lines \n]\n
+    set log [file join $work run.log]
+    set status [catch {exec sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh $work} message]
+    set output [expr {[file isfile $log] ? [read_text $log] : ""}]
+    foreach line [split $output \n] {
+        foreach pattern {
+            {(?i)^\s*(error|fatal)\M}
+            {(?i)simulation\(s\) aborted}
+            {(?i)timestep too small}
+            {(?i)no such (command|vector|device)}
+            {(?i)unable to open}
+            {(?i)^\s*undefined parameter}
+            {(?i)too (few|many) parameters for subcircuit}
+            {(?i)could not find}
+        } {
+            if {[regexp $pattern $line]} { fail "ngspice failed on $label: [string trim $line] (log $log)" }
+        }
+    }
+    if {$status} { fail "ngspice failed on $label: [lindex [split [string trim $message] \n] 0] (log $log)" }
+    set path [file join $work $result]
+    if {![file isfile $path]} { fail "ngspice wrote no $path (log $log)" }
+    return $path
+}

@@ -884,6 +884,30 @@ input bias of 0.82 nA at ff_hot_lv is 4.1 fC an edge, against the 9.5 fC of
 the offset budget's CH1 line. ``checks/switches.tcl`` puts the on-resistance
 at 182 ohm for ``chopper_in`` and 1039 ohm for ``chopper_out`` at tt, from the
 triode conductance of the kit's devices at 0.9 V of gate drive and of
-source-bulk voltage, and the benches read 5.6 % and 16 % above it. The
-injected charge has no hand comparison yet.
+source-bulk voltage, and the benches read 5.6 % and 16 % above it.
+
+``checks/injection.tcl`` (``make check-injection``) ties the injected charge
+to the switches at tt in two steps. First, one NMOS and one PMOS of a gate,
+each turned off alone by a 0.3 ns edge with both terminals held at VDD/2,
+release -15.27 fC and +15.77 fC into their terminals; the hand figure is the
+channel charge of the kit's triode table at 0.9 V of gate drive (0.358 fC/um
+times 12 um, 0.686 fC/um times 20 um) plus the device's own gate overlap
+capacitance times VDD (6.24 fF and 0.80 fF): -15.53 fC and +15.17 fC, so the
+simulation reads 0.98 and 1.04 times it. The NMOS's charge is mostly overlap
+and the PMOS's mostly channel, and the two nearly cancel in a gate, so the net
+charge of a gate (about +0.5 fC) has no hand figure of use. Second, the split
+of that charge between the two sides of a gate depends on the impedance each
+side shows to a 0.3 ns edge, which has no hand figure here; a second
+simulation stands in for it: one turn-off of the straight gates of the
+extracted cell in the bias bench's circuit leaves +2.817 fC on ``x`` (``a``
+at 2.5 kohm) and +1.599 fC on ``y`` (``b`` at 99 ohm), and once the quad
+chops, ``a`` gains their difference, +1.218 fC, an edge. The bias row at tt,
+0.2384 nA, is +1.192 fC an edge, 0.98 times it. Both steps hold a band of
+25 %. The same check on the schematic reads +1.740 fC from the bias bench
+against +1.770 fC from one edge, so extraction takes about a third off the
+input bias, through the diffusion and wiring capacitance at ``a`` and ``x``.
+The figures come from ``make check-injection`` after ``signoff run
+signoff/prims.toml`` on the cells of commit 1b82adb (unchanged since 254f6dc), run outside CI on
+2026-12-25. The charge mismatch row has no hand comparison of its own; it is
+read by the same integration as the bias row, which the second step covers.
 
