@@ -6,7 +6,7 @@ PRIMS := $(sort $(basename $(notdir $(wildcard cells/prims/*.params))))
 GDS := $(PRIMS:%=build/gds/%.gds)
 LIBRARY := $(wildcard lib/snofloor/*.tcl) cells/build.tcl
 
-.PHONY: all gds netlists signoff test check-rings check-pair check-passives check-sizing check-switches check-injection clean
+.PHONY: all gds netlists signoff test check-rings check-pair check-passives check-sizing check-switches check-injection check-clock clean
 
 all: signoff
 
@@ -58,3 +58,7 @@ check-switches:
 # against one edge of its extracted netlist
 check-injection:
 	tclsh checks/injection.tcl build/signoff/prims/spec/values.csv -netlist build/signoff/prims/netlists/chopper_in.spice
+
+# the clock driver's gap, edge time and phase widths against a lumped model of its stages
+check-clock:
+	tclsh checks/clock.tcl build/signoff/prims/spec/values.csv

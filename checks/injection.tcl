@@ -40,26 +40,6 @@ proc triode_qch {directory flavour w l} {
     fail "the triode table of $flavour holds no tt row at W $w, L $l, VGS 0.9 V and VSB 0.9 V"
 }
 
-# the numbers a deck printed as 'name = value', each name once
-proc printed {path names} {
-    set found {}
-    foreach line [split [read_text $path] \n] {
-        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] && $name in $names} {
-            if {![is_number $value]} { fail "$path gives $name '$value'" }
-            dict set found $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} { fail "$path prints no $name" }
-    }
-    return $found
-}
-
-proc instance {size terminals} {
-    format "%s sky130_fd_pr__%s w=%s l=%s mult=%s m=%s" \
-        $terminals [dict get $size flavour] [dict get $size w] [dict get $size l] [dict get $size m] [dict get $size m]
-}
-
 # arguments
 set arguments $argv
 set cells [file join $root cells prims]
@@ -107,7 +87,7 @@ set lines [list "* injection check: release of one NMOS and one PMOS of $cell" {
 lappend lines \
     "vdd vdd 0 {vdd}" "vss vss 0 0" "vcm cm 0 {vdd/2}" \
     "vna cm na 0" "vnx cm nx 0" "vpa cm pa 0" "vpx cm px 0" \
-    "xn [instance $nmos {na s nx vss}]" "xp [instance $pmos {pa sb px vdd}]" \
+    "xn [kit_instance $nmos {na s nx vss}]" "xp [kit_instance $pmos {pa sb px vdd}]" \
     "vs s 0 pulse({vdd} 0 10n 0.375n 0.375n 1u 2u)" "vsb sb 0 pulse(0 {vdd} 10n 0.375n 0.375n 1u 2u)" \
     .control "option reltol=1e-5" op \
     "let cov_n = @m.xn.msky130_fd_pr__[dict get $nmos flavour]\[cgso\] + @m.xn.msky130_fd_pr__[dict get $nmos flavour]\[cgdo\]" \

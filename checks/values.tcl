@@ -258,3 +258,24 @@ proc run_ngspice {work lines label result} {
     if {![file isfile $path]} { fail "ngspice wrote no $path (log $log)" }
     return $path
 }
+
+# the numbers a deck printed as 'name = value', each name once
+proc printed {path names} {
+    set found {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] && $name in $names} {
+            if {![is_number $value]} { fail "$path gives $name '$value'" }
+            dict set found $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} { fail "$path prints no $name" }
+    }
+    return $found
+}
+
+# a kit device line of the size given, on the terminals given
+proc kit_instance {size terminals} {
+    format "%s sky130_fd_pr__%s w=%s l=%s mult=%s m=%s" \
+        $terminals [dict get $size flavour] [dict get $size w] [dict get $size l] [dict get $size m] [dict get $size m]
+}

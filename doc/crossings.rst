@@ -114,3 +114,122 @@ therefore add nothing to the locked corners for these cells in simulation,
 and the resistor's drift of about -2370 ppm/K from the kit's coefficients
 has to enter the hand analysis of any block that depends on it. The row
 ``res_unit_tc`` missed at every crossing (-12.6 ppm/K to -13.3 ppm/K).
+
+Clock driver
+------------
+
+``bench/clock_driver.sp`` ran with ngspice-45 outside CI on the extracted
+``clock_driver``, ``chopper_in`` and ``chopper_out`` of ``signoff run
+signoff/prims.toml`` (the layout of the clock driver's commit, with
+``slave_n``) at each process corner (tt, ss, ff, sf, fs) crossed with both
+supplies and both temperatures at nominal passives, and at slow devices with
+low passives and fast devices with high passives. The kit header of each run
+came from ``kit_header`` in ``checks/values.tcl``. The five corners of
+``signoff/prims.toml`` are in the reference manual of the primitives.
+
+.. list-table:: Worst figures of the crossings (ns)
+   :header-rows: 1
+
+   * - Corner
+     - gap
+     - edge
+     - skew
+     - balance at 40 %
+   * - ss, 1.62 V, -40 C
+     - 6.013
+     - 0.205
+     - 0.188
+     - 0.530
+   * - ss, 1.62 V, 125 C
+     - 7.153
+     - 0.262
+     - 0.196
+     - 0.504
+   * - ss, 1.98 V, -40 C
+     - 3.726
+     - 0.153
+     - 0.125
+     - 0.304
+   * - ss, 1.98 V, 125 C
+     - 5.410
+     - 0.202
+     - 0.147
+     - 0.356
+   * - ff, 1.62 V, -40 C
+     - 3.869
+     - 0.182
+     - 0.140
+     - 0.301
+   * - ff, 1.62 V, 125 C
+     - 5.294
+     - 0.227
+     - 0.160
+     - 0.333
+   * - ff, 1.98 V, -40 C
+     - 2.630
+     - 0.135
+     - 0.103
+     - 0.190
+   * - ff, 1.98 V, 125 C
+     - 4.176
+     - 0.183
+     - 0.127
+     - 0.249
+   * - sf, 1.62 V, -40 C
+     - 4.881
+     - 0.212
+     - 0.160
+     - 0.410
+   * - sf, 1.62 V, 125 C
+     - 6.339
+     - 0.244
+     - 0.159
+     - 0.391
+   * - sf, 1.98 V, -40 C
+     - 3.165
+     - 0.153
+     - 0.106
+     - 0.221
+   * - sf, 1.98 V, 125 C
+     - 4.891
+     - 0.192
+     - 0.123
+     - 0.273
+   * - fs, 1.62 V, -40 C
+     - 4.784
+     - 0.179
+     - 0.173
+     - 0.363
+   * - fs, 1.62 V, 125 C
+     - 5.924
+     - 0.242
+     - 0.192
+     - 0.409
+   * - fs, 1.98 V, -40 C
+     - 3.058
+     - 0.137
+     - 0.121
+     - 0.233
+   * - fs, 1.98 V, 125 C
+     - 4.595
+     - 0.188
+     - 0.145
+     - 0.306
+   * - ss, 1.62 V, 27 C, low passives
+     - 6.021
+     - 0.225
+     - 0.189
+     - 0.505
+   * - ff, 1.98 V, 27 C, high passives
+     - 3.566
+     - 0.154
+     - 0.112
+     - 0.212
+
+Every row holds at every crossing: ``p1`` rose 10 times in 20 periods from
+both states, held through both holds, and started in the state set. The
+balance at 60 % duty was within 0.002 ns of that at 40 %. The slowest edge
+(0.262 ns, slow devices at 1.62 V and 125 C) is the ss_hot_lv corner at
+nominal passives and is 12 % from its 0.3 ns limit. The shortest gap of the
+crossings (2.63 ns, fast devices at 1.98 V and -40 C) is longer than the
+2.40 ns of ff_cold_hv, which has low passives. No row or corner is added.

@@ -608,6 +608,34 @@ were built.
      - Row ``chopper_in_ron``, ``make check-switches``
      - in place
 
+   * - B18
+     - The extracted ``clock_driver``, drawn to the first schematic, read a
+       phase balance of 1.066 ns at ss_cold_lv with ``clk`` at 40 % duty,
+       over the 1 ns of the clock line of the offset budget. The NOR inputs
+       ``slave_b`` and ``slave_fb`` sat one inverter apart and carried
+       unequal loads, and the difference entered both edges of each phase.
+       Feeding ``nor1`` from a complementary slave node ``slave_n`` alone
+       (1.104 ns) did not help, since ``slave`` still carried the extra load
+       of ``slave_b``'s inverter.
+     - high
+     - ``slave_n`` is taken from ``master_fb`` through a transmission gate
+       clocked with the slave's and held from ``slave_b``, and carries an
+       unused inverter as ``slave`` carries ``slave_b``'s. The balance is
+       0.527 ns at ss_cold_lv.
+     - Rows ``clock_balance_40`` and ``clock_balance_60``
+     - in place
+   * - B19
+     - The bench's run that holds ``clk`` high started with ``clk`` high, so
+       the slave latch was transparent at the start and the ``.ic`` on
+       ``master`` and ``slave`` was no held state. On the extracted cell the
+       slave flipped at once and ``p1`` rose an eleventh time in 20 periods.
+     - medium
+     - Every run of ``bench/clock_driver.sp`` starts with ``clk`` low, and the
+       run that holds it high takes its 20th rising edge from a step that
+       stays high.
+     - Rows ``clock_divide_p1``, ``clock_divide_p2``, ``clock_hold_high``
+     - in place
+
 Tests and runs in place
 -----------------------
 
@@ -619,11 +647,14 @@ The repository holds the generators ``guard_ring``, ``mos_array`` and
 ``untied_ring``, and the passive cells ``cap_miller``, ``cap_ratio``,
 ``res_ratio39`` and ``res_unit`` with their characterisation and
 ``checks/passives.tcl``, the generators ``mirror_cascode`` and ``chopper`` with
-their four cells and ``checks/switches.tcl``, and the OTA's schematic with its
+their four cells and ``checks/switches.tcl`` and ``checks/injection.tcl``,
+the generator ``clock_driver`` with its cell and ``checks/clock.tcl``, and the
+OTA's schematic with its
 hand analysis, the
 sizing check and the static benches in both divider states (see `Coverage by
 the OTA schematic`_). Of the tests and runs in the tables, those of findings
-1, 3, 4, 7, 8, 9, 15 and 17, of R3, of B1 to B3, of B5 to B15 and of B17 exist now.
+1, 3, 4, 7, 8, 9, 15 and 17, of R3, of B1 to B3, of B5 to B15 and of B17 to
+B19 exist now.
 The OTA has no layout yet, and the rest are added by later parts of the
 project.
 

@@ -117,7 +117,7 @@ where the pair's VSG leaves it about 0.15 V. The cascodes sit in wells on
 their sources, which lowers their VSG and leaves the pair 0.25 V to 0.3 V of
 VSD.
 
-The block holds 338 MOS fingers, 98 MIM units and 32 resistor units in its
+The block holds 344 MOS fingers, 98 MIM units and 32 resistor units in its
 flattened schematic.
 
 Clock and divider states
@@ -150,14 +150,9 @@ carry no current once the latches sit at those levels. A tie on the
 transparent master alone still leaves both runs in one state at tt, which
 ``tests/ota_states.test.tcl`` shows.
 
-A designer's deck, ``bench/clock_driver_tran.sp``, drove the clock driver
-alone at 200 kHz into the gates of one ``chopper_in`` and two ``chopper_out``.
-It ran outside CI at the five corners on the schematic of commit 1ff423f and
-gave a non-overlap gap of 1.68 ns (ff_cold_hv) to 5.77 ns (ss_hot_lv), edges of
-0.073 ns to 0.139 ns, skew of at most 0.121 ns and a phase balance of at most
-0.198 ns, with 10 toggles of ``p1`` in 20 periods at every corner and the same
-figures at 40 % and 60 % duty at tt. The sign-off rows of the clock driver come
-with its own cell.
+The clock driver is a cell of the primitive library, with its bench
+``bench/clock_driver.sp`` and its rows in ``signoff/prims.toml``, which the
+reference manual of the primitives describes.
 
 Benches
 -------

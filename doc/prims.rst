@@ -474,6 +474,55 @@ Example::
 
     snofloor::chopper chopper_in nmos_w 6 nmos_l 0.15 nmos_fingers 2 pmos_w 5 pmos_l 0.35 pmos_fingers 4
 
+clock_driver
+------------
+
+``snofloor::clock_driver cell ?key value ...?`` draws the chopper clock of the
+OTA: a static master-slave flip-flop of transmission gates and inverters that
+divides ``clk`` by two, a cross-coupled NOR pair with a delay stage in each arm
+that sets the non-overlap gap, and a two-inverter buffer for each of ``p1``,
+``p1b``, ``p2`` and ``p2b``. Each delay stage is an inverter whose long NMOS
+pulls a MIM capacitor down, so only the falling edge of the delay node is slow
+and only the turn-on of the other phase waits for it.
+
+Every device is a single finger in one NMOS row (``nfet_01v8``, L 0.18) and
+one PMOS row (``pfet_01v8``, L 0.15) in an n-well, with diffusion shared only
+where the nets are (the two transmission gates on ``master``, the series PMOS
+of each NOR). Between the rows runs a channel of met2 tracks, one for each net
+on two strips or more. The NMOS straps are met1, and the PMOS straps drop
+through stacked vias into met3, so they cross the n-tap ring and the tracks
+without opening the ring. All straps sit on one grid of 0.64 um slots, so an
+NMOS and a PMOS via on one track either stack or stand a slot apart. The two
+MIM capacitors sit to the right of the rows, each centred on its delay track,
+with the top plate on the delay net and the bottom plate on ``vss``. A p-tap
+ring on ``vss`` encloses the cell and an n-tap ring on ``vdd`` the PMOS row.
+The stage sizes are those of the schematic and are fixed in the generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``delay_l``
+     - 4
+     - L of the long NMOS of each delay stage in um
+   * - ``cap_side``
+     - 4
+     - side of each delay MIM in um, 1 to 30
+   * - ``ring``
+     - 0.29
+     - ring width in um
+
+The ports ``clk p1 p1b p2 p2b`` are met2 pads at the ends of their tracks, and
+``vdd`` and ``vss`` are on their rings. The storage nodes ``master``,
+``slave``, ``nor1`` and ``nor2`` carry plain labels on their tracks, so the
+extracted netlist keeps their names for ``.nodeset`` and ``.ic``.
+
+Example::
+
+    snofloor::clock_driver clock_driver delay_l 4 cap_side 4
+
 Signed-off cells
 ----------------
 
@@ -552,13 +601,20 @@ and CH3: one finger of W 2 L 0.15 and of W 4 L 0.35 a switch, 200.7 um2). With
 one finger a switch the four switches of ``chopper_out`` sit side by side and
 share no centroid.
 
+``clock_driver`` draws 54 devices and two MIM capacitors of 4 um by 4 um in
+1979.6 um2 (70.35 um by 28.14 um). Its slave latch has a complementary node
+``slave_n``, taken from ``master_fb`` through a transmission gate of its own
+and loaded by an unused inverter as ``slave`` is loaded by ``slave_b``, so
+that both NOR inputs switch one gate after ``clk`` with equal loads (design
+review B18).
+
 Each capacitor array carries 24 dummy units, and each resistor row one dummy
 at each end. A single unit of B cannot share the centre of an even row, so
 ``res_ratio39`` sets its 39:1 ratio with two units of B at the centre and 39
 units of A on each side.
 
 DRC (KLayout deck and Magic's full rules), LVS and extraction pass for all
-eleven cells in ``signoff run signoff/prims.toml``, and the guard-ring check
+twelve cells in ``signoff run signoff/prims.toml``, and the guard-ring check
 passes on each. Density and antenna rules are not run on these cells. No bench
 measures ``pair_small`` and ``pair_nmos``; they are signed off for their
 layout only.
@@ -911,3 +967,102 @@ signoff/prims.toml`` on the cells of commit 1b82adb (unchanged since 254f6dc), r
 2026-12-25. The charge mismatch row has no hand comparison of its own; it is
 read by the same integration as the bias row, which the second step covers.
 
+
+Clock driver
+~~~~~~~~~~~~
+
+``bench/clock_driver.sp`` drives the extracted ``clock_driver`` with ``clk``
+at 200 kHz into the gates of one ``chopper_in`` and two ``chopper_out``, every
+switch terminal at VDD/2, in three runs. The first starts in state p1 (set by
+``.ic`` on ``master``, ``slave``, ``nor1`` and ``nor2``) at 50 % duty and
+reads the gap, the skew, the edges and the phase widths over one phase cycle
+after 50 us, the rising edges of ``p1`` over 20 ``clk`` periods, and any
+crossing of half supply by ``p1`` while ``clk`` is then held low for 100 us.
+The second starts in state p2 at 40 % duty, reads the phase balance and the
+rising edges of ``p1``, and then holds ``clk`` high. The third reads the
+balance at 60 % duty. Every run starts with ``clk`` low, where the state set
+by ``.ic`` is a held state (design review B19).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot_lv
+     - ff_cold_hv
+     - ss_cold_lv
+     - ff_hot_lv
+     - Limit
+   * - ``clock_gap`` (ns)
+     - 4.384
+     - 7.917
+     - 2.401
+     - 6.559
+     - 4.795
+     - at least 1
+   * - ``clock_skew`` (ns)
+     - 0.139
+     - 0.199
+     - 0.109
+     - 0.189
+     - 0.165
+     - at most 1
+   * - ``clock_edge`` (ns)
+     - 0.181
+     - 0.265
+     - 0.134
+     - 0.208
+     - 0.225
+     - at most 0.3
+   * - ``clock_balance_40`` (ns)
+     - 0.314
+     - 0.506
+     - 0.192
+     - 0.527
+     - 0.334
+     - at most 1
+   * - ``clock_balance_60`` (ns)
+     - 0.311
+     - 0.502
+     - 0.192
+     - 0.527
+     - 0.333
+     - at most 1
+   * - ``clock_width_p1`` (ns)
+     - 4995.097
+     - 4991.288
+     - 4997.240
+     - 4992.705
+     - 4994.604
+     - printed
+   * - ``clock_width_p2`` (ns)
+     - 4995.407
+     - 4991.790
+     - 4997.432
+     - 4993.232
+     - 4994.937
+     - printed
+
+``clock_divide_p1`` and ``clock_divide_p2`` read 10 rising edges of ``p1`` in
+20 periods at every corner, ``clock_start_p1`` at least 0.9999 and
+``clock_start_p2`` at most 0.0001 of VDD, and ``clock_hold_low`` and
+``clock_hold_high`` no crossing. The figures come from ``signoff run
+signoff/prims.toml`` on the cells of this commit's parent with the clock
+driver of this commit, run outside CI on 2026-12-25.
+
+``checks/clock.tcl`` (``make check-clock``) compares the gap, the edge time
+and the phase widths at tt with a lumped model of the stages. Each node is a
+capacitor of the gate charge of the devices it drives, read from the kit's
+devices at both gate levels (the quad's switches with their terminals at
+VDD/2, inverter inputs with the drain at the other level), plus the wiring of
+the extracted netlists counted to ground. A rail is its buffer driven by the
+inverter before it, whose input steps, with the drain areas of the extracted
+devices; the gap is the delay stage with its gate stepped, pulling its node
+from VDD to VDD/2, and a phase is one ``clk`` period less that gap. On the
+extracted cell it gives 3.674 ns for the gap (the bench reads 1.19 times it),
+0.146 ns for the greatest edge, the rise of ``p1`` (the bench reads 1.24
+times it), and 4996.33 ns for each phase width (the bench reads 0.9998 times
+it). The model leaves out the NOR stages, whose output ramps more slowly than
+a step, so it is short on both. The bands are 25 % for the gap and the edge
+and 1 % for the widths, which catches a width read over two phases or from
+the wrong edge.

@@ -226,6 +226,37 @@ generator_case chop_fingers_even       ok
 generator_case chop_nmos_fingers_odd   "*'nmos_fingers' = 3 must be 1 or even*the row 'ADBCCBDAADBC' puts the centroid of A off the centre in x (5 against 5.5)*"
 generator_case chop_pmos_fingers_odd   "*'pmos_fingers' = 5 must be 1 or even*puts the centroid of A off the centre in x*"
 
+# clock_driver: the delay stage's L, the MIM side and the ring at their limits
+generator_case clock_defaults             ok
+generator_case clock_delay_l_at_minimum   ok
+generator_case clock_delay_l_below_min    "*'delay_l' = 0.145 um is below the minimum of 0.15 um*"
+generator_case clock_delay_l_odd_steps    ok
+generator_case clock_delay_l_centred      ok
+generator_case clock_delay_l_past_centred ok
+generator_case clock_delay_l_beyond_limit "*'delay_l' = 10000.005 um is beyond the 10000 um length limit*"
+generator_case clock_at_size_limit        ok
+generator_case clock_beyond_size_limit    "*'delay_l', 'cap_side' and 'ring' give a cell of 10000.340 um by 27.890 um, beyond the 10000 um length limit*"
+generator_case clock_cap_at_minimum       ok
+generator_case clock_cap_below_min        "*'cap_side' = 0.995 um is below the minimum of 1.0 um*"
+generator_case clock_cap_at_limit         ok
+generator_case clock_cap_above_limit      "*'cap_side' = 30.005 um is above the 30 um limit of one MIM unit*"
+generator_case clock_cap_odd_steps        ok
+generator_case clock_ring_at_minimum      ok
+generator_case clock_ring_too_narrow      "*'ring' = 0.285 um is below the minimum of 0.29 um*"
+generator_case clock_ring_off_grid        "*'ring' = 0.292 um is off the 0.005 um grid*"
+generator_case clock_ring_wide            ok
+
+# clock_driver: types, keys, names and ports
+generator_case clock_delay_l_off_grid     "*'delay_l' = 4.002 um is off the 0.005 um grid*"
+generator_case clock_delay_l_not_number   "*'delay_l' must be a number*"
+generator_case clock_delay_l_nan          "*'delay_l' = nan um is not a finite number*"
+generator_case clock_delay_l_infinite     "*'delay_l' = Inf um is not a finite number*"
+generator_case clock_cap_not_number       "*'cap_side' must be a number*"
+generator_case clock_unknown_key          "*unknown parameter 'delay_w'*"
+generator_case clock_odd_list             "*key-value pairs*"
+generator_case clock_bad_name             "*cell name '1clock' must be letters*"
+generator_case clock_ports                ok
+
 # mirror_cascode: bottom and cascode sizes at the kit minimum and the finger limit
 generator_case mirror_w_at_minimum          ok
 generator_case mirror_w_below_minimum       "*'w' = 0.415 um is below the minimum of 0.42 um*"

@@ -33,14 +33,27 @@ xslave_fb_p slave_fb slave_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 m
 xslave_hold_n slave clkb slave_fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 mult=1 m=1
 xslave_hold_p slave clkbb slave_fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=1 m=1
 
+* complement of the slave, taken from master_fb through a transmission gate
+* of its own as the slave takes master_b, so that both NOR inputs switch one
+* gate after clk; with slave_b and slave_fb, one inverter apart, the phase
+* widths differed by twice that inverter's delay
+xslave_n_in_n slave_n clkbb master_fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 mult=1 m=1
+xslave_n_in_p slave_n clkb master_fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=1 m=1
+xslave_n_hold_n slave_n clkb slave_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 mult=1 m=1
+xslave_n_hold_p slave_n clkbb slave_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=1 m=1
+
+* an inverter that loads slave_n as slave_b's inverter loads slave, its output unused
+xslave_n_load_n slave_n_load slave_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 mult=1 m=1
+xslave_n_load_p slave_n_load slave_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=1 m=1
+
 * cross-coupled nor pair, phase 1 while slave is high
-xnor1_n_in nor1 slave_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 mult=1 m=1
+xnor1_n_in nor1 slave_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 mult=1 m=1
 xnor1_n_delay nor1 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 mult=1 m=1
-xnor1_p_in nor1_stack slave_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 mult=1 m=1
+xnor1_p_in nor1_stack slave_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 mult=1 m=1
 xnor1_p_delay nor1 delay2 nor1_stack vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 mult=1 m=1
-xnor2_n_in nor2 slave_fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 mult=1 m=1
+xnor2_n_in nor2 slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 mult=1 m=1
 xnor2_n_delay nor2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 mult=1 m=1
-xnor2_p_in nor2_stack slave_fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 mult=1 m=1
+xnor2_p_in nor2_stack slave vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 mult=1 m=1
 xnor2_p_delay nor2 delay1 nor2_stack vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 mult=1 m=1
 
 * phase 1 arm
