@@ -120,8 +120,7 @@ Clock driver
 
 ``bench/clock_driver.sp`` ran with ngspice-45 outside CI on the extracted
 ``clock_driver``, ``chopper_in`` and ``chopper_out`` of ``signoff run
-signoff/prims.toml`` (the layout of the clock driver's commit, with
-``slave_n``) at each process corner (tt, ss, ff, sf, fs) crossed with both
+signoff/prims.toml`` (the layout of commit a38dcca) at each process corner (tt, ss, ff, sf, fs) crossed with both
 supplies and both temperatures at nominal passives, and at slow devices with
 low passives and fast devices with high passives. The kit header of each run
 came from ``kit_header`` in ``checks/values.tcl``. The five corners of

@@ -1047,8 +1047,8 @@ by ``.ic`` is a held state (design review B19).
 20 periods at every corner, ``clock_start_p1`` at least 0.9999 and
 ``clock_start_p2`` at most 0.0001 of VDD, and ``clock_hold_low`` and
 ``clock_hold_high`` no crossing. The figures come from ``signoff run
-signoff/prims.toml`` on the cells of this commit's parent with the clock
-driver of this commit, run outside CI on 2026-12-25.
+signoff/prims.toml`` on the cells of commit a38dcca, run outside CI on
+2026-12-25.
 
 ``checks/clock.tcl`` (``make check-clock``) compares the gap, the edge time
 and the phase widths at tt with a lumped model of the stages. Each node is a
