@@ -21,6 +21,7 @@ iprobe 0 out dc 0 ac 0
 *@worst a1_db min
 *@worst ugb min
 *@worst phase_at_ugb min
+*@may_lack ugb_mhz pm_deg ugb phase_at_ugb
 
 * T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -v(out)/v(inn) under the voltage
 * and Ti = (1 - i)/i under the current, i the current from out to inn
@@ -44,11 +45,19 @@ let phase = 180/pi*cph(t)
 
 let dc_gain_db = db(magnitude[0])
 let a1_db = db(abs({$voltage_plot}.a1[0]))
-let polarity = real(t[0]) > 1000 ? 1 : -1
-meas ac ugb when magnitude=1 fall=1
-let ugb_mhz = ugb/1e6
-meas ac phase_at_ugb find phase at=ugb
-let pm_deg = 180 + phase_at_ugb
-print dc_gain_db ugb_mhz pm_deg polarity a1_db
+* In a let, > and < would redirect the output to a file, so gt, lt and and.
+let polarity = real(t[0]) gt 1000 ? 1 : -1
+print dc_gain_db polarity a1_db
+
+* A loop whose gain never falls through 1 (a latched or inverted loop) has
+* no UGB and no phase margin, and leaves both unprinted, so their rows fail.
+let crossing = magnitude[0] gt 1 and vecmin(magnitude) lt 1
+if crossing
+  meas ac ugb when magnitude=1 fall=1
+  let ugb_mhz = ugb/1e6
+  meas ac phase_at_ugb find phase at=ugb
+  let pm_deg = 180 + phase_at_ugb
+  print ugb_mhz pm_deg
+end
 .endc
 .end

@@ -140,9 +140,15 @@ foreach line [lrange $lines 1 end] {
 set cards {}
 set rules {}
 set hold ""
+set optional {}
 foreach line $body {
     if {![string match {\*@*} $line]} continue
-    if {[regexp {^\*@hold\s+(\S+)\s*$} $line -> hold]} {
+    if {[regexp {^\*@may_lack\s+(\S.*\S|\S)\s*$} $line -> names]} {
+        foreach name [string tolower $names] {
+            if {![regexp {^[a-z_]\w*$} $name]} { fail "$deck names '$name' in *@may_lack, no figure name" }
+            lappend optional $name
+        }
+    } elseif {[regexp {^\*@hold\s+(\S+)\s*$} $line -> hold]} {
         if {![regexp -nocase {^[0-9.]+(e[-+]?[0-9]+|[kmg]|meg)?$} $hold]} {
             fail "$deck holds its state nodes through '$hold', no resistance"
         }
@@ -318,11 +324,18 @@ foreach state $states {
         if {$name ne "p1_minus_p2" && $name ni $names} { lappend names $name }
     }
 }
+# A figure of *@may_lack that a state did not print is left out whole, so
+# the row that reads it gets no value and fails; every other figure stays.
+set lacking {}
 foreach name $names {
     if {![dict exists $rules $name]} { lappend problems "$name has no *@worst rule" }
     foreach state $states {
         if {![dict exists $values($state) $name]} {
-            lappend problems "$name is missing in state $state"
+            if {$name in $optional} {
+                lappend lacking "$name is missing in state $state, so it is not printed"
+            } else {
+                lappend problems "$name is missing in state $state"
+            }
         } elseif {![is_number [dict get $values($state) $name]]} {
             lappend problems "$name in state $state reads '[dict get $values($state) $name]', no number"
         }
@@ -338,7 +351,12 @@ foreach name [lsort -unique $outputs] {
     }
 }
 dict for {name rule} $rules {
-    if {$name ni $names} { lappend problems "the *@worst rule names $name, which neither state printed" }
+    if {$name ni $names && $name ni $optional} {
+        lappend problems "the *@worst rule names $name, which neither state printed"
+    }
+}
+foreach name $optional {
+    if {![dict exists $rules $name]} { lappend problems "*@may_lack names $name, which has no *@worst rule" }
 }
 if {[llength $problems]} {
     foreach problem $problems { puts "two_states: $problem" }
@@ -346,8 +364,10 @@ if {[llength $problems]} {
 }
 
 # Print the report only when it is complete. An error halfway must leave no figure behind.
+foreach message $lacking { puts "two_states: $message" }
 set report [lmap state $states { string cat "p1_minus_p2_$state = " [dict get $values($state) p1_minus_p2] }]
 foreach name $names {
+    if {![dict exists $values(p1) $name] || ![dict exists $values(p2) $name]} continue
     set first [dict get $values(p1) $name]
     set second [dict get $values(p2) $name]
     set worse $first

@@ -18,6 +18,7 @@ set bench_rows {
     ugb            MHz     gbw_mhz       "GBW against the loop's UGB"
     noise_white    nV/rtHz noise_1mhz_nv "noise at 1 MHz"
     supply_current uA      supply_ua     "supply current"
+    slew_rate      V/us    slew_vus      "falling slew against I_tail/Cc"
 }
 
 # op figures, each with the hand figure it meets and its unit as printed

@@ -72,6 +72,10 @@ proc read_values {path} {
             fail "$path line $number is garbled: value '$value' is no number"
         }
         if {$where ne "tt" && ![string match "tt, *" $where]} continue
+
+        # a 3sigma row gives two lines, mean less and mean plus 3 sigma, which
+        # no check here reads
+        if {[string match "tt, 3sigma of * samples" $where]} continue
         if {[dict exists $figures [list $row $netlist]]} {
             fail "$path holds $row at tt twice for the $netlist netlist"
         }

@@ -513,6 +513,133 @@ characterised.
      - ``tests/run.tcl``
      - in place
 
+Chopped first stage before layout
+---------------------------------
+
+Before the layout of the OTA, one more reviewer, who had no part in the
+design, was given only the plan, the issue of the chopped benches and the
+sizing report (``doc/ota_sizing.rst``), and searched the chopped first stage,
+the clock and the offset budget. It simulated its cases on a stand-in of the
+plan's rough sizes with ideal clock rails (pair 450/1, CH1 12/0.15 and
+24/0.35, fch 100 kHz), so the CH1 figures show the size and the direction of
+each effect rather than the design's value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 29 14 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Added by
+   * - C1
+     - The offset total misses 30 uV at ff_hot_lv as sized: the sizing's own
+       total is 36.0 uV, of which the output-node imbalance is 25.1 uV
+       (abs(V(b) - V(a)) = 18.6 mV over A1 = 57.4 dB) and the second stage
+       5.65 uV. Taken root-sum-square the random terms still give 34.3 uV.
+     - high
+     - M6 is four fingers of W 8.5 L 1 (from W 10), so VGS6 meets VGS3 near
+       ff_hot_lv: abs(V(b) - V(a)) is 4.9 mV there by hand and the sized
+       total 17.9 uV. Longer PMOS cascodes raised A1 by 3.6 dB but took the
+       phase margin to 49.9 degrees (``doc/ota_offset.rst``).
+     - Rows ``offset_chopped`` (-19.8 uV at ff_hot_lv) and
+       ``offset_swapped`` (-16.1 uV) at five corners
+     - in place
+   * - C2
+     - The CH1 injection line follows R_inp - R_inn, not their sum, and comes
+       from charge left on the pair gates. The stand-in read +/-8.5 uV at
+       ff_hot_lv (sizing 3.35 uV, budget 5 uV) and moved by 0.2 uV at most
+       with equal 2.5 kohm sources, while its input bias stayed at 1.2 nA to
+       1.6 nA, inside the 1.9 nA limit, so the bias row passes while the line
+       fails.
+     - high
+     - Take the CH1 line from the offset bench's two halves, whose half
+       difference is the term, instead of from Q and the input bias.
+     - Half difference of ``vos_uv`` and ``vos_swapped_uv`` at five corners
+       (-1.8 uV to 6.3 uV, ``doc/ota_offset.rst``)
+     - in place
+   * - C3
+     - Nothing limits the skew between a rail and its complement at CH1 to
+       what the offset needs. In the stand-in at ff_hot_lv, complements early
+       by 0.05 ns, 0.1 ns and 0.2 ns raised the CH1 term from +/-8.5 uV to
+       +/-11.6 uV, +/-16.6 uV and +/-23.1 uV (-46.3 uV in one half at 0.2 ns),
+       while ``clock_skew`` allows 1 ns. The extracted ``clock_driver`` reads
+       0.108 ns to 0.199 ns.
+     - high
+     - A skew row tight enough for the offset (the reviewer proposes 15 ps),
+       or a last stage that aligns each complementary pair. Not done yet;
+       the offset bench runs with the schematic of the clock driver, so its
+       skew is in the figures.
+     - Rows ``offset_chopped`` and ``offset_swapped``; a fault that delays
+       ``p1b`` by 100 ps, not written yet
+     - chopped benches
+   * - C4
+     - The sizing's cost of the offset bench (2 settling and 10 averaged
+       periods a half at a fixed 2 ns step, 224 min for 150 runs on 2 cores)
+       neither fits CI nor meets the 0.1 uV settling rule.
+     - medium
+     - Each half runs five periods at most from the operating point and
+       takes the first period whose average agrees with the one before within
+       0.1 uV at the input, with the step left to truncation-error control.
+     - ``doc/ci.rst``; the 2-core CI run
+     - in place
+
+The reviewer also read these low cases. The budget's skew line applies
+4 fch t_skew to the raw pair offset, but skew between CH1 and CH2 scales only
+the signal, so the line describes the wrong mechanism (C3 is the skew that
+counts). The known-offset check on the unchopped schematic does not test the
+averaging of the chopped ripple, so ``tests/offset_bench.test.tcl`` runs it
+with the chopper held and running. A schematic whose kit devices carry only
+``m=`` gets one mismatch draw for all of them; the schematics here give
+``mult`` equal to ``m`` (see the primitives' reference manual). At fch
+60 kHz the flicker corner of 59.5 kHz at ff_cold_hv would leave no margin to
+the rule of four. It found no failing case in the duty residue with a 45 %
+clock (0.21 uV), the break-before-make gaps and the overlap of CH2 and CH3,
+node toggling and switch mismatch, and the CH1 on-resistance and pole.
+
+Found while the chopped benches were built
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 29 14 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Added by
+   * - B20
+     - The loop bench wrote ``let polarity = real(t[0]) > 1000 ? 1 : -1``. In
+       a ``let`` ngspice takes ``>`` as a redirection of the output to a
+       file named ``1000``, so the line set ``polarity`` to 1 for any nonzero
+       Re T, and ``loop_polarity`` passed an inverted loop. The fault
+       ``demod_in_phase`` showed it: with the fault the loop read -99 dB and
+       polarity 1.
+     - high
+     - The comparisons in a ``let`` are written ``gt``, ``lt`` and ``and``.
+       A loop whose gain never crosses 1 leaves ``ugb_mhz`` and ``pm_deg``
+       unprinted (``*@may_lack`` in ``bench/two_states.tcl``), so their rows
+       fail and the rest stay.
+     - ``tests/loop_bench.test.tcl`` (a known loop of each sign, just above
+       and below 1000, and one under 1); faults ``demod_in_phase`` and
+       ``demod_in_phase_latched``
+     - in place
+   * - B21
+     - The offset bench at ``reltol`` 1e-3 read -27.2 uV at tt where 1e-4 and
+       1e-5 read -1.4 uV and -1.5 uV, and a ``reset`` between its halves
+       appeared to drop an ``option`` given before it: the second half read
+       32.855 uV whatever ``reltol`` the first half used. At 1e-4 a ff_cold_hv sample was still
+       9 uV off and its period averages alternated.
+     - high
+     - ``option reltol=1e-5`` is given again in each half; it read that
+       sample within 0.1 uV of 1e-6.
+     - ``doc/ci.rst``
+     - in place
+
 Coverage by the OTA schematic
 -----------------------------
 
@@ -653,8 +780,8 @@ OTA's schematic with its
 hand analysis, the
 sizing check and the static benches in both divider states (see `Coverage by
 the OTA schematic`_). Of the tests and runs in the tables, those of findings
-1, 3, 4, 7, 8, 9, 15 and 17, of R3, of B1 to B3, of B5 to B15 and of B17 to
-B19 exist now.
+1, 3, 4, 7, 8, 9, 15 and 17, of R3, of B1 to B3, of B5 to B15, of B17 to
+B21 and of C1, C2 and C4 exist now.
 The OTA has no layout yet, and the rest are added by later parts of the
 project.
 

@@ -87,7 +87,7 @@ Design
      - demodulator (crossed on phase 1) and load chopper
    * - M6
      - ``nfet_01v8_lvt``
-     - 10, 1, 4
+     - 8.5, 1, 4
      - second stage, gate on node ``b``
    * - M7
      - ``pfet_01v8``
@@ -103,15 +103,18 @@ Design
      - Miller capacitor from ``z`` to ``out``, and the filter on ``vbp``
    * - clock
      - ``clock_driver``
-     - 50 fingers
+     - 54 fingers and two MIM units
      - divide-by-two and the non-overlapping phases ``p1 p1b p2 p2b``
 
 The gate of Rz sits one diode above a diode at the current density of M6, so
 the gate drive of Rz follows VGS6 and Rz follows 1/gm6 over the process and
 the supply. In an earlier design run (pair at L 2, M6 of 4 fingers), Rz with
 its gate on VDD gave a phase margin from 48.6 degrees at ff_cold_hv to 74.5
-degrees at ss_hot_lv, against 63.5 degrees to 73.2 degrees now. M6 has the current density of the load
-at L 1, which holds abs(V(b) - V(a)) under 20 mV at every corner. The tail is
+degrees at ss_hot_lv, against 63.4 degrees to 72.7 degrees now. M6 is four
+fingers of W 8.5 L 1, sized so that VGS6 meets VGS3 near ff_hot_lv, where A1
+is least; by hand abs(V(b) - V(a)) is then 7.7 mV at most (ss_cold_lv) and
+4.9 mV at ff_hot_lv. The diode of Rz's gate was sized for M6 at 40 um and was
+left as it is. The tail is
 drawn with 16 fingers so that its Vdsat stays near 0.09 V at ss_cold_lv,
 where the pair's VSG leaves it about 0.15 V. The cascodes sit in wells on
 their sources, which lowers their VSG and leaves the pair 0.25 V to 0.3 V of
@@ -186,6 +189,37 @@ and fails unless state p1 reads v(p1) - v(p2) above 0.5 V and state p2 below
      - operating point of the unity follower
      - ``idd_ua``, all current from ``vdd`` with the reference
 
+The chopped benches are plain decks that run with ``clk`` at 2 fch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - Set-up
+     - Prints
+   * - ``step``
+     - ``bench/ota_step.sp``
+     - chopped unity follower, 10 pF load, the input falling by 0.4 V from
+       VDD/2 + 0.2 V in 50 ns at 10 us, in the middle of a phase
+     - ``slew_vus``, the slope of the output from 20 % to 80 % of its fall,
+       and ``swing_v``
+   * - ``offset``
+     - ``bench/ota_offset.sp``
+     - gain of 100 with 2.5 kohm on ``inp``, then on ``inn``, ``clk`` at
+       45 % duty (see the page on the chopped offset)
+     - ``vos_uv``, ``vos_swapped_uv``, ``ib_na``
+
+A loop whose gain never falls through 1 has no UGB or phase margin; the loop
+bench then leaves ``ugb_mhz`` and ``pm_deg`` unprinted (``*@may_lack``), so
+their rows fail while ``dc_gain`` and ``polarity`` are still read.
+``tests/loop_bench.test.tcl`` runs the loop bench's own control section on a
+stand-in loop of known gain, upright and inverted, just above and below the
+polarity threshold of 1000, and under 1 (design review B20).
+``tests/step_bench.test.tcl`` runs the step bench on a follower whose output
+current is clamped at 40 uA and 50 uA into the 10 pF, and holds the slope to
+4 V/us and 5 V/us within 1 %.
+
 ``tests/loop_probe.test.tcl`` runs the same probe on a loop of known gain (a
 transconductor into 1 Mohm and 1 pF, a buffer with 1 kohm out into 11 pF) and
 holds its magnitude and phase at 10 Hz and 10 MHz to the hand figures.
@@ -203,63 +237,89 @@ Results on the schematic
      - Range over the corners
    * - ``dc_gain`` (dB)
      - at least 70
-     - 94.0
+     - 92.8
      - ff_hot_lv
-     - 94.0 to 106.8
+     - 92.8 to 106.8
    * - ``ugb`` (MHz)
      - at least 5
-     - 10.29
+     - 10.64
      - ss_hot_lv
-     - 10.29 to 13.66
+     - 10.64 to 13.85
    * - ``phase_margin`` (deg)
      - at least 55
-     - 63.5
+     - 63.4
      - ff_hot_lv
-     - 63.5 to 73.2
+     - 63.4 to 72.7
    * - ``noise_white`` (nV/rtHz)
      - at most 20
-     - 17.06
+     - 17.09
      - ff_hot_lv
-     - 10.79 to 17.06
+     - 10.80 to 17.09
    * - ``supply_current`` (uA)
      - at most 150
-     - 139.2
+     - 139.3
      - ff_hot_lv
-     - 130.8 to 139.2
+     - 130.8 to 139.3
    * - ``loop_polarity``
      - at least 1
      - 1
      - every corner
      - 1
+   * - ``slew_rate`` (V/us)
+     - at least 4
+     - 3.85, missed
+     - ss_hot_lv
+     - 3.85 to 6.92
+   * - ``offset_chopped`` (uV, mean -/+ 3 sigma of 30)
+     - -30 to 30
+     - -19.8
+     - ff_hot_lv
+     - see the page on the chopped offset
+   * - ``offset_swapped`` (uV, mean -/+ 3 sigma of 30)
+     - -30 to 30
+     - -16.1
+     - ff_hot_lv
+     - see the page on the chopped offset
    * - ``loop_a1`` (dB)
      - printed
-     - 55.8
+     - 54.8
      - ff_hot_lv
-     - 55.8 to 68.0
+     - 54.8 to 68.0
 
-The figures come from ``signoff run signoff/ota.toml`` on commit 254f6dc,
-with CH1's NMOS at 12 um; commit 9a9b6b9, with 10 um, gave the same figures
-within 0.2 degrees and 0.03 nV/rtHz. Both divider states gave the same figures to
-four digits at every corner, as the symmetric legs should. The flicker corner
-of the static chopper's input noise was 5.8 kHz to 10.0 kHz.
+The figures come from ``signoff run signoff/ota.toml`` on the schematic with
+M6 at four fingers of W 8.5 L 1, run outside CI on 2026-12-25 for the commit
+that brought the chopped benches. Both divider states gave the same static
+figures to four digits at every corner, as the symmetric legs should.
+
+The faults ``demod_in_phase`` (on ``loop_polarity``) and
+``demod_in_phase_latched`` (on ``dc_gain``) are caught: with CH2 on the
+modulator's phase the loop gain at 10 Hz read -99 dB at tt and its polarity
+-1. ``halved_tail`` (on ``slew_rate``) cannot be judged while the clean
+schematic misses that row.
 
 The hand analysis (``doc/ota_sizing.rst``) gives every budget at every corner,
 and ``checks/sizing.tcl`` (``make check-sizing``) holds it to the schematic at
-tt within 30 %. On commit 254f6dc the pair and load currents and gm agreed
-within 0.5 %, A1 within 9 % as a ratio, the GBW within 5 % of the UGB, the
-noise within 1 % and the supply current within 0.1 %.
+tt within 30 %. In the run above the pair and load currents and gm agreed
+within 0.5 %, A1 within 12 % as a ratio, the GBW within 8 % of the UGB, the
+noise within 1 %, the supply current within 0.1 %, and the falling slew read
+25 % under I_tail/Cc (5.86 V/us against 7.84 V/us), since the 20 % to 80 %
+window takes in the end of the edge, where the follower settles linearly.
 
 Open items
 ----------
 
-A1 reaches 55.8 dB to 68.0 dB, short of the 75 dB that the offset budget
-takes, lowest at the hot corners, where the pair, the PMOS cascodes and the
-NMOS cascodes all lose gm/gds. In an earlier design run, PMOS cascodes at L 2
-raised A1 by 2.5 dB at tt and not at ff_hot_lv, and took the phase margin
-there to 54.3 degrees. By hand, the chopped offset then reaches 36 uV at ff_hot_lv
-against the 30 uV limit, mostly from abs(V(b) - V(a)) over A1. The offset
-bench, which judges it, comes with the chopped benches; until then the row
-``offset_chopped`` stands open.
+``slew_rate`` misses at ss_hot_lv (3.85 V/us against 4). After the step the
+input sits at VDD/2 - 0.2 V, 0.61 V at 1.62 V of supply, where the pair's
+source sits near 1.0 V and its drains near 0.95 V (``vbpc`` at 10/32 of VDD
+plus the cascode's VSG), so the pair keeps about 0.05 V of VSD and the end of
+the edge settles slowly. A ``vbpc`` of 9/32 of VDD read 4.89 V/us, but the
+hand analysis then put the PMOS cascodes 4 mV under saturation at ff_hot_lv,
+so it was not kept. Until the row holds, the fault ``halved_tail`` cannot be
+judged.
+
+A1 reaches 54.8 dB to 68.0 dB, short of the 75 dB that the offset budget
+takes. The offset rows hold because M6 was sized so that VGS6 meets VGS3
+where A1 is least, at ff_hot_lv (see the page on the chopped offset).
 
 The layout does not exist yet, so every row stands open for its layout item,
 and the crossings outside CI have not been run for the OTA.

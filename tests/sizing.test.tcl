@@ -46,8 +46,9 @@ case sizing_in_band {
         "GBW against the loop's UGB (ugb): simulated 11.6 MHz"
         "noise at 1 MHz (noise_white): simulated 13.3 nV/rtHz"
         "supply current (supply_current): simulated 136.1 uA"
+        "falling slew against I_tail/Cc (slew_rate): simulated 5.871 V/us"
         "the op is in state p2"
-        "12 comparisons in band"
+        "13 comparisons in band"
     } {
         if {[string first $line $output] < 0} { error "no '$line' in: $output" }
     }
@@ -65,6 +66,9 @@ foreach {case kind key factor expected} {
     a1_plus_30p1       values loop_a1        1.301 "*A1 (loop_a1): *difference +30.1* % (as a ratio), more than 30 % apart, FAIL*"
     a1_minus_29p9      values loop_a1        0.701 pass
     a1_minus_30p1      values loop_a1        0.699 "*A1 (loop_a1): *difference -30.1* % (as a ratio), more than 30 % apart, FAIL*"
+    slew_plus_29p9     values slew_rate      1.299 pass
+    slew_minus_30p1    values slew_rate      0.699 "*falling slew against I_tail/Cc (slew_rate): *difference -30.1* %, more than 30 % apart, FAIL*"
+    slew_halved        values slew_rate      0.5   "*falling slew against I_tail/Cc (slew_rate): *difference -50.0* %, more than 30 % apart, FAIL*"
     gm_plus_29p9       op     m1_gm          1.299 pass
     gm_plus_30p1       op     m1_gm          1.301 "*pair M1 gm: *difference +30.1* %, more than 30 % apart, FAIL*"
     gm_minus_29p9      op     m1_gm          0.701 pass
@@ -82,6 +86,10 @@ foreach {case kind key factor expected} {
             loop_a1 {
                 set values [sizing_edited values.csv $case {^loop_a1,tt,.*$} \
                     [format "loop_a1,tt,%.9g,dB,schematic" [expr {[sizing_hand a1_db] + 20 * log10($factor)}]]]
+            }
+            slew_rate {
+                set values [sizing_edited values.csv $case {^slew_rate,tt,.*$} \
+                    [format "slew_rate,tt,%.9g,V/us,schematic" [expr {[sizing_hand slew_vus] * $factor}]]]
             }
             m1_gm {
                 set op [sizing_edited op.txt $case {^m1_gm = .*$} \
@@ -123,6 +131,20 @@ foreach {case file line replacement expected} {
 }
 }}
 
+# the two bounds of a 3sigma row stand together, a second tt line does not
+case sizing_3sigma_bounds {
+    global sizing_cases
+    set values [sizing_edited values.csv 3sigma_bounds {^ugb,tt,1.0,MHz,layout$} \
+        "ugb,tt,1.0,MHz,layout\noffset_chopped,\"tt, 3sigma of 30 samples\",-9.1,uV,schematic\noffset_chopped,\"tt, 3sigma of 30 samples\",8.8,uV,schematic"]
+    expect_pass {*}[sizing_check $values -op [file join $sizing_cases op.txt]]
+}
+
+case sizing_tt_twice {
+    global sizing_cases
+    set values [sizing_edited values.csv tt_twice {^ugb,tt,1.0,MHz,layout$} "ugb,tt,1.0,MHz,layout\nugb,tt,11.7,MHz,schematic"]
+    expect_fail "*holds ugb at tt twice for the schematic netlist*" {*}[sizing_check $values -op [file join $sizing_cases op.txt]]
+}
+
 case sizing_missing_values {
     expect_fail "*no values file*" {*}[sizing_check [file join $sizing_work none.csv] -op [file join $sizing_cases op.txt]]
 }
@@ -142,7 +164,7 @@ case sizing_no_arguments {
 # one run of the op deck on the schematic at tt, with ngspice
 case sizing_schematic_op {
     set output [expect_pass {*}[sizing_check [file join $sizing_cases values.csv] -work [file join $sizing_work op]]]
-    if {![string match "*12 comparisons in band*" $output]} { error "no summary: $output" }
+    if {![string match "*13 comparisons in band*" $output]} { error "no summary: $output" }
     if {![file isfile [file join $sizing_work op .spiceinit]]} { error "the run folder holds no .spiceinit" }
 }
 

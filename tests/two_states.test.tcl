@@ -172,6 +172,40 @@ case two_states_figure_missing_in_one_state {
     if {[string match "*missing in state p1*" $output]} { error "state p1 was refused too: $output" }
 }
 
+# a figure of *@may_lack that one state did not print is left out whole, and
+# the others stay; one not listed still fails the run
+case two_states_may_lack_missing_in_one_state {
+    set deck [two_states_deck may_lack_missing \
+        "*@worst gain_b_db min" "*@worst gain_b_db min\n*@worst offset_mv max\n*@may_lack offset_mv" \
+        "print p1_minus_p2\n" "print p1_minus_p2\nif p1_minus_p2 > 0\n  let offset_mv = 1000*v(outa)\n  print offset_mv\nend\n"]
+    lassign [run {*}[two_states $deck]] status output
+    if {$status != 0} { error "the run failed: $output" }
+    if {![string match "*two_states: offset_mv is missing in state p2, so it is not printed*" $output]} {
+        error "no line on the missing figure: $output"
+    }
+    if {[regexp -line {^offset_mv(_p1|_p2)? = } $output]} { error "offset_mv was printed: $output" }
+    foreach name {gain_a_db gain_b_db gain_a_db_p1 gain_b_db_p2} {
+        if {![regexp -line "^$name = \\S+$" $output]} { error "no $name in: $output" }
+    }
+}
+
+case two_states_may_lack_other_missing {
+    set deck [two_states_deck may_lack_other \
+        "*@worst gain_b_db min" "*@worst gain_b_db min\n*@worst offset_mv max\n*@may_lack gain_a_db" \
+        "print p1_minus_p2\n" "print p1_minus_p2\nif p1_minus_p2 > 0\n  let offset_mv = 1000*v(outa)\n  print offset_mv\nend\n"]
+    two_states_fails "*offset_mv is missing in state p2*" [two_states $deck]
+}
+
+case two_states_may_lack_without_rule {
+    set deck [two_states_deck may_lack_without_rule "*@worst gain_b_db min" "*@worst gain_b_db min\n*@may_lack absent_db"]
+    two_states_fails "*@may_lack names absent_db, which has no *@worst rule*" [two_states $deck]
+}
+
+case two_states_may_lack_garbled {
+    set deck [two_states_deck may_lack_garbled "*@worst gain_b_db min" "*@worst gain_b_db min\n*@may_lack 9db"]
+    two_states_fails "*names '9db' in *@may_lack, no figure name*" [two_states $deck]
+}
+
 case two_states_unparsed_figure {
     set deck [two_states_deck unparsed_figure \
         "*@worst gain_b_db min" "*@worst gain_b_db min\n*@worst gain_c_db min" \

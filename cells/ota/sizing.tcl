@@ -768,6 +768,7 @@ if {$figures_corner ne ""} {
         puts [format "gbw_mhz = %.6g" [expr {1e-6 * $gbw}]]
         puts [format "noise_1mhz_nv = %.6g" [expr {1e9 * sqrt([dict get $noise total])}]]
         puts [format "supply_ua = %.6g" [expr {1e6 * $supply}]]
+        puts [format "slew_vus = %.6g" [expr {1e-6 * $slew}]]
     }
     exit 0
 }

@@ -1,0 +1,165 @@
+Chopped offset
+==============
+
+The chopped offset of the OTA is read by ``bench/ota_offset.sp`` on the
+schematic, in 30 fixed-seed Monte Carlo samples at each of the five corners,
+in both halves of the supported source mismatch. This page gives the result,
+the design change that brought it within the 30 uV limit, and the attempts
+before it.
+
+Bench
+-----
+
+The OTA runs as a non-inverting amplifier of gain 100 (9.9 kohm from ``out``
+to the feedback node, 100 ohm from there to VDD/2, so ``inn`` sees 99 ohm)
+with 2.5 kohm from VDD/2 into ``inp``, the supported bridge, and 10 pF on
+``out``. ``clk`` runs at 2 fch (200 kHz) with 45 % duty. From the static
+operating point the bench chops for five chopper periods of 10 us, averages
+the output over each, and takes the first period whose average agrees with
+the one before within 10 uV at the output (0.1 uV at the input). It then moves
+the 2.5 kohm from ``inp`` to ``inn`` in the same sample and runs again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``vos_uv``
+     - (average output - VDD/2)/100 with 2.5 kohm on ``inp``, read by the
+       locked row ``offset_chopped``
+   * - ``vos_swapped_uv``
+     - the same with 2.5 kohm on ``inn``, read by the own row
+       ``offset_swapped``
+   * - ``ib_na``
+     - average current into ``inp`` over the last period of the first half
+       (stretch row ``offset_bias``)
+   * - ``settled_first``, ``settled_second``
+     - the period whose average was taken in each half
+
+The step is left to the truncation-error control with the clock edges as
+breakpoints and ``reltol`` 1e-5. On sample 11 of ff_cold_hv (first design) the
+two halves read 9.545 uV and 0.241 uV at 1e-5 and 9.457 uV and 0.274 uV at
+1e-6, within the 0.5 uV that the plan accepts; at 1e-4 the second half's
+period averages alternated by 0.34 uV and never settled, and at 1e-3 the
+first half at tt read -27.2 uV against -1.4 uV (design review B21). In the
+run below, every half of the 155 runs settled by the fourth period but one of
+each kind, which settled at the fifth.
+
+``tests/offset_bench.test.tcl`` runs the bench on the schematic at tt without
+mismatch with a 20 uV source in series with ``inp``, once with ``clk`` held
+low and once chopping, and holds the move of ``vos_uv`` to 20 uV within 1 uV
+in the upward sense.
+
+Result
+------
+
+.. list-table:: Offset over 30 samples (uV)
+   :header-rows: 1
+
+   * - Corner
+     - ``vos_uv`` mean
+     - sigma
+     - ``vos_swapped_uv`` mean
+     - sigma
+     - Worst abs(mean) + 3 sigma
+     - Half difference (CH1 term)
+   * - tt
+     - 4.79
+     - 1.35
+     - -5.34
+     - 1.24
+     - 9.1
+     - 5.06
+   * - ss_hot_lv
+     - 3.43
+     - 1.82
+     - -2.49
+     - 1.77
+     - 8.9
+     - 2.96
+   * - ff_cold_hv
+     - 4.66
+     - 1.16
+     - -5.47
+     - 1.26
+     - 9.2
+     - 5.06
+   * - ss_cold_lv
+     - 11.01
+     - 1.83
+     - -1.66
+     - 1.67
+     - 16.5
+     - 6.33
+   * - ff_hot_lv
+     - -10.20
+     - 3.21
+     - -6.57
+     - 3.18
+     - 19.8
+     - -1.82
+
+Both rows hold at every corner with the 30 uV limit: ``offset_chopped`` reads
+-19.8 uV (mean less 3 sigma) and ``offset_swapped`` -16.1 uV at ff_hot_lv,
+their worst. The half difference is the CH1 term of the budget, which
+follows the source mismatch (design review C2); the common part is the
+output-node imbalance over A1 with the second stage. The sizing report gives
+the total at 5.6 uV to 17.9 uV (ff_hot_lv) for the same design, and 4.9 mV of
+abs(V(b) - V(a)) at ff_hot_lv against 18.6 mV before. The figures come from
+``signoff run signoff/ota.toml`` on the schematic of the commit that brought
+this page, run outside CI on 2026-12-25 (8 min 6 s on 8 cores, 58.6 CPU
+minutes for the whole configuration).
+
+Attempts
+--------
+
+Each attempt changed one size in ``cells/ota/design.tcl``, and was read with
+the loop bench at five corners and the offset bench at ff_hot_lv without
+mismatch (``signoff sim ... --samples 0``). The first design's Monte Carlo
+gave -45.4 uV for ``offset_chopped`` and -41.7 uV for ``offset_swapped`` at
+ff_hot_lv (mean -34.7 uV and -31.1 uV, sigma 3.6 uV), and passed at the other
+four corners. Its half difference was -1.8 uV there, so the common part
+(-32.9 uV) dominated, as the sizing's imbalance over A1 (25.1 uV) and second
+stage (5.65 uV) foretold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - ``vos_uv``, ``vos_swapped_uv`` at ff_hot_lv, no mismatch (uV)
+     - Loop at five corners
+     - Kept
+   * - first design
+     - M6 four fingers of W 10 L 1
+     - -35.1, -31.6
+     - PM 63.5 deg, A1 55.8 dB at ff_hot_lv
+     - no
+   * - 1
+     - PMOS cascodes M1c, M2c at W 20 L 2 (from W 10 L 1)
+     - -25.9, -21.6
+     - A1 59.4 dB, PM 49.9 deg at ff_hot_lv, under 55
+     - no
+   * - 2
+     - M6 eight fingers of W 10 L 2, closer to the load's L 4
+     - -72.1, -68.6
+     - PM 52.0 deg at ff_hot_lv, under 55
+     - no
+   * - 3
+     - M6 three fingers of W 10 L 1
+     - +11.0, +14.6
+     - PM 63.2 deg, A1 53.8 dB at ff_hot_lv
+     - no
+   * - 4
+     - M6 four fingers of W 8.5 L 1
+     - -10.7, -7.1
+     - PM 63.4 deg, A1 54.8 dB at ff_hot_lv
+     - yes
+
+Attempt 4 moves VGS6 toward VGS3 at the hot fast corner, so that the
+imbalance crosses zero between attempts 3 and 4, and it keeps the phase
+margin. At the other corners it read 2.9 uV to 10.2 uV in the first half and
+-2.5 uV to -6.1 uV in the second without mismatch. A1 stays at 54.8 dB to
+68.0 dB, short of the 75 dB the plan took, so the imbalance carries the
+offset and moves with VGS6 - VGS3 over process and temperature; the margin
+at ff_hot_lv is 10 uV.

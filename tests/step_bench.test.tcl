@@ -1,0 +1,58 @@
+# bench/ota_step.sp on a stand-in follower whose output current is clamped:
+# it slews at the clamp over the 10 pF load and settles with 10 pF over 1 mS
+# (10 ns), so the 20 % to 80 % part of the 0.4 V edge is all slewing
+proc step_bench_run {name clamp} {
+    global root build
+    set handle [open [file join $root bench ota_step.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} break
+        lappend body $line
+    }
+    set deck [list "* step bench on a stand-in" ".param vdd=1.8" \
+        ".subckt ota inp inn out ibias clk vdd vss" \
+        "bout 0 out i = max(min(1m*(v(inp) - v(inn)), $clamp), -$clamp)" \
+        "rout out 0 1g" ".ends" {*}$body .end]
+    set work [file join $build step_bench $name]
+    file delete -force $work
+    file mkdir $work
+    set handle [open [file join $work run.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+    set handle [open [file join $work .spiceinit] w]
+    puts $handle "set num_threads=1"
+    close $handle
+    run sh -c {cd "$1" && exec ngspice -b run.sp} sh $work
+}
+
+proc step_bench_figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value]} {
+        error "the bench printed no $name: [string range $output end-400 end]"
+    }
+    return $value
+}
+
+# 40 uA and 50 uA into 10 pF are 4 V/us and 5 V/us
+foreach {step_case step_clamp step_slew} {
+    clamp_40ua 40u 4.0
+    clamp_50ua 50u 5.0
+} {
+    case step_bench_$step_case [list apply {{name clamp slew} {
+        lassign [step_bench_run $name $clamp] status output
+        if {$status != 0 || [regexp -line {^\s*Error} $output]} { error "the bench failed: [string range $output end-400 end]" }
+        set read [step_bench_figure $output slew_vus]
+        if {abs($read / $slew - 1) > 0.01} { error "slew_vus read $read, $slew V/us from the clamp" }
+        set swing [step_bench_figure $output swing_v]
+        if {abs($swing - 0.4) > 0.002} { error "swing_v read $swing, 0.4 V expected" }
+    }} $step_case $step_clamp $step_slew]
+}
+
+# an output that never moves leaves the edge without crossings, which must end
+# in ngspice errors and no figure, never a zero
+case step_bench_stuck_output {
+    lassign [step_bench_run stuck 0] status output
+    if {![regexp -line {^\s*Error} $output]} { error "no ngspice error: [string range $output end-400 end]" }
+    if {[regexp -line {^slew_vus = } $output]} { error "a slew was printed for an output that never moved" }
+}

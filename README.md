@@ -24,7 +24,7 @@ make
 make test
 ```
 
-`make` builds every layout from its parameter file (`build/gds/`), types out the generated netlists and the OTA's sizing report, and runs `signoff run signoff/prims.toml` and `signoff run signoff/ota.toml`. `make test` runs the project's own tests and ends with `N passed, N failed`. `make check-rings` runs the guard-ring check on every built GDS. After `make`, `make check-pair` compares the pair's characterisation with a Pelgrom estimate and with the kit's own device, `make check-passives` compares the passive cells' capacitance, resistance and ratio sigma with hand figures from the kit, `make check-switches` compares the choppers' on-resistance and the mirrors' ratio sigma with hand figures, `make check-injection` compares the charge that `chopper_in`'s switches release with their channel and overlap charge and its input bias with one simulated edge of the extracted cell, and `make check-sizing` compares the OTA's hand analysis with its schematic at tt.
+`make` builds every layout from its parameter file (`build/gds/`), types out the generated netlists and the OTA's sizing report, and runs `signoff run signoff/prims.toml` and `signoff run signoff/ota.toml`. `make test` runs the project's own tests and ends with `N passed, N failed`. `make check-rings` runs the guard-ring check on every built GDS. After `make`, `make check-pair` compares the pair's characterisation with a Pelgrom estimate and with the kit's own device, `make check-passives` compares the passive cells' capacitance, resistance and ratio sigma with hand figures from the kit, `make check-switches` compares the choppers' on-resistance and the mirrors' ratio sigma with hand figures, `make check-injection` compares the charge that `chopper_in`'s switches release with their channel and overlap charge and its input bias with one simulated edge of the extracted cell, `make check-clock` compares the clock driver's gap, edge time and phase widths with a lumped model of its stages, and `make check-sizing` compares the OTA's hand analysis with its schematic at tt.
 
 The OTA's sign-off ends `SIGNOFF OPEN` while it has no layout: each row's schematic item must pass, and the row itself stands in `signoff/pending`. The sign-off of the primitives ends `SIGNOFF OPEN` while the row `res_unit_tc` stands in `signoff/pending`: ngspice drops the temperature coefficients of the kit's xhigh_po resistor, so no simulation here shows its drift over temperature.
 
@@ -39,6 +39,6 @@ The OTA's sign-off ends `SIGNOFF OPEN` while it has no layout: each row's schema
 | `checks/` | the guard-ring check, the characterisation checks of the pair, the passive cells, the choppers and the mirrors, and the sizing check of the OTA |
 | `signoff/` | `prims.toml`, `ota.toml`, the locked limits copied from the lock, and `pending` |
 | `tests/` | `run.tcl`, the test files `*.test.tcl`, `cases/` (inputs made here), `faults/` (deliberate test bug patches), `misses` (known failing cases, if any) |
-| `doc/` | reference manual: `prims.rst`, `ota.rst`, `ota_sizing.rst` (generated), `crossings.rst`, `design_review.rst` |
+| `doc/` | reference manual: `prims.rst`, `ota.rst`, `ota_sizing.rst` (generated), `ota_offset.rst`, `ci.rst`, `crossings.rst`, `design_review.rst` |
 
-The documents are in `doc/`: the generators and their characterisation in `prims.rst`, the OTA in `ota.rst` with its hand analysis in `ota_sizing.rst`, the design review in `design_review.rst`.
+The documents are in `doc/`: the generators and their characterisation in `prims.rst`, the OTA in `ota.rst` with its hand analysis in `ota_sizing.rst` and its chopped offset in `ota_offset.rst`, the CI time in `ci.rst`, the corner crossings in `crossings.rst`, the design review in `design_review.rst`.
