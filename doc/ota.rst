@@ -287,8 +287,8 @@ Results on the schematic
      - 54.8 to 68.0
 
 The figures come from ``signoff run signoff/ota.toml`` on the schematic with
-M6 at four fingers of W 8.5 L 1, run outside CI on 2026-12-25 for the commit
-that brought the chopped benches. Both divider states gave the same static
+M6 at four fingers of W 8.5 L 1 (commit 3f203f5), run outside CI on
+2026-12-25. Both divider states gave the same static
 figures to four digits at every corner, as the symmetric legs should.
 
 The faults ``demod_in_phase`` (on ``loop_polarity``) and

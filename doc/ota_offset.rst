@@ -106,8 +106,8 @@ follows the source mismatch (design review C2); the common part is the
 output-node imbalance over A1 with the second stage. The sizing report gives
 the total at 5.6 uV to 17.9 uV (ff_hot_lv) for the same design, and 4.9 mV of
 abs(V(b) - V(a)) at ff_hot_lv against 18.6 mV before. The figures come from
-``signoff run signoff/ota.toml`` on the schematic of the commit that brought
-this page, run outside CI on 2026-12-25 (8 min 6 s on 8 cores, 58.6 CPU
+``signoff run signoff/ota.toml`` on the schematic of commit 3f203f5, run
+outside CI on 2026-12-25 (8 min 6 s on 8 cores, 58.6 CPU
 minutes for the whole configuration).
 
 Attempts
