@@ -232,3 +232,113 @@ balance at 60 % duty was within 0.002 ns of that at 40 %. The slowest edge
 nominal passives and is 12 % from its 0.3 ns limit. The shortest gap of the
 crossings (2.63 ns, fast devices at 1.98 V and -40 C) is longer than the
 2.40 ns of ff_cold_hv, which has low passives. No row or corner is added.
+
+OTA
+---
+
+The benches ``loop``, ``noise``, ``current``, ``step`` and ``offset`` ran on
+the OTA's schematic (the tail at 18 fingers and M6 at four fingers of W 7)
+without mismatch at each process corner (tt, ss, ff, sf, fs, nominal
+passives) and at slow devices with low passives and fast devices with high
+passives, each crossed with both supplies and both temperatures::
+
+    signoff sim build/xc/ota_crossings.toml BENCH --schematic --samples 0 \
+        --corner CORNER --at temp=-40,125 --at vdd=1.62,1.98
+
+where ``build/xc/ota_crossings.toml`` included ``signoff/ota.toml`` and added
+those seven corners at 1.8 V and 27 C; it is not committed. The table gives
+the worst of the four points of each corner.
+
+.. list-table:: Worst figure of each row over the four crossings
+   :header-rows: 1
+
+   * - Corner
+     - ``dc_gain`` (dB)
+     - ``ugb`` (MHz)
+     - ``phase_margin`` (deg)
+     - ``noise_white`` (nV/rtHz)
+     - ``supply_current`` (uA)
+     - ``slew_rate`` (V/us)
+     - abs(``vos_uv``), abs(``vos_swapped_uv``) (uV)
+     - ``loop_a1`` (dB)
+   * - tt
+     - 95.7
+     - 13.41
+     - 64.1
+     - 16.02
+     - 145.1
+     - 5.17
+     - 9.5, 6.3
+     - see below
+   * - ss
+     - 98.5
+     - 13.02
+     - 63.7
+     - 15.99
+     - 144.5
+     - 5.24
+     - 12.5, 7.0
+     -
+   * - ff
+     - 90.8
+     - 13.75
+     - 64.0
+     - 16.14
+     - 148.6
+     - 5.03
+     - 7.0, 5.4
+     -
+   * - sf
+     - 100.7
+     - 13.80
+     - 64.6
+     - 15.75
+     - 144.6
+     - 5.21
+     - 9.2, 7.2
+     -
+   * - fs
+     - 75.1
+     - 12.13
+     - 62.9
+     - 16.54
+     - 146.1
+     - 4.23
+     - 41.5, 54.1, missed
+     - 37.2
+   * - ss, low passives
+     - 98.5
+     - 13.42
+     - 58.3
+     - 15.92
+     - 145.3
+     - 5.85
+     - 11.9, 6.4
+     -
+   * - ff, high passives
+     - 90.8
+     - 13.49
+     - 67.8
+     - 16.21
+     - 148.0
+     - 4.36
+     - 7.1, 5.7
+     -
+
+One point misses: fast NMOS with slow PMOS at 125 C and 1.62 V, where A1 falls
+to 37.2 dB (57 dB or more at every other point of that corner) and the offset
+without mismatch reads +41.5 uV and +54.1 uV in the two halves, over the
+30 uV limit before any mismatch. No locked corner reaches it, and adding it to
+``signoff/ota.toml`` would add 30 offset runs to CI, so the miss stands in
+``signoff/pending`` under the crossings row. The first design of the chopped
+benches (tail of 16 fingers, M6 of 34 um) read -9.0 uV and +3.9 uV there with
+A1 at 39.9 dB, so the larger tail took that point over the limit.
+
+The other margins that the crossings show are the supply current with fast
+devices at 125 C and 1.98 V (148.6 uA against 150 uA) and the phase margin
+with slow devices and low passives at -40 C and 1.62 V (58.3 degrees).
+
+An earlier pass on the schematic with the tail of 16 fingers found
+``slew_rate`` under 4 V/us with fast devices and high passives at 125 C and
+1.62 V (3.88 V/us), as at ss_hot_lv; the tail of 18 fingers gives 4.36 V/us
+there (design review B22).

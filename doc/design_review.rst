@@ -540,12 +540,13 @@ each effect rather than the design's value.
        (abs(V(b) - V(a)) = 18.6 mV over A1 = 57.4 dB) and the second stage
        5.65 uV. Taken root-sum-square the random terms still give 34.3 uV.
      - high
-     - M6 is four fingers of W 8.5 L 1 (from W 10), so VGS6 meets VGS3 near
-       ff_hot_lv: abs(V(b) - V(a)) is 4.9 mV there by hand and the sized
-       total 17.9 uV. Longer PMOS cascodes raised A1 by 3.6 dB but took the
-       phase margin to 49.9 degrees (``doc/ota_offset.rst``).
-     - Rows ``offset_chopped`` (-19.8 uV at ff_hot_lv) and
-       ``offset_swapped`` (-16.1 uV) at five corners
+     - M6 is four fingers of W 7 L 1 (from W 10), so VGS6 meets VGS3 near
+       ff_hot_lv with the tail of 18 fingers (B22): the hand analysis puts
+       abs(V(b) - V(a)) at 0.9 mV there and the total at 13.6 uV. Longer
+       PMOS cascodes raised A1 by 3.6 dB but took the phase margin to 49.9
+       degrees (``doc/ota_offset.rst``).
+     - Rows ``offset_chopped`` (17.7 uV at ss_cold_lv) and
+       ``offset_swapped`` (12.6 uV at ff_hot_lv) at five corners
      - in place
    * - C2
      - The CH1 injection line follows R_inp - R_inn, not their sum, and comes
@@ -558,7 +559,7 @@ each effect rather than the design's value.
      - Take the CH1 line from the offset bench's two halves, whose half
        difference is the term, instead of from Q and the input bias.
      - Half difference of ``vos_uv`` and ``vos_swapped_uv`` at five corners
-       (-1.8 uV to 6.3 uV, ``doc/ota_offset.rst``)
+       (-2.1 uV to 5.7 uV, ``doc/ota_offset.rst``)
      - in place
    * - C3
      - Nothing limits the skew between a rail and its complement at CH1 to
@@ -638,6 +639,21 @@ Found while the chopped benches were built
      - ``option reltol=1e-5`` is given again in each half; it read that
        sample within 0.1 uV of 1e-6.
      - ``doc/ci.rst``
+     - in place
+   * - B22
+     - ``slew_rate`` read 3.85 V/us at ss_hot_lv with the tail of 16 fingers,
+       and 3.88 V/us in the crossings with fast devices and high passives at
+       125 C and 1.62 V; with nominal passives the same points read 4.67 V/us
+       and 4.61 V/us. The high capacitance corner enlarges Cc, and at the low
+       end of the step the pair keeps about 0.05 V of VSD under the fixed
+       ``vbpc``. A ``vbpc`` of 9/32 of VDD read 4.89 V/us, but the hand
+       analysis then put the PMOS cascodes 4 mV under saturation at
+       ff_hot_lv.
+     - high
+     - The tail is 18 fingers (44 uA at tt): 4.38 V/us at ss_hot_lv. The
+       offset then moved, and M6 moved with it (C1). The supply current
+       reads 144.2 uA at ff_hot_lv.
+     - Row ``slew_rate``; fault ``halved_tail``
      - in place
 
 Coverage by the OTA schematic
@@ -781,7 +797,7 @@ hand analysis, the
 sizing check and the static benches in both divider states (see `Coverage by
 the OTA schematic`_). Of the tests and runs in the tables, those of findings
 1, 3, 4, 7, 8, 9, 15 and 17, of R3, of B1 to B3, of B5 to B15, of B17 to
-B21 and of C1, C2 and C4 exist now.
+B22 and of C1, C2 and C4 exist now.
 The OTA has no layout yet, and the rest are added by later parts of the
 project.
 

@@ -62,8 +62,8 @@ Design
      - ``vbpc`` at 10/32 of VDD (0.51 V to 0.62 V)
    * - M5
      - ``pfet_01v8``
-     - 7.25, 1, 16
-     - tail, 39 uA at tt
+     - 7.25, 1, 18
+     - tail, 44 uA at tt
    * - M1, M2
      - ``pair_ota``
      - 9.4, 1.5, 64 each
@@ -87,7 +87,7 @@ Design
      - demodulator (crossed on phase 1) and load chopper
    * - M6
      - ``nfet_01v8_lvt``
-     - 8.5, 1, 4
+     - 7, 1, 4
      - second stage, gate on node ``b``
    * - M7
      - ``pfet_01v8``
@@ -111,16 +111,18 @@ the gate drive of Rz follows VGS6 and Rz follows 1/gm6 over the process and
 the supply. In an earlier design run (pair at L 2, M6 of 4 fingers), Rz with
 its gate on VDD gave a phase margin from 48.6 degrees at ff_cold_hv to 74.5
 degrees at ss_hot_lv, against 63.4 degrees to 72.7 degrees now. M6 is four
-fingers of W 8.5 L 1, sized so that VGS6 meets VGS3 near ff_hot_lv, where A1
-is least; by hand abs(V(b) - V(a)) is then 7.7 mV at most (ss_cold_lv) and
-4.9 mV at ff_hot_lv. The diode of Rz's gate was sized for M6 at 40 um and was
+fingers of W 7 L 1, sized so that VGS6 meets VGS3 near ff_hot_lv, where A1
+is least; the hand analysis then puts abs(V(b) - V(a)) at 11.8 mV at most
+(ss_cold_lv) and 0.9 mV at ff_hot_lv. The diode of Rz's gate was sized for M6 at 40 um and was
 left as it is. The tail is
-drawn with 16 fingers so that its Vdsat stays near 0.09 V at ss_cold_lv,
-where the pair's VSG leaves it about 0.15 V. The cascodes sit in wells on
+drawn with 18 fingers so that its Vdsat stays near 0.09 V at ss_cold_lv,
+where the pair's VSG leaves it about 0.15 V, and its 44 uA at tt (from 39 uA
+with 16 fingers) keep the falling slew at 4 V/us with high passives. The
+cascodes sit in wells on
 their sources, which lowers their VSG and leaves the pair 0.25 V to 0.3 V of
 VSD.
 
-The block holds 344 MOS fingers, 98 MIM units and 32 resistor units in its
+The block holds 346 MOS fingers, 98 MIM units and 32 resistor units in its
 flattened schematic.
 
 Clock and divider states
@@ -237,29 +239,29 @@ Results on the schematic
      - Range over the corners
    * - ``dc_gain`` (dB)
      - at least 70
-     - 92.8
+     - 90.8
      - ff_hot_lv
-     - 92.8 to 106.8
+     - 90.8 to 106.4
    * - ``ugb`` (MHz)
      - at least 5
-     - 10.64
+     - 12.67
      - ss_hot_lv
-     - 10.64 to 13.85
+     - 12.67 to 15.84
    * - ``phase_margin`` (deg)
      - at least 55
-     - 63.4
+     - 59.7
      - ff_hot_lv
-     - 63.4 to 72.7
+     - 59.7 to 69.7
    * - ``noise_white`` (nV/rtHz)
      - at most 20
-     - 17.09
+     - 16.07
      - ff_hot_lv
-     - 10.80 to 17.09
+     - 10.13 to 16.07
    * - ``supply_current`` (uA)
      - at most 150
-     - 139.3
+     - 144.2
      - ff_hot_lv
-     - 130.8 to 139.3
+     - 135.3 to 144.2
    * - ``loop_polarity``
      - at least 1
      - 1
@@ -267,59 +269,53 @@ Results on the schematic
      - 1
    * - ``slew_rate`` (V/us)
      - at least 4
-     - 3.85, missed
+     - 4.38
      - ss_hot_lv
-     - 3.85 to 6.92
+     - 4.38 to 7.15
    * - ``offset_chopped`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - -19.8
-     - ff_hot_lv
+     - 17.7
+     - ss_cold_lv
      - see the page on the chopped offset
    * - ``offset_swapped`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - -16.1
+     - 12.6
      - ff_hot_lv
      - see the page on the chopped offset
    * - ``loop_a1`` (dB)
      - printed
-     - 54.8
+     - 52.9
      - ff_hot_lv
-     - 54.8 to 68.0
+     - 52.9 to 67.7
 
 The figures come from ``signoff run signoff/ota.toml`` on the schematic with
-M6 at four fingers of W 8.5 L 1 (commit 3f203f5), run outside CI on
-2026-12-25. Both divider states gave the same static
-figures to four digits at every corner, as the symmetric legs should.
+the tail at 18 fingers and M6 at four fingers of W 7 L 1, run outside CI on
+2026-12-25 for the commit that brought them. Both divider states gave the
+same static figures to four digits at every corner, as the symmetric legs
+should.
 
-The faults ``demod_in_phase`` (on ``loop_polarity``) and
-``demod_in_phase_latched`` (on ``dc_gain``) are caught: with CH2 on the
-modulator's phase the loop gain at 10 Hz read -99 dB at tt and its polarity
--1. ``halved_tail`` (on ``slew_rate``) cannot be judged while the clean
-schematic misses that row.
+The three faults are caught: with CH2 on the modulator's phase
+(``demod_in_phase`` on ``loop_polarity``, ``demod_in_phase_latched`` on
+``dc_gain``) the loop gain at 10 Hz read -99 dB at tt and its polarity -1,
+and with the tail at half its fingers (``halved_tail``) ``slew_rate`` falls
+under 4 V/us.
 
 The hand analysis (``doc/ota_sizing.rst``) gives every budget at every corner,
 and ``checks/sizing.tcl`` (``make check-sizing``) holds it to the schematic at
-tt within 30 %. In the run above the pair and load currents and gm agreed
-within 0.5 %, A1 within 12 % as a ratio, the GBW within 8 % of the UGB, the
-noise within 1 %, the supply current within 0.1 %, and the falling slew read
-25 % under I_tail/Cc (5.86 V/us against 7.84 V/us), since the 20 % to 80 %
-window takes in the end of the edge, where the follower settles linearly.
+tt within 30 %. The falling slew reads about a quarter under I_tail/Cc,
+since the 20 % to 80 % window takes in the end of the edge, where the
+follower settles linearly.
 
 Open items
 ----------
 
-``slew_rate`` misses at ss_hot_lv (3.85 V/us against 4). After the step the
-input sits at VDD/2 - 0.2 V, 0.61 V at 1.62 V of supply, where the pair's
-source sits near 1.0 V and its drains near 0.95 V (``vbpc`` at 10/32 of VDD
-plus the cascode's VSG), so the pair keeps about 0.05 V of VSD and the end of
-the edge settles slowly. A ``vbpc`` of 9/32 of VDD read 4.89 V/us, but the
-hand analysis then put the PMOS cascodes 4 mV under saturation at ff_hot_lv,
-so it was not kept. Until the row holds, the fault ``halved_tail`` cannot be
-judged.
-
-A1 reaches 54.8 dB to 68.0 dB, short of the 75 dB that the offset budget
+A1 reaches 52.9 dB to 67.7 dB, short of the 75 dB that the offset budget
 takes. The offset rows hold because M6 was sized so that VGS6 meets VGS3
 where A1 is least, at ff_hot_lv (see the page on the chopped offset).
 
-The layout does not exist yet, so every row stands open for its layout item,
-and the crossings outside CI have not been run for the OTA.
+The crossings outside CI ran on the schematic (``doc/crossings.rst``). Fast
+NMOS with slow PMOS at 125 C and 1.62 V, which no locked corner reaches, takes
+A1 to 37.2 dB and the offset without mismatch to +41.5 uV and +54.1 uV, over
+the 30 uV limit; it stands in ``signoff/pending``.
+
+The layout does not exist yet, so every row stands open for its layout item.

@@ -64,51 +64,55 @@ Result
      - Worst abs(mean) + 3 sigma
      - Half difference (CH1 term)
    * - tt
-     - 4.79
-     - 1.35
-     - -5.34
+     - 6.13
      - 1.24
-     - 9.1
-     - 5.06
+     - -2.93
+     - 1.13
+     - 9.9
+     - 4.53
    * - ss_hot_lv
-     - 3.43
-     - 1.82
-     - -2.49
-     - 1.77
-     - 8.9
-     - 2.96
+     - 7.45
+     - 1.86
+     - 2.60
+     - 1.81
+     - 13.0
+     - 2.42
    * - ff_cold_hv
-     - 4.66
-     - 1.16
-     - -5.47
-     - 1.26
+     - 6.19
+     - 1.00
+     - -4.38
+     - 1.12
      - 9.2
-     - 5.06
+     - 5.28
    * - ss_cold_lv
-     - 11.01
-     - 1.83
-     - -1.66
-     - 1.67
-     - 16.5
-     - 6.33
+     - 12.55
+     - 1.71
+     - 1.20
+     - 1.53
+     - 17.7
+     - 5.67
    * - ff_hot_lv
-     - -10.20
-     - 3.21
-     - -6.57
-     - 3.18
-     - 19.8
-     - -1.82
+     - -2.56
+     - 3.68
+     - 1.66
+     - 3.66
+     - 13.6
+     - -2.11
 
 Both rows hold at every corner with the 30 uV limit: ``offset_chopped`` reads
--19.8 uV (mean less 3 sigma) and ``offset_swapped`` -16.1 uV at ff_hot_lv,
-their worst. The half difference is the CH1 term of the budget, which
-follows the source mismatch (design review C2); the common part is the
+17.7 uV (mean plus 3 sigma) at ss_cold_lv and ``offset_swapped`` 12.6 uV at
+ff_hot_lv, their worst. The half difference is the CH1 term of the budget,
+which follows the source mismatch (design review C2); the common part is the
 output-node imbalance over A1 with the second stage. The sizing report gives
-the total at 5.6 uV to 17.9 uV (ff_hot_lv) for the same design, and 4.9 mV of
-abs(V(b) - V(a)) at ff_hot_lv against 18.6 mV before. The figures come from
-``signoff run signoff/ota.toml`` on the schematic of commit 3f203f5, run
-outside CI on 2026-12-25 (8 min 6 s on 8 cores, 58.6 CPU
-minutes for the whole configuration).
+the total at 6.8 uV to 13.6 uV for the same design, with abs(V(b) - V(a)) at
+0.9 mV at ff_hot_lv (18.6 mV in the first design) and 11.8 mV at ss_cold_lv.
+The figures come from ``signoff run signoff/ota.toml`` on the schematic of
+the commit that brought the tail of 18 fingers, run outside CI on
+2026-12-25.
+
+One crossing outside the locked corners misses: fast NMOS with slow PMOS at
+125 C and 1.62 V reads +41.5 uV and +54.1 uV without mismatch, with A1 at
+37.2 dB (``doc/crossings.rst``).
 
 Attempts
 --------
@@ -154,12 +158,30 @@ stage (5.65 uV) foretold.
      - M6 four fingers of W 8.5 L 1
      - -10.7, -7.1
      - PM 63.4 deg, A1 54.8 dB at ff_hot_lv
+     - until the tail changed
+   * - 5
+     - tail M5 at 18 fingers (from 16), for ``slew_rate`` with high passives,
+       with M6 as in attempt 4
+     - -39.7, -35.5
+     - PM 60.6 deg at ff_hot_lv, slew 4.33 V/us at ss_hot_lv
+     - no
+   * - 6
+     - tail at 18 fingers, M6 four fingers of W 6.5 L 1
+     - +11.4, +15.6
+     - not run
+     - no
+   * - 7
+     - tail at 18 fingers, M6 four fingers of W 7 L 1
+     - -3.1, +1.1
+     - PM 59.7 deg, A1 52.9 dB at ff_hot_lv
      - yes
 
-Attempt 4 moves VGS6 toward VGS3 at the hot fast corner, so that the
-imbalance crosses zero between attempts 3 and 4, and it keeps the phase
-margin. At the other corners it read 2.9 uV to 10.2 uV in the first half and
--2.5 uV to -6.1 uV in the second without mismatch. A1 stays at 54.8 dB to
+Attempt 4 moved VGS6 toward VGS3 at the hot fast corner, so that the
+imbalance crossed zero between attempts 3 and 4, and it kept the phase
+margin. The larger tail of attempt 5, which the slew needed, raised the load's
+current and so VGS3, and attempt 7 moved VGS6 after it. At the other corners
+attempt 7 read 0.3 uV to 12.0 uV in the first half and -4.9 uV to +2.2 uV in
+the second without mismatch. A1 stays at 54.8 dB to
 68.0 dB, short of the 75 dB the plan took, so the imbalance carries the
 offset and moves with VGS6 - VGS3 over process and temperature; the margin
 at ff_hot_lv is 10 uV.

@@ -1,16 +1,11 @@
 # The measurements of bench/clock_driver.sp on a stand-in clock driver of
 # pulse sources, whose rails have known ramps, widths, gaps and skews; the
 # quads are small capacitors. Times are in ns.
-set clock_bench_work [file join $build clock_bench]
-file delete -force $clock_bench_work
-file mkdir $clock_bench_work
 
 # the bench with the stand-in cells and the rails given, run by ngspice
 proc clock_bench_run {name rails {period 10u} {pulses 10} {stuck 0}} {
-    global root clock_bench_work
-    set handle [open [file join $root bench clock_driver.sp]]
-    set bench [lrange [split [read $handle] \n] 1 end]
-    close $handle
+    global root
+    set bench [deck_body [file join $root bench clock_driver.sp]]
     dict with rails {}
     set a2 [expr {$a1 + $tr1 + $w1 + $g}]
     set lines [list "* clock_driver bench on a stand-in" ".param vdd=1.8" \
@@ -31,16 +26,7 @@ proc clock_bench_run {name rails {period 10u} {pulses 10} {stuck 0}} {
         lappend lines ".subckt $cell a b x y s sb c cb vdd vss" \
             "cs s vss 10f" "csb sb vss 10f" "cc c vss 10f" "ccb cb vss 10f" ".ends"
     }
-    set work [file join $clock_bench_work $name]
-    file delete -force $work
-    file mkdir $work
-    set handle [open [file join $work run.sp] w]
-    puts $handle [join [concat $lines $bench] \n]
-    close $handle
-    set handle [open [file join $work .spiceinit] w]
-    puts $handle "set num_threads=1"
-    close $handle
-    run sh -c {cd "$1" && exec ngspice -b run.sp} sh $work
+    run_deck [file join clock_bench $name] [concat $lines $bench .end]
 }
 
 proc clock_bench_figure {output name} {

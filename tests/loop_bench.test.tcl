@@ -4,29 +4,14 @@
 # of demod_in_phase.
 proc loop_bench_run {name gm} {
     global root build
-    set handle [open [file join $root bench ota_loop.sp]]
-    set lines [split [read $handle] \n]
-    close $handle
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.end\s*$} $line]} break
-        lappend body $line
-    }
     set deck [list "* loop bench on a stand-in" ".param vdd=1.8" \
         ".subckt ota inp inn out ibias clk vdd vss" \
         "vp1 p1 0 1.8" "vp2 p2 0 0" \
         "g1 0 b inp inn $gm" "r1 b 0 1meg" "c1 b 0 1p" \
-        "e1 drive 0 b 0 1" "rout drive out 1k" "cin inn 0 1p" ".ends" {*}$body .end]
+        "e1 drive 0 b 0 1" "rout drive out 1k" "cin inn 0 1p" ".ends" \
+        {*}[deck_body [file join $root bench ota_loop.sp]] .end]
+    lassign [run_deck [file join loop_bench $name] $deck] status output
     set work [file join $build loop_bench $name]
-    file delete -force $work
-    file mkdir $work
-    set handle [open [file join $work run.sp] w]
-    puts $handle [join $deck \n]
-    close $handle
-    set handle [open [file join $work .spiceinit] w]
-    puts $handle "set num_threads=1"
-    close $handle
-    lassign [run sh -c {cd "$1" && exec ngspice -b run.sp} sh $work] status output
     if {$status != 0 || [regexp -line {^\s*(Error|.*failed!)} $output]} {
         error "the bench failed on the stand-in: [string range $output end-600 end]"
     }

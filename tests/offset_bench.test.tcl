@@ -12,14 +12,7 @@ proc offset_bench_run {name lines} {
         set path [string map {"{cell}" ota} [string trim $path \"]]
         lappend includes ".include [file join $root $path]"
     }
-    set handle [open [file join $root bench ota_offset.sp]]
-    set deck [split [read $handle] \n]
-    close $handle
-    set body {}
-    foreach line [lrange $deck 1 end] {
-        if {[regexp -nocase {^\s*\.end\s*$} $line]} break
-        lappend body $line
-    }
+    set body [deck_body [file join $root bench ota_offset.sp]]
     foreach {old new} $lines {
         set index [lsearch -exact $body $old]
         if {$index < 0} { error "the bench holds no line '$old'" }
@@ -30,17 +23,8 @@ proc offset_bench_run {name lines} {
         source [file join ROOT checks values.tcl]
         puts [join [kit_header [dict get [read_corners [file join ROOT signoff ota.limits.toml]] tt]] \n]
     }]]
-    set run [list "* offset bench, $name" {*}[split $header \n] {*}$includes {*}$body .end]
-    set work [file join $build offset_bench $name]
-    file delete -force $work
-    file mkdir $work
-    set handle [open [file join $work run.sp] w]
-    puts $handle [join $run \n]
-    close $handle
-    set handle [open [file join $work .spiceinit] w]
-    puts $handle "set num_threads=1"
-    close $handle
-    lassign [run sh -c {cd "$1" && exec ngspice -b run.sp} sh $work] status output
+    lassign [run_deck [file join offset_bench $name] \
+        [list "* offset bench, $name" {*}[split $header \n] {*}$includes {*}$body .end]] status output
     if {$status != 0 || [regexp -line {^\s*(Error|.*failed!)} $output]} {
         error "the bench failed: [string range $output end-600 end]"
     }

@@ -118,6 +118,35 @@ proc values_scaled {source target row factor} {
     return $target
 }
 
+# the lines of a bench deck between its title line and .end
+proc deck_body {path} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} break
+        lappend body $line
+    }
+    return $body
+}
+
+# a deck given as lines, run by ngspice on one thread in a fresh folder under
+# build/tests; the exit status and the output
+proc run_deck {folder lines} {
+    global build
+    set work [file join $build $folder]
+    file delete -force $work
+    file mkdir $work
+    set handle [open [file join $work run.sp] w]
+    puts $handle [join $lines \n]
+    close $handle
+    set handle [open [file join $work .spiceinit] w]
+    puts $handle "set num_threads=1"
+    close $handle
+    run sh -c {cd "$1" && exec ngspice -b run.sp} sh $work
+}
+
 # run a deck of tests/cases with ngspice in a folder of its own, on one
 # thread, and return the figures it prints under the given names
 proc ngspice_figures {deck names} {

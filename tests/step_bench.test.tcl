@@ -2,29 +2,11 @@
 # it slews at the clamp over the 10 pF load and settles with 10 pF over 1 mS
 # (10 ns), so the 20 % to 80 % part of the 0.4 V edge is all slewing
 proc step_bench_run {name clamp} {
-    global root build
-    set handle [open [file join $root bench ota_step.sp]]
-    set lines [split [read $handle] \n]
-    close $handle
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.end\s*$} $line]} break
-        lappend body $line
-    }
-    set deck [list "* step bench on a stand-in" ".param vdd=1.8" \
+    global root
+    run_deck [file join step_bench $name] [list "* step bench on a stand-in" ".param vdd=1.8" \
         ".subckt ota inp inn out ibias clk vdd vss" \
         "bout 0 out i = max(min(1m*(v(inp) - v(inn)), $clamp), -$clamp)" \
-        "rout out 0 1g" ".ends" {*}$body .end]
-    set work [file join $build step_bench $name]
-    file delete -force $work
-    file mkdir $work
-    set handle [open [file join $work run.sp] w]
-    puts $handle [join $deck \n]
-    close $handle
-    set handle [open [file join $work .spiceinit] w]
-    puts $handle "set num_threads=1"
-    close $handle
-    run sh -c {cd "$1" && exec ngspice -b run.sp} sh $work
+        "rout out 0 1g" ".ends" {*}[deck_body [file join $root bench ota_step.sp]] .end]
 }
 
 proc step_bench_figure {output name} {

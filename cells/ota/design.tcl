@@ -9,9 +9,9 @@ set design {
     mb6  {flavour pfet_01v8     w 7.25 l 1 fingers 2}
     mza  {flavour nfet_01v8_lvt w 1    l 1 fingers 1}
     mzb  {flavour nfet_01v8_lvt w 2.67 l 1 fingers 1}
-    m5   {flavour pfet_01v8     w 7.25 l 1 fingers 16}
+    m5   {flavour pfet_01v8     w 7.25 l 1 fingers 18}
     m1c  {flavour pfet_01v8_lvt w 10   l 1 fingers 10}
-    m6   {flavour nfet_01v8_lvt w 8.5  l 1 fingers 4}
+    m6   {flavour nfet_01v8_lvt w 7.0  l 1 fingers 4}
     m7   {flavour pfet_01v8     w 10   l 1 fingers 22}
     rz   {flavour nfet_01v8_lvt w 5    l 1 fingers 1}
 }
