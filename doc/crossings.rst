@@ -237,7 +237,8 @@ OTA
 ---
 
 The benches ``loop``, ``noise``, ``current``, ``step`` and ``offset`` ran on
-the OTA's schematic (the tail at 18 fingers and M6 at four fingers of W 7)
+the OTA's schematic of commit b124f2d (the tail at 18 fingers and M6 at four
+fingers of W 7)
 without mismatch at each process corner (tt, ss, ff, sf, fs, nominal
 passives) and at slow devices with low passives and fast devices with high
 passives, each crossed with both supplies and both temperatures::

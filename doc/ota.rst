@@ -151,9 +151,11 @@ The operating point of the whole OTA does not converge directly, and ngspice's
 gmin and source stepping start again from zero and drop every ``.nodeset``, so
 both states came out as p2 at every corner. The benches therefore also tie each
 node of the ``.nodeset`` to its level through 10 kohm (``*@hold 10k``). The ties
-carry no current once the latches sit at those levels. A tie on the
-transparent master alone still leaves both runs in one state at tt, which
-``tests/ota_states.test.tcl`` shows.
+carry no current once the latches sit at those levels. With the first clock
+driver a tie on the transparent master alone left both runs in one state at
+tt, which the bench then failed; since the clock driver gained the
+complementary slave node ``slave_n`` it sets both states, so that case of
+``tests/ota_states.test.tcl`` stands in ``tests/misses``.
 
 The clock driver is a cell of the primitive library, with its bench
 ``bench/clock_driver.sp`` and its rows in ``signoff/prims.toml``, which the
@@ -289,8 +291,8 @@ Results on the schematic
      - 52.9 to 67.7
 
 The figures come from ``signoff run signoff/ota.toml`` on the schematic with
-the tail at 18 fingers and M6 at four fingers of W 7 L 1, run outside CI on
-2026-12-25 for the commit that brought them. Both divider states gave the
+the tail at 18 fingers and M6 at four fingers of W 7 L 1 (commit b124f2d),
+run outside CI on 2026-12-25. Both divider states gave the
 same static figures to four digits at every corner, as the symmetric legs
 should.
 

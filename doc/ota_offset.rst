@@ -107,8 +107,7 @@ output-node imbalance over A1 with the second stage. The sizing report gives
 the total at 6.8 uV to 13.6 uV for the same design, with abs(V(b) - V(a)) at
 0.9 mV at ff_hot_lv (18.6 mV in the first design) and 11.8 mV at ss_cold_lv.
 The figures come from ``signoff run signoff/ota.toml`` on the schematic of
-the commit that brought the tail of 18 fingers, run outside CI on
-2026-12-25.
+commit b124f2d, run outside CI on 2026-12-25.
 
 One crossing outside the locked corners misses: fast NMOS with slow PMOS at
 125 C and 1.62 V reads +41.5 uV and +54.1 uV without mismatch, with A1 at

@@ -1,6 +1,8 @@
 # The OTA's static benches on the schematic at tt, once as written and once
 # with each state's .nodeset moved onto the master latch, which is transparent
-# while clk is held low, so both runs land in one state and the bench fails.
+# while clk is held low. That case was written to land both runs in one state
+# and fail the bench; since the complementary slave node it does not, and it
+# stands in tests/misses.
 set ota_states_work [file join $build ota_states]
 file delete -force $ota_states_work
 

@@ -46,7 +46,7 @@ case sizing_in_band {
         "GBW against the loop's UGB (ugb): simulated 11.6 MHz"
         "noise at 1 MHz (noise_white): simulated 13.3 nV/rtHz"
         "supply current (supply_current): simulated 136.1 uA"
-        "falling slew against I_tail/Cc (slew_rate): simulated 5.871 V/us"
+        "falling slew against I_tail/Cc (slew_rate): simulated 6.31 V/us"
         "the op is in state p2"
         "13 comparisons in band"
     } {
