@@ -40,3 +40,14 @@ CI runs
      - Cores
      - Wall time
      - Note
+   * - b124f2d
+     - 8
+     - 860 s
+     - 495 passed, 10 failed; the sizing fixture held the slew of the
+       16-finger tail, and the transparent-latch state case no longer failed
+       (both mended in c8b2789)
+   * - c8b2789
+     - 2 (``taskset -c 0,1``)
+     - 2157 s (36 min)
+     - 504 passed, 0 failed, one listed miss; the sign-off runs took about
+       30 minutes of it

@@ -309,8 +309,11 @@ row of the clock driver too.
      - high
      - The ``loop`` and ``noise`` benches print the worse state under each
        locked name (the least gain, UGB, phase margin and polarity, the
-       greatest noise) and fail when either state's figure is missing. The
-       figures of each state go under other names.
+       greatest noise) and fail when either state's figure is missing, but
+       for the figures a deck lists under ``*@may_lack`` (the UGB and phase
+       margin of a loop that never crosses 1), which are then left out whole
+       so that their rows fail. The figures of each state go under other
+       names.
      - ``loop``, ``noise`` and ``current`` at five corners in both states
        through ``bench/two_states.tcl``, and ``tests/ota_states.test.tcl``
        (closed, see `Coverage by the OTA schematic`_)
@@ -700,8 +703,10 @@ benches in both divider states under ``signoff/ota.toml``. The runs below are
    * - 15, R3
      - ``loop``, ``noise`` and ``current`` through ``bench/two_states.tcl``
        and ``tests/ota_states.test.tcl``
-     - Both states take at every corner, each row reads the worse state, and
-       a ``.nodeset`` on the transparent latch fails the bench. R3 is closed.
+     - Both states take at every corner and each row reads the worse state.
+       With the first clock driver a ``.nodeset`` on the transparent latch
+       failed the bench; since ``slave_n`` (B18) it takes, and that case stands
+       in ``tests/misses``. R3 is closed.
    * - 17
      - The CH1 charge line of ``doc/ota_sizing.rst``
      - The hand analysis estimates 6.5 fC per edge at ff_hot_lv against 9.6 fC;
