@@ -39,8 +39,10 @@ proc clock_values {name row value} {
     return $path
 }
 
-# a copy of the schematics with one line of the clock driver replaced
-proc clock_cells {name pattern replacement} {
+# a copy of the schematics, with the clock driver's one line that matches the
+# pattern replaced (left out where the replacement is empty) and the lines
+# given added before its .ends
+proc clock_cells {name pattern replacement {lines {}}} {
     global root clock_work
     set target [file join $clock_work $name]
     file delete -force $target
@@ -52,7 +54,12 @@ proc clock_cells {name pattern replacement} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    if {[regsub -line -all $pattern $text $replacement text] != 1} { error "no single line '$pattern'" }
+    if {$pattern ne "" && [regsub -line -all $pattern $text $replacement text] != 1} {
+        error "no single line '$pattern'"
+    }
+    if {[llength $lines]} {
+        set text [string map [list "\n.ends" "\n[join $lines \n]\n.ends"] $text]
+    }
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
@@ -175,30 +182,10 @@ case clock_no_ngspice {
     }
 }
 
-# netlists: the schematics with lines added or taken out
-proc clock_netlists {name lines {drop ""}} {
-    global root clock_work
-    set target [file join $clock_work $name]
-    file delete -force $target
-    file mkdir $target
-    foreach cell {clock_driver chopper_in chopper_out} {
-        file copy [file join $root cells prims $cell.spice] $target
-    }
-    set path [file join $target clock_driver.spice]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {$drop ne "" && [regsub -line -all $drop $text {} text] != 1} { error "no single line '$drop'" }
-    set text [string map [list "\n.ends" "\n[join $lines \n]\n.ends"] $text]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $target
-}
-
+# netlists with wiring added or a driver taken out
 case clock_wiring_counted {
     global clock_cases
-    set netlists [clock_netlists wiring {"Cw0 delay1 vss 1.2e-14" "Cw1 p1 p1b 5e-15" "Cw2 p1 vss 2e-15"}]
+    set netlists [clock_cells wiring "" "" {"Cw0 delay1 vss 1.2e-14" "Cw1 p1 p1b 5e-15" "Cw2 p1 vss 2e-15"}]
     lassign [run {*}[clock_check [file join $clock_cases in_band.csv] -netlists $netlists]] status output
     foreach pattern {
         "*clock: p1 * (12.0 fF wiring)*" "*clock: p1b * (10.0 fF wiring)*"
@@ -211,13 +198,13 @@ case clock_wiring_counted {
 
 case clock_garbled_capacitor {
     global clock_cases
-    set netlists [clock_netlists garbled_capacitor {"Cw0 delay1 vss 12f"}]
+    set netlists [clock_cells garbled_capacitor "" "" {"Cw0 delay1 vss 12f"}]
     expect_fail "*holds a garbled capacitor: Cw0 delay1 vss 12f*" {*}[clock_check [file join $clock_cases in_band.csv] -netlists $netlists]
 }
 
 case clock_netlist_without_driver {
     global clock_cases
-    set netlists [clock_netlists no_driver {} {^xp1b_n .*$}]
+    set netlists [clock_cells no_driver {^xp1b_n .*$} ""]
     expect_fail "*the netlist holds no nfet_01v8 on gate nor1_bb between p1b and vss*" \
         {*}[clock_check [file join $clock_cases in_band.csv] -netlists $netlists]
 }
