@@ -5,13 +5,13 @@ set design {
     mb2  {flavour nfet_01v8     w 2    l 4 fingers 1}
     mb3  {flavour pfet_01v8     w 7.25 l 1 fingers 2}
     mb4  {flavour pfet_01v8     w 7.25 l 1 fingers 2}
-    mb5  {flavour nfet_01v8_lvt w 2    l 6 fingers 1}
+    mb5  {flavour nfet_01v8_lvt w 2.6  l 6 fingers 1}
     mb6  {flavour pfet_01v8     w 7.25 l 1 fingers 2}
     mza  {flavour nfet_01v8_lvt w 1    l 1 fingers 1}
     mzb  {flavour nfet_01v8_lvt w 2.67 l 1 fingers 1}
     m5   {flavour pfet_01v8     w 7.25 l 1 fingers 18}
-    m1c  {flavour pfet_01v8_lvt w 10   l 1 fingers 10}
-    m6   {flavour nfet_01v8_lvt w 7.0  l 1 fingers 4}
+    m1c  {flavour pfet_01v8_lvt w 10   l 1 fingers 30}
+    m6   {flavour nfet_01v8_lvt w 7.2  l 1 fingers 11}
     m7   {flavour pfet_01v8     w 10   l 1 fingers 22}
     rz   {flavour nfet_01v8_lvt w 5    l 1 fingers 1}
 }
@@ -20,15 +20,15 @@ set design {
 # to these sizes in cells/prims
 set cells {
     pair    {cell pair_ota    flavour pfet_01v8_lvt w 9.4 l 1.5 fingers 64}
-    load    {cell mirror_ota  flavour nfet_01v8_lvt w 6 l 4 fingers 4 cascode_w 10 cascode_l 1 cascode_fingers 4}
+    load    {cell mirror_ota  flavour nfet_01v8_lvt w 6 l 2 fingers 6 cascode_w 10 cascode_l 1 cascode_fingers 4}
     ch1     {cell chopper_in  nmos_w 12 nmos_l 0.15 pmos_w 20 pmos_l 0.35}
     ch2     {cell chopper_out nmos_w 2 nmos_l 0.15 pmos_w 4 pmos_l 0.35}
-    cc      {cell cap_miller  units 24 unit_w 10 unit_l 10}
+    cc      {cell cap_miller  units 28 unit_w 10 unit_l 10}
     clock   {cell clock_driver}
 }
 
 # vbpc divider from vdd, in units of xhigh_po W 0.69 at an extracted l of 4 um
-set divider {device sky130_fd_pr__res_xhigh_po_0p69 l 4 top 22 bottom 10}
+set divider {device sky130_fd_pr__res_xhigh_po_0p69 l 4 top 19 bottom 11}
 
 # chopping frequency; clk runs at twice it
 set fch_hz 100e3
