@@ -6,7 +6,7 @@ PRIMS := $(sort $(basename $(notdir $(wildcard cells/prims/*.params))))
 GDS := $(PRIMS:%=build/gds/%.gds)
 LIBRARY := $(wildcard lib/snofloor/*.tcl) cells/build.tcl
 
-.PHONY: all gds netlists signoff test check-rings check-pair check-passives check-sizing check-switches check-injection check-clock clean
+.PHONY: all gds netlists signoff test check-rings check-pair check-passives check-sizing check-switches check-injection check-clock check-res-tc clean
 
 all: signoff
 
@@ -62,3 +62,7 @@ check-injection:
 # the clock driver's gap, edge time and phase widths against a lumped model of its stages
 check-clock:
 	tclsh checks/clock.tcl build/signoff/prims/spec/values.csv
+
+# res_unit's temperature slope with the kit's libs.tech/ngspice library against a hand figure from that library, the row's band reported
+check-res-tc:
+	tclsh checks/res_tc.tcl build/signoff/prims/netlists/res_unit.spice

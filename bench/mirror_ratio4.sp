@@ -3,8 +3,8 @@ xdut n1 n2 n1 n2 o1 o2 o1 gc vss mirror_ratio4
 vss vss 0 0
 vdd vdd 0 {vdd}
 
-* reference leg as a diode through its cascode, output leg held at 0.6 V,
-* the cascode gate at the OTA's vbnc of about 0.85 V
+* reference leg as a diode through its cascode, output leg held at 0.6 V and
+* the cascode gate at 0.85 V
 iref vdd o1 4.5u
 vgc gc 0 0.85
 vout o2 0 dc 0.6 ac 1

@@ -65,8 +65,10 @@ both temperatures, on the layout of commit 4dc1350::
 
     signoff sim signoff/prims.toml res_unit --samples 0 --at temp=-40,125
 
-and the same for ``res_ratio39``, ``cap_miller`` and ``cap_ratio``. The
-supply does not reach a passive cell, so it was not crossed.
+and the same for ``res_ratio39`` and ``cap_ratio``. The row of
+``cap_miller`` comes from the same command on the layout of commit aaf1169
+(28 units), run in its working tree after ``signoff run signoff/prims.toml``.
+The supply does not reach a passive cell, so it was not crossed.
 
 .. list-table::
    :header-rows: 1
@@ -93,12 +95,12 @@ supply does not reach a passive cell, so it was not crossed.
      - -129.7
      - -130.0
    * - ``cap_miller`` c_pf
-     - 5.189
-     - 5.189
-     - 5.862
-     - 5.862
-     - 4.563
-     - 4.563
+     - 6.054
+     - 6.054
+     - 6.839
+     - 6.839
+     - 5.324
+     - 5.324
    * - ``cap_ratio`` ratio_error_ppm
      - 1653.8
      - 1653.8

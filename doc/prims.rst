@@ -427,7 +427,7 @@ ring's tap contacts, inside Magic's latch-up rule.
 
 Example::
 
-    snofloor::mirror_cascode mirror_ota flavour nfet_01v8_lvt w 6 l 4 cascode_w 10 cascode_l 1 fingers 4 ratio 1
+    snofloor::mirror_cascode mirror_ota flavour nfet_01v8_lvt w 9 l 2 cascode_w 10 cascode_l 1 fingers 4 ratio 1
 
 chopper
 -------
@@ -573,9 +573,9 @@ The passive cells are these.
      - Pattern
      - Area (um2)
    * - ``cap_miller``
-     - 24 of W 10 L 10, about 5 pF for the OTA's Cc
-     - ``AAAAAA/AAAAAA/AAAAAA/AAAAAA``
-     - 6780.9
+     - 28 of W 10 L 10, about 6 pF for the OTA's Cc and the filter of vbp
+     - ``AAAAAAA/AAAAAAA/AAAAAAA/AAAAAAA``
+     - 7587.8
    * - ``cap_ratio``
      - A of 5 and B of 20, of W 10 L 10 (1 pF and 4 pF)
      - ``BBBBB/BABAB/BBABB/BABAB/BBBBB``
@@ -589,11 +589,19 @@ The passive cells are these.
      - ``AAAAAAAA``
      - 122.4
 
-The mirrors are ``mirror_ota`` (1:1, four fingers of W 6 L 4 and four cascode
-fingers of W 10 L 1 a leg, 1268.5 um2), the OTA's first-stage load, and
-``mirror_ratio4`` (1:4, two and eight fingers, 1495.4 um2). A two-row layout
-of ``mirror_ota`` put the middle of the array 15.01 um from the ring's taps and
-failed LU.3, so both are drawn in one row.
+The mirrors are ``mirror_ota`` (1:1, four fingers of W 9 L 2 and four cascode
+fingers of W 10 L 1 a leg, 821.9 um2), the OTA's first-stage load, and
+``mirror_ratio4`` (1:4, two and eight fingers, 1495.4 um2). The OTA's sizing
+gives the load six fingers of W 6 L 2 a leg. Three two-finger units a leg
+share no centroid in one row or in three, and two rows need a multiple of
+four fingers, so ``mirror_ota`` draws the same 36 um of W at L 2 as four
+fingers of W 9 (``BBAAAABB``). Its extracted netlist holds 22 devices: four
+bottom and four cascode fingers a leg, and a dummy at each end of the bottom
+row and of each cascode row. A trial build of ``mirror_ota`` in two rows
+passed the generator's latch-up limit but took 958.0 um2, so both mirrors are
+drawn in one row. The areas of ``mirror_ota`` (27.85 um by 29.51 um) and
+``cap_miller`` (111.34 um by 68.15 um) come from ``signoff run
+signoff/prims.toml`` in the working tree of commit aaf1169.
 
 The choppers are ``chopper_in`` (CH1: NMOS of 2 fingers of W 6 L 0.15 and
 PMOS of 4 fingers of W 5 L 0.35 a switch, 433.1 um2) and ``chopper_out`` (CH2
@@ -608,8 +616,9 @@ and loaded by an unused inverter as ``slave`` is loaded by ``slave_b``, so
 that both NOR inputs switch one gate after ``clk`` with equal loads (design
 review B18).
 
-Each capacitor array carries 24 dummy units, and each resistor row one dummy
-at each end. A single unit of B cannot share the centre of an even row, so
+The dummy ring holds 26 units in ``cap_miller`` and 24 in ``cap_ratio``, and
+each resistor row has one dummy at each end. A single unit of B cannot share
+the centre of an even row, so
 ``res_ratio39`` sets its 39:1 ratio with two units of B at the centre and 39
 units of A on each side.
 
@@ -699,9 +708,9 @@ from -40 C to 125 C gives its slope over the resistance at 27 C.
      - ff_cold_hv
      - Limit
    * - ``cap_miller_c`` (pF)
-     - 5.189
-     - 5.861
-     - 4.563
+     - 6.054
+     - 6.839
+     - 5.324
      - printed
    * - ``cap_ratio_ca`` (pF)
      - 1.078
@@ -755,7 +764,9 @@ from -40 C to 125 C gives its slope over the resistance at 27 C.
      - printed
 
 The figures come from ``signoff run signoff/prims.toml`` in ``.ci/run`` on a
-clean clone of commit 4dc1350. The corners set the kit's capacitor and
+clean clone of commit 4dc1350, except ``cap_miller_c``, which comes from the
+same command in the working tree of commit aaf1169 (28 units). The corners
+set the kit's capacitor and
 resistor corners (high at ss_hot_lv, low at ff_cold_hv), which move the
 capacitors by about 13 % and the resistors by about 15 %. The capacitance
 reads about 5 % above the kit model of 2 fF/um2 over (W + 0.15)(L + 0.15),
@@ -779,10 +790,12 @@ to 125 C, with the heads at -4.3e-4/K). The row's limits lie 25 % either side
 of that figure and take in the kit's corners (-2220 ppm/K to -2510 ppm/K). A
 two-line deck shows the same drop on a resistor with ``r={1000*(1+0*abs(v(a)))}``
 against ``r=1000``, with the same model. Until ngspice applies the
-coefficients, no simulation here shows the resistor's drift over
-temperature, and the OTA's hand analysis must carry it where a poly resistor
-is used (finding 7 of the design review). The kit's issue tracker knows the
-problem as "ngspice does not apply tc1, tc2 to resistors with equation for r".
+coefficients, no simulation with the models of ``signoff`` shows the
+resistor's drift over temperature, and the OTA's hand analysis must carry it
+where a poly resistor is used (finding 7 of the design review). The kit's
+issue tracker knows the problem as "ngspice does not apply tc1, tc2 to
+resistors with equation for r". The check below reads the drift with the kit's
+other library.
 
 ``checks/passives.tcl`` (``make check-passives``) compares the tt figures with
 hand figures from the parameter files and fails outside its band.
@@ -808,21 +821,126 @@ hand figures from the parameter files and fails outside its band.
        body and 0.063 over sqrt(W) for each head of a resistor unit
      - ratio 0.6 to 1.6
 
-On commit 4dc1350 it read +4.2 % for ``cap_miller_c``, +3.9 % and +4.0 % for
-the two capacitors of ``cap_ratio``, +11.5 % for every resistance (the kit's
+On commit aaf1169 it read +4.2 % for ``cap_miller_c`` (6.054 pF against
+5.813 pF). On commit 4dc1350 it read +3.9 % and +4.0 % for the two capacitors
+of ``cap_ratio``, +11.5 % for every resistance (the kit's
 device length includes 0.16 um under the heads and its body width is 0.056 um
 narrower than drawn), and ratios of 0.961 and 0.853 for the two ratio sigmas.
 The temperature coefficient is held to the kit's figure by its row in
 ``signoff/prims.toml`` rather than by this check.
 
+Temperature slope with the kit's ngspice library
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``checks/res_tc.tcl`` (``make check-res-tc``) stands in for the open row
+``res_unit_tc``. It copies the netlist of ``res_unit`` that ``signoff``
+extracts into its own folder ``build/res_tc/`` and simulates it with the kit's
+library in ``libs.tech/ngspice``, which writes the coefficients of the
+xhigh_po body on its instance line, where ngspice applies them. Each corner of
+the row is one ngspice run of the row's bench: 0.1 V across ``a1`` and ``a2``
+and a DC sweep of the temperature from -40 C to 125 C. The run includes the
+library's section of the corner's process with its r+c files replaced by those
+of the corner's resistor and capacitor corner (high at ss_hot_lv, low at
+ff_cold_hv), since the library pairs every process with the typical passives.
+Written out this way, a corner runs in 2 s to 3 s, where ``.lib`` of the same
+section takes 14 s to 19 s.
+
+The check prints each resistance and slope as ``name = value`` and ends with a
+line that says pass or FAIL. It fails when the tt slope lies more than 10 %
+from the hand figure. It reports each corner whose slope lies outside the
+row's limits, which it reads from ``signoff/prims.toml``, in a ``note:`` line,
+and the row itself stays open, since the kit's two libraries disagree on the
+coefficient (below). A missing or garbled netlist, library, parameter file or
+row, and a failed ngspice run, fail the check.
+
+The hand figure follows the subcircuits that the library reaches from
+``sky130_fd_pr__res_xhigh_po_0p69`` down to its resistors, and takes each
+resistor's value at zero voltage and nominal spread, and its tc1, tc2 and tnom
+from its instance line (27 C where none is given), at the drawn W and L of
+``res_unit.params``. The library's unit is ``sky130_fd_pr__res_xhigh_po__base``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Value (W 0.69, L 3.84)
+     - tc1
+     - tc2
+   * - body
+     - Rsheet L/W = 11130.4 ohm
+     - -1.47e-3 /K
+     - 2.7e-6 /K2
+   * - head (one resistor for both ends)
+     - -46.62/W2 + 331.73/W + 20.576 = 403.4 ohm
+     - none
+     - none
+
+The slope is the body's share, 0.9650, times tc1 + tc2 (T1 + T2 - 2 Tnom)
+with T1 = -40 C, T2 = 125 C and Tnom = 27 C, which is -1.3863e-3/K, and gives
+-1337.8 ppm/K.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R at -40 C (kohm)
+     - R at 27 C (kohm)
+     - R at 125 C (kohm)
+     - Slope (ppm/K)
+   * - tt
+     - 106.239
+     - 95.979
+     - 85.022
+     - -1339.7
+   * - ss_hot_lv
+     - 110.341
+     - 99.827
+     - 88.598
+     - -1320.1
+   * - ff_cold_hv
+     - 102.136
+     - 92.132
+     - 81.447
+     - -1361.0
+   * - hand figure
+     -
+     -
+     -
+     - -1337.8
+
+The figures come from ``make check-res-tc`` on commit aaf1169, with the check
+in the working tree on top of it, on the netlist that
+``signoff run signoff/prims.toml --only pex`` extracted from the GDS of
+``make gds``. The tt slope lies 0.14 % from the hand figure, and every corner
+misses the row by 420 ppm/K to 460 ppm/K, which the check reports. The library's
+high resistor corner raises the head by a larger fraction than the body, which
+lowers the body's share at ss_hot_lv, and its low corner raises the share at
+ff_cold_hv.
+
+The two libraries of the kit disagree on the body. The continuous models that
+``signoff`` includes give it -1.47e-3 - 5e-7 Rsheet = -2.47e-3/K and each head
+-4.3e-4/K, from which the row's figure of -2370 ppm/K comes, while the
+``libs.tech/ngspice`` library gives the 0p69 body -1.47e-3/K and its head no
+coefficient. The row stays open until it is settled which of the two holds
+the cell.
+
+The same run on one unit of L 20 um reads 64.780, 58.368 and 51.521 kohm at
+-40 C, 27 C and 125 C at tt, the figures that ``.lib`` of the tt section gives
+(-1376.7 ppm/K). The tests run the check on that unit and on a copy of the
+extracted netlist, and on a small stand-in library whose coefficients put the
+slope just inside and just past each limit and the hand figure just inside
+and just past 10 % either way.
+
 Mirrors
 ~~~~~~~
 
 The mirror benches run the reference leg as a diode through its cascode at
-18 uA (``mirror_ota``) or 4.5 uA (``mirror_ratio4``), with the cascode gate
-at 0.85 V, about the OTA's ``vbnc``, and hold the output leg at 0.6 V through
-a source whose current gives the ratio error and, from a 1 Hz ``.ac``, the
-output resistance. The corners are the five of ``signoff/prims.toml``, which
+18 uA (``mirror_ota``) or 4.5 uA (``mirror_ratio4``) and hold the output leg
+through a source whose current gives the ratio error and, from a 1 Hz
+``.ac``, the output resistance. The bench of ``mirror_ota`` holds the
+cascode gate at 0.745 V and the output leg at 0.53 V, the OTA's ``vbnc`` and
+``a`` at tt in an operating point of its schematic. The bench of
+``mirror_ratio4`` holds them at 0.85 V and 0.6 V. The corners are the five of ``signoff/prims.toml``, which
 adds the OTA's ss_cold_lv and ff_hot_lv to the locked three.
 
 .. list-table::
@@ -835,23 +953,23 @@ adds the OTA's ss_cold_lv and ff_hot_lv to the locked three.
      - ss_cold_lv
      - ff_hot_lv
    * - ``mirror_ota_error`` (ppm)
-     - 21.9
-     - 44.7
-     - 15.1
-     - -44.2
-     - 119.5
+     - 28.4
+     - 108.6
+     - -27.6
+     - -230.3
+     - 253.4
    * - ``mirror_ota_ratio`` (ppm, sigma of 30 samples)
-     - 9272
+     - 18632
      -
      -
      -
      -
    * - ``mirror_ota_rout`` (Mohm)
-     - 47.6
-     - 44.2
-     - 43.9
-     - 35.7
-     - 48.0
+     - 18.6
+     - 19.5
+     - 16.0
+     - 11.7
+     - 21.7
    * - ``mirror_ratio4_error`` (ppm)
      - 89.8
      - 57.2
@@ -871,14 +989,17 @@ adds the OTA's ss_cold_lv and ff_hot_lv to the locked three.
      - 37.4
      - 45.0
 
-The figures come from ``signoff run signoff/prims.toml`` in ``.ci/run`` on a
-clean clone of commit e9ecb91. ``pair_gm_id`` holds at the two new corners
-(19.94 at ss_cold_lv and 15.33 at ff_hot_lv). The ratio sigma of about 0.9 %
-for 24 um of W at L 4 is the threshold mismatch of the kit's
-``nfet_01v8_lvt`` (5.456 mV um) times the gm/ID of 11.6 of the bottom devices,
-which ``checks/switches.tcl`` (``make check-switches``) computes as its hand
-figure: 9144 ppm for ``mirror_ota`` and 13181 ppm for ``mirror_ratio4``, so
-the bench reads 1.01 and 0.92 times it, within its band of 0.6 to 1.6. In
+The rows of ``mirror_ratio4`` come from ``signoff run signoff/prims.toml`` in
+``.ci/run`` on a clean clone of commit e9ecb91, and the same command in the
+working tree of commit aaf1169, with ``mirror_ota`` drawn as four fingers of
+W 9, gave the rows of ``mirror_ota`` and the same figures for
+``mirror_ratio4``. ``pair_gm_id`` holds at the two new corners (19.94 at
+ss_cold_lv and 15.33 at ff_hot_lv). The ratio sigma is the threshold
+mismatch of the kit's ``nfet_01v8_lvt`` (5.456 mV um) over both bottom
+devices times their gm/ID, which ``checks/switches.tcl`` (``make
+check-switches``) computes as its hand figure: 15590 ppm for ``mirror_ota``
+(36 um of W at L 2, gm/ID 17.1) and 13181 ppm for ``mirror_ratio4``, so the
+bench reads 1.20 and 0.92 times it, within its band of 0.6 to 1.6. In
 the OTA both legs of the load are chopped, so this mismatch moves to fch.
 
 Choppers

@@ -20,7 +20,7 @@ set design {
 # to these sizes in cells/prims
 set cells {
     pair    {cell pair_ota    flavour pfet_01v8_lvt w 9.4 l 1.5 fingers 64}
-    load    {cell mirror_ota  flavour nfet_01v8_lvt w 6 l 2 fingers 6 cascode_w 10 cascode_l 1 cascode_fingers 4}
+    load    {cell mirror_ota  flavour nfet_01v8_lvt w 9 l 2 fingers 4 cascode_w 10 cascode_l 1 cascode_fingers 4}
     ch1     {cell chopper_in  nmos_w 12 nmos_l 0.15 pmos_w 20 pmos_l 0.35}
     ch2     {cell chopper_out nmos_w 2 nmos_l 0.15 pmos_w 4 pmos_l 0.35}
     cc      {cell cap_miller  units 28 unit_w 10 unit_l 10}

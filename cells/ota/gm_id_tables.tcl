@@ -36,7 +36,9 @@ set columns {
 source [file join [file dirname [file normalize [info script]]] design.tcl]
 set gm_id_rows(bias) {}
 for {set value 2} {$value <= 25} {incr value} { lappend gm_id_rows(bias) $value }
-set bias_vds {0.25 0.5 0.9}
+# the LVT devices of the first stage also close to their saturation edge,
+# where gds changes fastest
+set bias_vds {pfet_01v8_lvt {0.15 0.2 0.25 0.5 0.9} nfet_01v8_lvt {0.15 0.2 0.25 0.5 0.9} pfet_01v8 {0.25 0.5 0.9} nfet_01v8 {0.25 0.5 0.9}}
 # the NMOS cascodes and the upper Rz gate diode sit off the rail, at L 1
 set bias_vsb {nfet_01v8_lvt/1 {0 0.4 0.8}}
 set bias_columns {
@@ -45,7 +47,7 @@ set bias_columns {
 }
 set triode_vsb {0.3 0.6 0.9 1.2 1.5}
 set triode_vgs_min 0.4
-set triode_vgs_max 1.5
+set triode_vgs_max 1.7
 set triode_vgs_step 0.02
 set triode_columns {corner vsb(V) w_um l_um vgs(V) gds_w(uS/um) cgg_w(fF/um) qch_w(fC/um)}
 
@@ -106,7 +108,7 @@ proc device_instances {device kind} {
         }
         return $instances
     }
-    set drains [expr {$kind eq "bias" ? $bias_vds : {0}}]
+    set drains [expr {$kind eq "bias" ? [dict get $bias_vds $device] : {0}}]
     foreach size [design_sizes $device $kind] {
         lassign $size w l
         set bulks {0}
@@ -437,6 +439,13 @@ while {[llength $arguments]} {
     }
 }
 set corners [read_corners [file join $root signoff ota.limits.toml]]
+source [file join $root cells ota crossings.tcl]
+
+# the main tables at the locked corners, the bias and triode tables of the
+# OTA's devices also at the processes and temperatures of the crossings
+set kind_corners(main) $corners
+set kind_corners(bias) [dict merge $corners [crossing_tables $corners $crossings]]
+set kind_corners(triode) $kind_corners(bias)
 
 # one bias point: a device of W and L at a drain current, its drain noise at 1 MHz
 if {$point ne ""} {
@@ -495,7 +504,7 @@ foreach kind $kinds {
     dict for {device device_lengths} $lengths {
         set instances($device,$kind) [device_instances $device $kind]
         if {![llength $instances($device,$kind)]} continue
-        dict for {corner settings} $corners {
+        dict for {corner settings} $kind_corners($kind) {
             set folder [sweep_folder $device $corner $kind]
             new_folder $folder
             write_text [file join $folder sweep.sp] \
@@ -510,7 +519,7 @@ dict for {device device_lengths} $lengths {
     if {[llength $instances($device,triode)]} { lappend triode_devices $device }
 }
 foreach device $triode_devices {
-    dict for {corner settings} $corners {
+    dict for {corner settings} $kind_corners(triode) {
         set folder [sweep_folder $device $corner triode]
         new_folder $folder
         write_text [file join $folder triode.sp] [triode_deck $device $corner $settings $instances($device,triode)]
@@ -525,7 +534,7 @@ foreach kind $kinds {
     set count [expr {round($vgs_max($kind) / $vgs_step) + 1}]
     dict for {device device_lengths} $lengths {
         if {![llength $instances($device,$kind)]} continue
-        dict for {corner settings} $corners {
+        dict for {corner settings} $kind_corners($kind) {
             set folder [sweep_folder $device $corner $kind]
             set names v-sweep
             for {set index 1} {$index <= [llength $instances($device,$kind)]} {incr index} {
@@ -573,7 +582,7 @@ run_decks $decks
 foreach kind $kinds {
     dict for {device device_lengths} $lengths {
         if {![llength $instances($device,$kind)]} continue
-        dict for {corner settings} $corners {
+        dict for {corner settings} $kind_corners($kind) {
             set folder [sweep_folder $device $corner $kind]
             set thermal_energy [expr {4 * $boltzmann * ([dict get $settings temp] + 273.15)}]
             set biases {}
@@ -660,7 +669,7 @@ dict for {device device_lengths} $lengths {
         drain capacitance without junctions (AD = 0 as in the schematic), sid_thermal_w is all drain noise at 1 MHz,\
         the flicker is scaled from 1 kHz as 1/f)\n"
     append text [join $bias_columns \t]\n
-    dict for {corner settings} $corners {
+    dict for {corner settings} $kind_corners(bias) {
         set index 0
         foreach instance $instances($device,bias) {
             incr index
@@ -680,7 +689,7 @@ foreach device $triode_devices {
         of Rz and the choppers in cells/ota/design.tcl, source and drain on the rail, |VSB| as given, magnitudes per um\
         of W, qch_w is the magnitude of the BSIM4 drain and source charges together)\n"
     append text [join $triode_columns \t]\n
-    dict for {corner settings} $corners {
+    dict for {corner settings} $kind_corners(triode) {
         set path [file join [sweep_folder $device $corner triode] triode.txt]
         set names v-sweep
         for {set index 1} {$index <= [llength $instances($device,triode)]} {incr index} {

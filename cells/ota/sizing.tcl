@@ -21,7 +21,6 @@ set width_difference_s 1e-9
 set edge_s 0.3e-9
 set overlap_s 0.0
 set margin_v 0.05
-set vbpc_window {0.5 0.65}
 
 # kit figures
 # MIM unit: sw_cap_mim_ca (W + dw) (L + dw) with the corner's ca and dw. The
@@ -442,17 +441,33 @@ proc analyse {corner settings} {
     set bias_current [expr {$i(mb2) + $i(mb4) + $i(mb6)}]
     set supply [expr {$iref + $bias_current + $i(m5) + $i(m7) + $divider_current}]
 
-    # headroom: VDS less Vdsat less the margin, the worse leg of each pair
+    # headroom: VDS less Vdsat, the worse leg of each pair
     set headroom [dict create \
-        tail [expr {$vdd - $node(tail) - [dict get $p(m5) vdsat] - $margin_v}] \
-        pair [expr {$node(vsd1) - [dict get $p(m1) vdsat] - $margin_v}] \
+        tail [expr {$vdd - $node(tail) - [dict get $p(m5) vdsat]}] \
+        pair [expr {$node(vsd1) - [dict get $p(m1) vdsat]}] \
         cascode [expr {min($node(d) - $node(ca) - [dict get $p(m1c) vdsat],
-            $node(d) - $node(cb) - [dict get $p(m2c) vdsat]) - $margin_v}] \
-        load [expr {$node(n) - [dict get $p(m3) vdsat] - $margin_v}] \
+            $node(d) - $node(cb) - [dict get $p(m2c) vdsat])}] \
+        load [expr {$node(n) - [dict get $p(m3) vdsat]}] \
         load_cascode [expr {min($node(oa) - $node(n) - [dict get $p(m3c) vdsat],
-            $node(ob) - $node(n) - [dict get $p(m4c) vdsat]) - $margin_v}] \
-        m6 [expr {$vcm - [dict get $p(m6) vdsat] - $margin_v}] \
-        m7 [expr {$vdd - $vcm - [dict get $p(m7) vdsat] - $margin_v}]]
+            $node(ob) - $node(n) - [dict get $p(m4c) vdsat])}] \
+        m6 [expr {$vcm - [dict get $p(m6) vdsat]}] \
+        m7 [expr {$vdd - $vcm - [dict get $p(m7) vdsat]}]]
+    set drains [dict create tail [expr {$vdd - $node(tail)}] pair $node(vsd1) cascode [expr {$node(d) - $node(cb)}] \
+        load $node(n) load_cascode [expr {$node(ob) - $node(n)}]]
+    set saturation [dict create tail [dict get $p(m5) vdsat] pair [dict get $p(m1) vdsat] \
+        cascode [dict get $p(m2c) vdsat] load [dict get $p(m3) vdsat] load_cascode [dict get $p(m4c) vdsat]]
+
+    # The vbpc window gives the pair and both cascodes their margin: the
+    # cascode source must sit a margin above Vdsat over its drain, and a
+    # margin plus the pair's Vdsat under the tail.
+    set window_low [expr {max($node(ca) + [dict get $p(m1c) vdsat] - [dict get $p(m1c) vgs],
+        $node(cb) + [dict get $p(m2c) vdsat] - [dict get $p(m2c) vgs]) + $margin_v}]
+    set window_high [expr {$node(tail) - [dict get $p(m1) vdsat] - $margin_v
+        - max([dict get $p(m1c) vgs], [dict get $p(m2c) vgs])}]
+    set stack [dict create \
+        a [expr {$node(tail) - $node(a)}] b [expr {$node(tail) - $node(b)}] \
+        need_a [expr {[dict get $p(m1) vdsat] + [dict get $p(m1c) vdsat] + $node(ca) - $node(a) + 2 * $margin_v}] \
+        need_b [expr {[dict get $p(m1) vdsat] + [dict get $p(m2c) vdsat] + $node(cb) - $node(b) + 2 * $margin_v}]]
 
     # gains
     set gm1 [dict get $p(m1) gm]
@@ -560,7 +575,8 @@ proc analyse {corner settings} {
     return [dict create vdd $vdd vcm $vcm \
         nodes [array get node] vbpc $vbpc vsg1 [dict get $p(m1) vgs] tail_vdsat [dict get $p(m5) vdsat] \
         tail_current $i(m5) second_current $i(m7) bias_current $bias_current divider_current $divider_current \
-        ibias $iref supply $supply headroom $headroom \
+        ibias $iref supply $supply headroom $headroom drains $drains saturation $saturation \
+        window_low $window_low window_high $window_high stack $stack \
         pair_current $current pair_gm $gm1 pair_gm_id [expr {$gm1 / $current}] load_gm $gm3 m6_gm $gm6 \
         a1 $a1 a2 $a2 imbalance $imbalance \
         ron $ron gate_cap $gate_cap ch1_pole [expr {$ch1_pole / $pi2}] ch1_charge $gate_charge \
@@ -751,14 +767,32 @@ while {[llength $arguments]} {
 }
 
 set corners [read_corners [file join $root signoff ota.limits.toml]]
+source [file join $root cells ota crossings.tcl]
+
+# The budgets are shown at the corners of signoff/ota.toml (the locked ones and
+# the own fs_hot_lv), the headroom, A1 and the terms divided by A1 also at the
+# crossings. Each point reads the device tables of its process and temperature.
+set points {}
+dict for {name settings} $corners { dict set points $name [dict replace $settings tables $name] }
+dict for {name settings} [read_corners [file join $root signoff ota.toml]] {
+    if {![dict exists $points $name]} { dict set points $name [dict replace $settings tables [table_corner $corners $settings]] }
+}
+set signoff_points [dict keys $points]
+dict for {name settings} $crossings {
+    if {![dict exists $points $name]} { dict set points $name [dict replace $settings tables [table_corner $corners $settings]] }
+}
+set all_points [list {*}[dict keys $corners] {*}[lmap name [dict keys $points] {
+    expr {[dict exists $corners $name] ? [continue] : $name}
+}]]
 load_tables
 set fingers [finger_count]
 check_cells [dict get $fingers cells]
 
 # the check's figures at one corner
 if {$figures_corner ne ""} {
-    if {![dict exists $corners $figures_corner]} { fail "corner '$figures_corner' is none of [join [dict keys $corners] {, }]" }
-    set result [analyse $figures_corner [dict get $corners $figures_corner]]
+    if {![dict exists $points $figures_corner]} { fail "corner '$figures_corner' is none of [join [dict keys $points] {, }]" }
+    set settings [dict get $points $figures_corner]
+    set result [analyse [dict get $settings tables] $settings]
     dict with result {
         puts [format "pair_id_ua = %.6g" [expr {1e6 * $pair_current}]]
         puts [format "pair_gm_us = %.6g" [expr {1e6 * $pair_gm}]]
@@ -769,6 +803,11 @@ if {$figures_corner ne ""} {
         puts [format "noise_1mhz_nv = %.6g" [expr {1e9 * sqrt([dict get $noise total])}]]
         puts [format "supply_ua = %.6g" [expr {1e6 * $supply}]]
         puts [format "slew_vus = %.6g" [expr {1e-6 * $slew}]]
+        foreach device {tail pair cascode load load_cascode} {
+            puts [format "%s_vds_v = %.6g" $device [dict get $drains $device]]
+            puts [format "%s_vdsat_v = %.6g" $device [dict get $saturation $device]]
+            puts [format "%s_headroom_v = %.6g" $device [dict get $headroom $device]]
+        }
     }
     exit 0
 }
@@ -784,10 +823,10 @@ proc row {label unit format values target limit {target_rule {}} {limit_rule {}}
 }
 
 proc figures {script} {
-    global results
+    global results shown
     set values {}
-    dict for {corner result} $results {
-        lappend values [apply [list {result} "dict with result {$script}"] $result]
+    foreach corner $shown {
+        lappend values [apply [list {result} "dict with result {$script}"] [dict get $results $corner]]
     }
     return $values
 }
@@ -808,12 +847,12 @@ proc rule_corner {rule} {
 
 # margin at every corner that the rule covers
 proc margins {row kind} {
-    global results
+    global shown
     set rule [dict get $row ${kind}_rule]
     set found {}
     if {![llength $rule]} { return $found }
     set only [rule_corner $rule]
-    foreach corner [dict keys $results] value [dict get $row values] {
+    foreach corner $shown value [dict get $row values] {
         if {$only ne "" && $corner ne $only} continue
         dict set found $corner [margin $rule $value]
     }
@@ -850,8 +889,8 @@ proc cells_of {row} {
 }
 
 proc print_table {title rows} {
-    global results
-    set lines [list [list Quantity Unit {*}[dict keys $results] Target Limit Margin] {*}[lmap row $rows { cells_of $row }]]
+    global shown
+    set lines [list [list Quantity Unit {*}$shown Target Limit Margin] {*}[lmap row $rows { cells_of $row }]]
     set widths [lrepeat [llength [lindex $lines 0]] 0]
     foreach line $lines {
         set index 0
@@ -881,8 +920,8 @@ proc rst_list_table {title lines} {
 }
 
 proc rst_table {title rows} {
-    global results
-    set header [list Quantity Unit {*}[dict keys $results] Target Limit Margin]
+    global shown
+    set header [list Quantity Unit {*}$shown Target Limit Margin]
     rst_list_table $title [list $header {*}[lmap row $rows { cells_of $row }]]
 }
 
@@ -911,7 +950,8 @@ proc misses {title rows} {
 
 set start [clock milliseconds]
 set results {}
-dict for {corner settings} $corners { dict set results $corner [analyse $corner $settings] }
+dict for {name settings} $points { dict set results $name [analyse [dict get $settings tables] $settings] }
+set shown $signoff_points
 
 proc in_db {gain} { expr {20 * log10($gain)} }
 
@@ -935,7 +975,8 @@ proc nv {density} { expr {1e9 * sqrt($density)} }
 # fch: at least four times the flicker corner, at most what the CH1 term allows
 set corner_peak 0
 set fch_ceiling 1e300
-dict for {corner result} $results {
+foreach corner $signoff_points {
+    set result [dict get $results $corner]
     set corner_peak [expr {max($corner_peak, [dict get $result flicker_corner])}]
     set fch_ceiling [expr {min($fch_ceiling, [dict get $result fch_limit])}]
 }
@@ -952,6 +993,7 @@ set transient_s [expr {2 * ($settling_periods + $averaged_periods) / $fch_hz}]
 set run_cpu_s [expr {$mos_fingers * $cost_s_per_device * $iterations_per_s * $transient_s}]
 
 set tables {}
+set table_points {}
 lappend tables supply "Supply current" {
     The supply current is the tail, the second stage, the three 5 uA bias branches (MB2 and MB3, MB4 and MB5, MB6
     and the Rz gate diodes), the vbpc divider and the ibias reference itself, which the benches source from vdd.
@@ -965,33 +1007,60 @@ lappend tables supply "Supply current" {
     [row "ibias" uA %.1f [figures { expr {1e6 * $ibias} }] "" ""] \
     [row "total" uA %.1f [figures { expr {1e6 * $supply} }] "126 at tt" "at most 150" {max 126 tt} {max 150}]]
 
-lappend tables headroom "Headroom (findings 1, 3, 4 and 11)" {
+set shown $all_points
+dict set table_points headroom $shown
+lappend tables headroom "Headroom (findings 1, 3, 4, 11, 18 and 21)" {
     Node voltages follow from the VGS in the tables: the tail node sits at VCM = VDD/2 plus the pair's VSG, the pair
     drains at vbpc plus the cascode's VSG, node a at VGS3, node b at VGS6 for the current of M7, and the NMOS
     cascode sources at vbnc (the VGS of MB5) less the cascode's VGS at its own VSB. The drop across CH2 and CH3 at
-    the leg current is taken from their on-resistance. Each margin is VDS less Vdsat less 50 mV, for the worse of
-    the two legs, which CH2 and CH3 swap every half period. The table carries the cases of findings 1 (pair VSG,
-    tail and cascode margins at ss_cold_lv and ff_hot_lv), 3 (V(a) and V(b)), 4 (the input common mode at low
-    supply) and 11 (vbpc fixed in its window).
+    the leg current is taken from their on-resistance. Each device's headroom is its VDS less its BSIM4 Vdsat, for
+    the worse of the two legs, which CH2 and CH3 swap every half period, with a target of 50 mV. The vbpc window
+    holds the vbpc at which the pair and both PMOS cascodes keep 50 mV each, from the cascode's Vdsat over its
+    drain up to the pair's Vdsat under the tail, less the cascode's VSG. The stack from the tail to node a or b
+    must hold the Vdsat of the pair and of the cascode, the drop across CH2 and 50 mV for each of the two devices.
+    The table covers the locked corners and the skewed crossings (sf and fs at both supplies and temperatures,
+    nominal passives), since slow PMOS with fast NMOS at 125 C and 1.62 V (fs_hot_lv) and slow PMOS at -40 C and
+    1.62 V bound the stack from the two sides.
 } [list \
     [row "VCM = VDD/2" V %.3f [figures { expr {$vcm} }] "" ""] \
     [row "pair VSG" V %.3f [figures { expr {$vsg1} }] "" ""] \
     [row "tail node" V %.3f [figures { dict get $nodes tail }] "" ""] \
     [row "vbp" V %.3f [figures { dict get $nodes vbp }] "" ""] \
-    [row "vbpc" V %.3f [figures { expr {$vbpc} }] "0.5 to 0.65" "" [list window {*}$vbpc_window]] \
+    [row "vbpc" V %.3f [figures { expr {$vbpc} }] "" ""] \
+    [row "vbpc window, low end" V %.3f [figures { expr {$window_low} }] "" ""] \
+    [row "vbpc window, high end" V %.3f [figures { expr {$window_high} }] "" ""] \
     [row "pair drains" V %.3f [figures { dict get $nodes d }] "" ""] \
+    [row "PMOS cascode drain on b" V %.3f [figures { dict get $nodes cb }] "" ""] \
     [row "V(a)" V %.3f [figures { dict get $nodes a }] "" ""] \
     [row "V(b)" V %.3f [figures { dict get $nodes b }] "" ""] \
     [row "vbnc" V %.3f [figures { dict get $nodes vbnc }] "" ""] \
     [row "NMOS cascode sources" V %.3f [figures { dict get $nodes n }] "" ""] \
-    [row "tail M5 Vdsat" V %.3f [figures { expr {$tail_vdsat} }] "at most 0.12 at ss_cold_lv" "" {max 0.12 ss_cold_lv}] \
-    [row "tail M5 margin" V %.3f [figures { dict get $headroom tail }] "" "at least 0" {} {min 0}] \
-    [row "pair M1, M2 margin" V %.3f [figures { dict get $headroom pair }] "" "at least 0" {} {min 0}] \
-    [row "cascodes M1c, M2c margin" V %.3f [figures { dict get $headroom cascode }] "" "at least 0" {} {min 0}] \
-    [row "load M3, M4 margin" V %.3f [figures { dict get $headroom load }] "" "at least 0" {} {min 0}] \
-    [row "cascodes M3c, M4c margin" V %.3f [figures { dict get $headroom load_cascode }] "" "at least 0" {} {min 0}] \
-    [row "M6 margin" V %.3f [figures { dict get $headroom m6 }] "" "at least 0" {} {min 0}] \
-    [row "M7 margin" V %.3f [figures { dict get $headroom m7 }] "" "at least 0" {} {min 0}]]
+    [row "tail M5 VDS" V %.3f [figures { dict get $drains tail }] "" ""] \
+    [row "tail M5 Vdsat" V %.3f [figures { dict get $saturation tail }] "" ""] \
+    [row "tail M5 VDS - Vdsat" V %.3f [figures { dict get $headroom tail }] "at least 0.05" "at least 0" {min 0.05} {min 0}] \
+    [row "pair M1, M2 VDS" V %.3f [figures { dict get $drains pair }] "" ""] \
+    [row "pair M1, M2 Vdsat" V %.3f [figures { dict get $saturation pair }] "" ""] \
+    [row "pair M1, M2 VDS - Vdsat" V %.3f [figures { dict get $headroom pair }] "at least 0.05" "at least 0" {min 0.05} {min 0}] \
+    [row "cascodes M1c, M2c VDS" V %.3f [figures { dict get $drains cascode }] "" ""] \
+    [row "cascodes M1c, M2c Vdsat" V %.3f [figures { dict get $saturation cascode }] "" ""] \
+    [row "cascodes M1c, M2c VDS - Vdsat" V %.3f [figures { dict get $headroom cascode }] "at least 0.05" "at least 0" \
+        {min 0.05} {min 0}] \
+    [row "load M3, M4 VDS" V %.3f [figures { dict get $drains load }] "" ""] \
+    [row "load M3, M4 Vdsat" V %.3f [figures { dict get $saturation load }] "" ""] \
+    [row "load M3, M4 VDS - Vdsat" V %.3f [figures { dict get $headroom load }] "at least 0.05" "at least 0" {min 0.05} {min 0}] \
+    [row "cascodes M3c, M4c VDS" V %.3f [figures { dict get $drains load_cascode }] "" ""] \
+    [row "cascodes M3c, M4c Vdsat" V %.3f [figures { dict get $saturation load_cascode }] "" ""] \
+    [row "cascodes M3c, M4c VDS - Vdsat" V %.3f [figures { dict get $headroom load_cascode }] "at least 0.05" "at least 0" \
+        {min 0.05} {min 0}] \
+    [row "M6 VDS - Vdsat" V %.3f [figures { dict get $headroom m6 }] "at least 0.05" "at least 0" {min 0.05} {min 0}] \
+    [row "M7 VDS - Vdsat" V %.3f [figures { dict get $headroom m7 }] "at least 0.05" "at least 0" {min 0.05} {min 0}] \
+    [row "stack from the tail to a" V %.3f [figures { dict get $stack a }] "" ""] \
+    [row "stack from the tail to b" V %.3f [figures { dict get $stack b }] "" ""] \
+    [row "stack needed to a" V %.3f [figures { dict get $stack need_a }] "" ""] \
+    [row "stack needed to b" V %.3f [figures { dict get $stack need_b }] "" ""] \
+    [row "stack to spare" V %.3f [figures { expr {min([dict get $stack a] - [dict get $stack need_a],
+        [dict get $stack b] - [dict get $stack need_b])} }] "at least 0" "" {min 0}]]
+set shown $signoff_points
 
 lappend tables noise "White input noise at 1 MHz (finding 8)" {
     Following Chapter 11, Noise, section Input-referred noise, the drain noise of each first-stage device is
@@ -1100,6 +1169,21 @@ lappend tables offset "Chopped offset budget (finding 17 on the CH1 line)" [stri
         15 "" {max 15}] \
     [row "total" uV %.1f [figures { expr {1e6 * $offset_total} }] "" "at most 30" {} {max 30}]]
 
+set shown $all_points
+dict set table_points crossings $shown
+lappend tables crossings "A1 and the offset terms divided by A1 at the corners and crossings (findings 18 and 19)" {
+    The terms of the offset budget that A1 divides (the output-node imbalance and the second stage) grow where A1
+    falls, and A1 is least where the PMOS legs have the least headroom. The other terms are shown at the corners of
+    the sign-off above. The sum here is that of the two terms, 3 sigma and systematic added.
+} [list \
+    [row "A1" dB %.1f [figures { in_db $a1 }] "at least 75" "" {min 75}] \
+    [row "abs(V(b) - V(a))" mV %.1f [figures { expr {1e3 * $imbalance} }] "at most 25" "" {max 25}] \
+    [row "output-node imbalance" uV %.2f [figures { expr {1e6 * [dict get $offset imbalance]} }] 6 "" {max 6}] \
+    [row "second stage" uV %.2f [figures { expr {1e6 * [dict get $offset second]} }] 3 "" {max 3}] \
+    [row "sum of the two" uV %.2f [figures { expr {1e6 * ([dict get $offset imbalance] + [dict get $offset second])} }] \
+        9 "" {max 9}]]
+set shown $signoff_points
+
 lappend tables fch "Chopping frequency" {
     The flicker corner is where the flicker part of the static chopper's input noise, from the tables' flicker
     figures of the pair, the load and the cascodes, equals the white noise at 1 MHz. The highest fch that the CH1
@@ -1114,6 +1198,7 @@ lappend tables fch "Chopping frequency" {
 # console
 set found {}
 foreach {name title text rows} $tables {
+    set shown [expr {[dict exists $table_points $name] ? [dict get $table_points $name] : $signoff_points}]
     print_table $title $rows
     lappend found {*}[misses $title $rows]
 }
@@ -1147,9 +1232,11 @@ foreach miss $found { puts "  $miss" }
 set text ".. generated by cells/ota/sizing.tcl from cells/ota/design.tcl and cells/ota/tables, do not edit\n\n"
 append text "OTA hand analysis\n=================\n\n"
 append text [reflow {
-    The hand analysis of the chopper-stabilised two-stage OTA covers the five locked corners, with the device sizes of
-    cells/ota/design.tcl and the kit's figures for every device. Each table below gives one budget of the plan
-    at every corner, with its target and its limit. The margin column gives the least margin over the corners
+    The hand analysis of the chopper-stabilised two-stage OTA covers the corners of signoff/ota.toml (the five locked
+    corners and the own corner fs_hot_lv), with the device sizes of cells/ota/design.tcl and the kit's figures for
+    every device. Each table below gives one budget of the plan at every corner, with its target and its limit. The
+    headroom and the terms of the offset that A1 divides are also given at the eight skewed crossings (sf and fs at
+    1.62 V and 1.98 V, -40 C and 125 C, nominal passives), of which fs_hot_lv is one. The margin column gives the least margin over the corners
     that a rule covers, against the limit, and against the target where the row has one. A negative margin is a
     miss, and the misses are listed at the end.
 }]
@@ -1157,8 +1244,10 @@ append text "Method\n------\n\n"
 append text [reflow {
     Device figures come from the tables that cells/ota/gm_id_tables.tcl writes from the kit's continuous models. The
     tables in cells/ota/tables/bias hold each flavour at the finger widths and lengths of design.tcl, swept in VGS
-    at drain voltages of 0.25 V, 0.5 V and 0.9 V and, for the NMOS devices at L 1, at source-bulk voltages of 0 V,
-    0.4 V and 0.8 V (magnitudes for the PMOS devices), and written at gm/ID steps of 1 /V from 2 /V to 25 /V. A
+    at drain voltages of 0.25 V, 0.5 V and 0.9 V (0.15 V and 0.2 V too for the LVT devices of the first stage) and,
+    for the NMOS devices at L 1, at source-bulk voltages of 0 V, 0.4 V and 0.8 V (magnitudes for the PMOS devices),
+    and written at gm/ID steps of 1 /V from 2 /V to 25 /V. The tables hold each process and temperature once, and a
+    crossing reads those of its process and temperature. A
     device is looked up by its current density id_w. Each column is interpolated linearly in the log of id_w between
     the two rows about it (the noise densities as logs too), then linearly in VDS and in VSB between the swept
     voltages, the end segments extended. A current density outside the rows stops the analysis. A mirror output is
@@ -1169,6 +1258,7 @@ append text [reflow {
     corner with the models' temperature coefficients, which ngspice drops (B10).
 }]
 foreach {name title body rows} $tables {
+    set shown [expr {[dict exists $table_points $name] ? [dict get $table_points $name] : $signoff_points}]
     set heading [regsub { \(.*\)$} $title ""]
     append text "$heading\n[string repeat - [string length $heading]]\n\n" [reflow $body] [rst_table $title $rows] \n
     if {$name eq "fch"} { append text [reflow $fch_text] }
