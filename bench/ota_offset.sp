@@ -19,15 +19,16 @@ rseries fb inn {rinn}
 * chopper period is two clk periods, 10 us
 vclk clk 0 pulse(0 {vdd} 2.5u 1n 1n 1.249u 5u)
 
-* Each half runs five chopper periods from the static operating point and
-* takes the average of the first period that agrees with the one before it
-* within 10 uV at the output (0.1 uV at the input). A half that never
-* settles prints nothing, so its row fails. The step is left to the
-* truncation-error control, with the clock edges as breakpoints; reltol 1e-5
-* read a ff_cold_hv sample within 0.1 uV of 1e-6 in both halves, where 1e-4
-* was 9 uV off and its period averages alternated.
+* Each half runs from its own operating point one chopper period at a time
+* and stops at the first period whose average agrees with the one before it
+* within 10 uV at the output (0.1 uV at the input), after five periods at
+* most. A half that never settles prints nothing, so its row fails. The step
+* is left to the truncation-error control with the clock edges as
+* breakpoints. At reltol 3e-5 the period averages scatter by nearly the
+* 0.1 uV of the rule, and at 1e-4 a half never settled.
 .control
-save v(out) v(cm) i(vsense)
+let gain = 100
+let period = 10u
 
 foreach half 1 2
   if $half eq 2
@@ -35,41 +36,45 @@ foreach half 1 2
     alterparam rinn=2.5k
     reset
   end
+
+  * A stop whose condition has been met halts every later step, so each
+  * stop is deleted before the next is set. Both delete and reset drop the
+  * saves, which are therefore given again for each half.
+  delete all
+  save v(out) v(cm) i(vsense)
   option reltol=1e-5
+  let start = 2.5u
+  let finish = start + period
+  stop when time > $&finish
   tran 1u 52.5u
-  let gain = 100
-  meas tran out1 avg v(out) from=2.5u to=12.5u
-  meas tran out2 avg v(out) from=12.5u to=22.5u
-  meas tran out3 avg v(out) from=22.5u to=32.5u
-  meas tran out4 avg v(out) from=32.5u to=42.5u
-  meas tran out5 avg v(out) from=42.5u to=52.5u
-  meas tran into avg i(vsense) from=42.5u to=52.5u
-  let middle = v(cm)[0]
+  meas tran average avg v(out) from=$&start to=$&finish
+
+  * later periods until settled
+  let count = 1
   let settled = 0
-  if abs(out2 - out1) lt 10u
-    let settled = 2
-    let average = out2
-  else
-    if abs(out3 - out2) lt 10u
-      let settled = 3
-      let average = out3
-    else
-      if abs(out4 - out3) lt 10u
-        let settled = 4
-        let average = out4
-      else
-        if abs(out5 - out4) lt 10u
-          let settled = 5
-          let average = out5
-        end
-      end
+  while count lt 5
+    let previous = average
+    let start = finish
+    let finish = start + period
+    delete all
+    stop when time > $&finish
+    resume
+    meas tran average avg v(out) from=$&start to=$&finish
+    let count = count + 1
+    if abs(average - previous) lt 10u
+      let settled = count
+      break
     end
   end
+
+  * figures
+  let middle = v(cm)[0]
   if settled eq 0
     echo "offset: half $half did not settle within five periods"
   else
     let vos = 1e6*(average - middle)/gain
     if $half eq 1
+      meas tran into avg i(vsense) from=$&start to=$&finish
       let vos_uv = vos
       let ib_na = 1e9*into
       let settled_first = settled

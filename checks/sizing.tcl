@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-set usage "usage: tclsh checks/sizing.tcl VALUES_CSV ?-op OP_FILE? ?-work DIR?"
+set usage "usage: tclsh checks/sizing.tcl VALUES_CSV ?-op CORNER OP_FILE ...? ?-work DIR?"
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fail {message} {
@@ -12,13 +12,19 @@ source [file join $root checks values.tcl]
 set band 0.30
 set state_margin 0.5
 
-# bench rows read at tt on the schematic, each with its unit and the hand figure it meets
+# each corner and the configuration that defines it
+set corners {
+    tt        signoff/ota.limits.toml
+    fs_hot_lv signoff/ota.toml
+}
+
+# bench rows read at each corner on the schematic, each with its unit and the hand figure it meets
 set bench_rows {
     loop_a1        dB      a1_db         "A1"
     ugb            MHz     gbw_mhz       "GBW against the loop's UGB"
     noise_white    nV/rtHz noise_1mhz_nv "noise at 1 MHz"
     supply_current uA      supply_ua     "supply current"
-    slew_rate      V/us    slew_vus      "falling slew against I_tail/Cc"
+    slew_rate      V/us    slew_vus      "falling slew over the step window"
 }
 
 # op figures, each with the hand figure it meets and its unit as printed
@@ -31,6 +37,48 @@ set op_figures {
     m4_id load_id_ua uA "load M4 drain current"
     m3_gm load_gm_us uS "load M3 gm"
     m4_gm load_gm_us uS "load M4 gm"
+}
+
+# devices whose VDS and Vdsat the op file gives, by the prefix of the hand's
+# figures, with the legs of each
+set headroom_devices {
+    tail         {m5}      tail
+    pair         {m1 m2}   pair
+    cascode      {m1c m2c} cascode
+    load         {m3 m4}   load
+    load_cascode {m3c m4c} "load cascode"
+}
+
+# rows of a values file at the corners given, keyed by row, netlist and corner
+proc corner_values {path names} {
+    if {![file isfile $path]} { fail "no values file $path" }
+    set text [read_text $path]
+    set lines [split [string trimright $text \n] \n]
+    if {[string trimright [lindex $lines 0] \r] ne "row,where,value,unit,netlist"} {
+        fail "$path is not a signoff values file (header [string range [lindex $lines 0] 0 60])"
+    }
+    set figures {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set line [string trimright $line \r]
+        if {[catch {split_record $line} fields]} {
+            fail "$path line $number is garbled: $fields"
+        }
+        if {[llength $fields] != 5} {
+            fail "$path line $number is garbled: [llength $fields] fields, 5 expected"
+        }
+        lassign $fields row where value unit netlist
+        if {![is_number $value]} {
+            fail "$path line $number is garbled: value '$value' is no number"
+        }
+        if {$where ni $names} continue
+        if {[dict exists $figures [list $row $netlist $where]]} {
+            fail "$path holds $row at $where twice for the $netlist netlist"
+        }
+        dict set figures [list $row $netlist $where] [list $value $unit]
+    }
+    return $figures
 }
 
 # name = number lines, every non-empty line of them
@@ -50,15 +98,15 @@ proc figure_lines {text source} {
     return $figures
 }
 
-# the hand analysis at tt
-proc hand_figures {} {
+# the hand analysis at one corner
+proc hand_figures {corner} {
     global root
     set script [file join $root cells ota sizing.tcl]
     if {![file isfile $script]} { fail "no hand analysis $script" }
-    if {[catch {exec [info nameofexecutable] $script -figures tt 2>@1} output]} {
-        fail "the hand analysis failed: [lindex [split [string trim $output] \n] end]"
+    if {[catch {exec [info nameofexecutable] $script -figures $corner 2>@1} output]} {
+        fail "the hand analysis failed at $corner: [lindex [split [string trim $output] \n] end]"
     }
-    return [figure_lines $output "the hand analysis"]
+    return [figure_lines $output "the hand analysis at $corner"]
 }
 
 # the schematic: ota.spice and the netlist of every cell it places, in cells/prims
@@ -117,9 +165,9 @@ proc state_card {} {
     return ""
 }
 
-# the op deck at tt in a run folder of its own
-proc run_op {work} {
-    global root nodeset_given
+# the op deck at one corner in a run folder of its own
+proc run_op {work corner} {
+    global root corners nodeset_given
     set deck [file join $root bench ota_op.sp]
     if {![file isfile $deck]} { fail "no op deck $deck" }
     set lines [split [string trimright [read_text $deck] \n] \n]
@@ -128,29 +176,37 @@ proc run_op {work} {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} break
         lappend body $line
     }
-    set run [list [lindex $lines 0] {*}[kit_header [dict get [read_corners [file join $root signoff ota.limits.toml]] tt]]]
+    set configuration [file join $root [dict get $corners $corner]]
+    set settings [read_corners $configuration]
+    if {![dict exists $settings $corner]} { fail "$configuration holds no corner $corner" }
+    set run [list [lindex $lines 0] {*}[kit_header [dict get $settings $corner]]]
     foreach path [schematic_files] { lappend run ".include $path" }
     lappend run {*}$body
     set card [state_card]
-    set nodeset_given [expr {$card ne ""}]
-    if {$nodeset_given} { lappend run $card }
+    dict set nodeset_given $corner [expr {$card ne ""}]
+    if {$card ne ""} { lappend run $card }
     lappend run .end
 
-    return [run_ngspice $work $run "the op deck" op.txt]
+    return [run_ngspice $work $run "the op deck at $corner" op.txt]
 }
 
 # arguments
 set arguments $argv
 set values_path ""
-set op_path ""
+set op_paths {}
 set work [file join $root build sizing op]
-set nodeset_given 0
+set nodeset_given {}
 while {[llength $arguments]} {
     set arguments [lassign $arguments argument]
     switch -- $argument {
         -op {
-            if {![llength $arguments]} { fail $usage }
-            set arguments [lassign $arguments op_path]
+            if {[llength $arguments] < 2} { fail $usage }
+            set arguments [lassign $arguments corner path]
+            if {![dict exists $corners $corner]} {
+                fail "-op names the corner '$corner', one of [join [dict keys $corners] {, }] expected"
+            }
+            if {[dict exists $op_paths $corner]} { fail "-op gives $corner twice" }
+            dict set op_paths $corner $path
         }
         -work {
             if {![llength $arguments]} { fail $usage }
@@ -166,36 +222,53 @@ while {[llength $arguments]} {
 if {$values_path eq ""} { fail $usage }
 
 # figures
-set figures [read_values $values_path]
-set hand [hand_figures]
-foreach {row unit name label} $bench_rows {
-    if {![dict exists $hand $name]} { fail "the hand analysis printed no $name" }
-    set key [list $row schematic]
-    if {![dict exists $figures $key] || [lindex [dict get $figures $key] 2] ne "tt"} {
-        fail "$values_path holds no $row at tt on the schematic"
+set figures [corner_values $values_path [dict keys $corners]]
+foreach corner [dict keys $corners] {
+    dict set hand $corner [hand_figures $corner]
+    foreach {row unit name label} $bench_rows {
+        if {![dict exists $hand $corner $name]} { fail "the hand analysis printed no $name at $corner" }
+        set key [list $row schematic $corner]
+        if {![dict exists $figures $key]} { fail "$values_path holds no $row at $corner on the schematic" }
+        lassign [dict get $figures $key] value given
+        if {$given ne $unit} { fail "$row (schematic) at $corner is in '$given', $unit expected" }
+        dict set bench $corner $row $value
     }
-    lassign [dict get $figures $key] value given
-    if {$given ne $unit} { fail "$row (schematic) is in '$given', $unit expected" }
-    dict set bench $row $value
+    foreach {name hand_name unit label} $op_figures {
+        if {![dict exists $hand $corner $hand_name]} { fail "the hand analysis printed no $hand_name at $corner" }
+    }
+    foreach {device legs label} $headroom_devices {
+        foreach quantity {vds vdsat headroom} {
+            if {![dict exists $hand $corner ${device}_${quantity}_v]} {
+                fail "the hand analysis printed no ${device}_${quantity}_v at $corner"
+            }
+        }
+    }
 }
-if {$op_path eq ""} {
-    set op_path [run_op $work]
-} elseif {![file isfile $op_path]} {
-    fail "no op file $op_path"
+dict for {corner path} $op_paths {
+    if {![file isfile $path]} { fail "no op file $path" }
 }
-set op [figure_lines [read_text $op_path] $op_path]
+foreach corner [dict keys $corners] {
+    if {![dict exists $op_paths $corner]} {
+        dict set op_paths $corner [run_op [file join $work $corner] $corner]
+    }
+    set path [dict get $op_paths $corner]
+    dict set op $corner [figure_lines [read_text $path] $path]
+}
 
 # The two divider states swap the legs of a symmetric first stage, so either
 # state serves, but a state between the two does not.
-if {![dict exists $op p1_minus_p2]} { fail "$op_path gives no p1_minus_p2" }
-set difference [dict get $op p1_minus_p2]
-if {abs($difference) <= $state_margin} {
-    fail "$op_path gives v(p1) - v(p2) = $difference V, so the divider is in neither state"
-}
-set state [expr {$difference > 0 ? "p1" : "p2"}]
-puts "sizing check: the op is in state $state (v(p1) - v(p2) = $difference V)"
-if {$state ne "p1" && $nodeset_given} {
-    puts "sizing check: the .nodeset of state p1 did not take"
+foreach corner [dict keys $corners] {
+    set path [dict get $op_paths $corner]
+    if {![dict exists $op $corner p1_minus_p2]} { fail "$path gives no p1_minus_p2" }
+    set difference [dict get $op $corner p1_minus_p2]
+    if {abs($difference) <= $state_margin} {
+        fail "$path gives v(p1) - v(p2) = $difference V, so the divider is in neither state at $corner"
+    }
+    set state [expr {$difference > 0 ? "p1" : "p2"}]
+    puts "sizing check: the op at $corner is in state $state (v(p1) - v(p2) = $difference V)"
+    if {$state ne "p1" && [dict exists $nodeset_given $corner] && [dict get $nodeset_given $corner]} {
+        puts "sizing check: the .nodeset of state p1 did not take at $corner"
+    }
 }
 
 # comparisons
@@ -203,10 +276,11 @@ set failed 0
 set count 0
 proc compare {label sim hand unit kind} {
     global band failed count
+    if {$hand == 0} { fail "$label: the hand figure is zero" }
     if {$kind eq "dB"} {
         set difference [expr {pow(10, ($sim - $hand) / 20.0) - 1}]
     } else {
-        set difference [expr {($sim - $hand) / $hand}]
+        set difference [expr {($sim - $hand) / abs($hand)}]
     }
     set verdict ok
     if {abs($difference) > $band} {
@@ -218,12 +292,43 @@ proc compare {label sim hand unit kind} {
         $label $sim $unit $hand $unit [expr {100.0 * $difference}] $note $verdict]
     incr count
 }
-foreach {name hand_name unit label} $op_figures {
-    if {![dict exists $op $name]} { fail "$op_path gives no $name" }
-    compare $label [expr {1e6 * [dict get $op $name]}] [dict get $hand $hand_name] $unit linear
+
+# The hand analysis gives one figure for the two legs of a device, so the leg
+# with the smaller VDS - Vdsat stands for both.
+proc worse_leg {figures path legs} {
+    set worse ""
+    foreach leg $legs {
+        foreach quantity {vds vdsat} {
+            if {![dict exists $figures ${leg}_$quantity]} { fail "$path gives no ${leg}_$quantity" }
+        }
+        set headroom [expr {[dict get $figures ${leg}_vds] - [dict get $figures ${leg}_vdsat]}]
+        if {$worse eq "" || $headroom < $least} {
+            set worse $leg
+            set least $headroom
+        }
+    }
+    return [list $worse [dict get $figures ${worse}_vds] [dict get $figures ${worse}_vdsat] $least]
 }
-foreach {row unit name label} $bench_rows {
-    compare "$label ($row)" [dict get $bench $row] [dict get $hand $name] $unit [expr {$unit eq "dB" ? "dB" : "linear"}]
+
+foreach corner [dict keys $corners] {
+    set path [dict get $op_paths $corner]
+    set figures [dict get $op $corner]
+    set hand_corner [dict get $hand $corner]
+    foreach {name hand_name unit label} $op_figures {
+        if {![dict exists $figures $name]} { fail "$path gives no $name" }
+        compare "$label at $corner" [expr {1e6 * [dict get $figures $name]}] [dict get $hand_corner $hand_name] $unit linear
+    }
+    foreach {device legs label} $headroom_devices {
+        lassign [worse_leg $figures $path $legs] leg vds vdsat headroom
+        set named "$label M[string range $leg 1 end]"
+        compare "$named VDS at $corner" $vds [dict get $hand_corner ${device}_vds_v] V linear
+        compare "$named Vdsat at $corner" $vdsat [dict get $hand_corner ${device}_vdsat_v] V linear
+        compare "$named VDS - Vdsat at $corner" $headroom [dict get $hand_corner ${device}_headroom_v] V linear
+    }
+    foreach {row unit name label} $bench_rows {
+        compare "$label ($row) at $corner" [dict get $bench $corner $row] [dict get $hand_corner $name] $unit \
+            [expr {$unit eq "dB" ? "dB" : "linear"}]
+    }
 }
 if {$failed} { fail "$failed of $count comparisons out of band" }
 puts "sizing check: $count comparisons in band"

@@ -9,26 +9,143 @@ within 60 minutes on a machine of 2 cores. The offset Monte Carlo of the OTA
 Offset bench
 ------------
 
-One run of ``bench/ota_offset.sp`` (both halves, five chopper periods of
-10 us each at most, ``reltol`` 1e-5 with the step left to the
-truncation-error control) took 21.0 s at tt, 18.2 s at ff_hot_lv and 24.5 s
-at ss_cold_lv of CPU on one thread, for the first Monte Carlo sample of the
-schematic with the tail of 16 fingers, timed outside CI on 2026-12-25 with the
-machine otherwise idle. With the tail of 18 fingers the same samples took
-26.0 s, 19.2 s and 24.5 s while six other cores were busy. The whole
-``signoff run signoff/ota.toml`` took 8 min 6 s on 8 cores and 58.6 CPU
-minutes with the tail of 16 fingers, of which the 150 offset runs are about
-52 minutes.
+Each half of ``bench/ota_offset.sp`` starts from its own operating point and
+runs one chopper period (10 us) at a time, paused by ngspice's ``stop when``
+at the end of each period and continued by ``resume``. It stops at the first
+period whose average output agrees with the one before within 10 uV (0.1 uV
+at the input), after five periods at most, and prints the figures of that
+period. A half that has not settled by then prints nothing, so its row
+fails. Before this change each half always ran five periods (52.5 us) and
+picked the settled period afterwards. ``reltol`` stays 1e-5 with the step
+left to the truncation-error control. The design is that of commit aaf1169,
+and the bench change is in the working tree, to be committed after it.
 
-The flattened schematic of the OTA holds 346 MOS fingers in 99 MOS instances,
-since a kit device with ``m=`` is evaluated once. The extracted netlist will
-carry one device for each finger, so BSIM4 work grows by about 346/99 = 3.5,
-before the extracted capacitors. At 3.5 times 22 s, the 150 offset runs of
-the extracted block would take about 190 CPU minutes: about 24 minutes on 8
-cores and 95 minutes on 2 cores, over the CI limit. The OTA's layout has to
-bring that down (fewer periods once the settling rule allows, or fewer
-fingers in the pair, whose 128 fingers are more than a third of the total)
-before the extracted offset rows run in CI.
+The stopping rule is tested on an ideal stand-in for the OTA. An input
+offset that drifts by 0.15 uV a period must run five periods in each half
+and print no figure, and an offset whose second and third periods differ by
+0.05 uV must stop after the third period and print its average.
+
+Time of one run
+~~~~~~~~~~~~~~~
+
+The decks were written by ``signoff sim CONFIG offset --schematic --samples
+0 --corner CORNER``, where CONFIG carries the OTA's limits and its
+schematics as of aaf1169 and adds the corner ``fs_hot_lv`` (process fs,
+1.62 V, 125 C, nominal passives).
+Each deck was then timed as ``ngspice -b run.sp`` in its run folder on one
+thread, before and after the change, three times while another session's
+simulations shared the 8 cores. The table gives the median CPU time of the
+nominal run. The three timings of one deck differed by up to 41 %.
+
+.. list-table:: CPU time of one nominal run on the schematic of aaf1169
+   :header-rows: 1
+
+   * - Corner
+     - Five periods (s)
+     - Stop once settled (s)
+     - Gain
+     - Periods (first, second half)
+   * - tt
+     - 17.0
+     - 7.1
+     - 2.39
+     - 2, 2
+   * - ss_hot_lv
+     - 14.3
+     - 8.9
+     - 1.62
+     - 3, 3
+   * - ff_cold_hv
+     - 14.9
+     - 12.5
+     - 1.20
+     - 4, 4
+   * - ss_cold_lv
+     - 14.8
+     - 6.6
+     - 2.23
+     - 2, 2
+   * - ff_hot_lv
+     - 14.2
+     - 5.7
+     - 2.49
+     - 2, 2
+   * - fs_hot_lv
+     - 13.6
+     - 8.2
+     - 1.66
+     - 3, 3
+
+The six runs took 88.8 s before and 49.0 s after the change (1.81 times).
+Before it, tt was the slowest corner, and after it ff_cold_hv is, since
+both its halves need four periods. The printed figures moved by 0.04 uV at
+most (``vos_swapped_uv`` at ff_cold_hv, -5.255 uV to -5.218 uV), since the
+time steps after each stop differ from those of an uninterrupted run. ``ib_na`` is now averaged over the
+settled period instead of the fifth.
+
+Monte Carlo samples settle later than the nominal runs. Samples 1 and 2 at
+tt and ff_cold_hv (``--samples 2``) took three or four periods in each half,
+and the four runs, timed once each in the same way, took 67.9 s before and
+46.0 s after the change (1.48 times). At their mean of 11.5 s the 186 offset
+runs on the schematic would take about 36 CPU minutes. The extracted
+netlist costs more a run and still needs the merged fingers of the CI
+budget in the plan (section Build and CI).
+
+Acceptance of reltol 1e-5
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same two samples were run at tt and at ff_cold_hv, the slowest corner
+after the change, with the bench as it stands and with a copy of it at
+``reltol`` 1e-6. Both settings took the same number of periods in every
+half.
+
+.. list-table:: Figures at two reltol settings, schematic of aaf1169 (uV)
+   :header-rows: 1
+
+   * - Corner, sample
+     - ``vos_uv`` at 1e-5
+     - ``vos_uv`` at 1e-6
+     - ``vos_swapped_uv`` at 1e-5
+     - ``vos_swapped_uv`` at 1e-6
+     - Periods (first, second half)
+   * - tt, 1
+     - 9.977
+     - 9.957
+     - 3.895
+     - 3.873
+     - 4, 4
+   * - tt, 2
+     - 2.502
+     - 2.478
+     - -3.504
+     - -3.506
+     - 3, 3
+   * - ff_cold_hv, 1
+     - 8.349
+     - 8.326
+     - 1.779
+     - 1.782
+     - 3, 3
+   * - ff_cold_hv, 2
+     - 1.316
+     - 1.335
+     - -5.202
+     - -5.184
+     - 4, 4
+
+The two settings agree within 0.024 uV in both halves, well inside the
+0.5 uV of the rule, so 1e-5 is accepted.
+
+``reltol`` 3e-5 agreed with 3e-6 within 0.11 uV on the same samples and cut
+signoff's CPU time for the two samples from 31.8 s to 18.1 s at tt and from
+27.4 s to 18.3 s at ff_cold_hv, but it is not used. Its period averages
+scatter by nearly the 0.1 uV of the settling rule. The nominal run at tt
+needed three periods in each half instead of two, and the second half of tt
+sample 1 stopped on a difference of 0.085 uV with a result 0.100 uV from
+that of 3e-6. At 1e-4 the first half of ff_cold_hv sample 2 never settled.
+
+The whole ``signoff run signoff/ota.toml`` and the 2-core CI run were not
+repeated with the change.
 
 CI runs
 -------

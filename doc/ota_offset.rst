@@ -2,8 +2,9 @@ Chopped offset
 ==============
 
 The chopped offset of the OTA is read by ``bench/ota_offset.sp`` on the
-schematic, in 30 fixed-seed Monte Carlo samples at each of the five corners,
-in both halves of the supported source mismatch. This page gives the result,
+schematic, in 30 fixed-seed Monte Carlo samples at each of the five locked
+corners and at the own corner fs_hot_lv, in both halves of the supported
+source mismatch. This page gives the result,
 the design change that brought it within the 30 uV limit, and the attempts
 before it.
 
@@ -14,10 +15,12 @@ The OTA runs as a non-inverting amplifier of gain 100 (9.9 kohm from ``out``
 to the feedback node, 100 ohm from there to VDD/2, so ``inn`` sees 99 ohm)
 with 2.5 kohm from VDD/2 into ``inp``, the supported bridge, and 10 pF on
 ``out``. ``clk`` runs at 2 fch (200 kHz) with 45 % duty. From the static
-operating point the bench chops for five chopper periods of 10 us, averages
-the output over each, and takes the first period whose average agrees with
-the one before within 10 uV at the output (0.1 uV at the input). It then moves
-the 2.5 kohm from ``inp`` to ``inn`` in the same sample and runs again.
+operating point the bench chops one chopper period of 10 us at a time
+(ngspice ``stop when`` and ``resume``), averages the output over each, and
+stops at the first period whose average agrees with the one before within
+10 uV at the output (0.1 uV at the input), after five periods at most. It then
+moves the 2.5 kohm from ``inp`` to ``inn`` in the same sample and runs again
+from a new operating point.
 
 .. list-table::
    :header-rows: 1
@@ -31,10 +34,10 @@ the 2.5 kohm from ``inp`` to ``inn`` in the same sample and runs again.
      - the same with 2.5 kohm on ``inn``, read by the own row
        ``offset_swapped``
    * - ``ib_na``
-     - average current into ``inp`` over the last period of the first half
-       (stretch row ``offset_bias``)
+     - average current into ``inp`` over the settled period of the first
+       half (stretch row ``offset_bias``)
    * - ``settled_first``, ``settled_second``
-     - the period whose average was taken in each half
+     - the period at which each half stopped
 
 The step is left to the truncation-error control with the clock edges as
 breakpoints and ``reltol`` 1e-5. On sample 11 of ff_cold_hv (first design) the

@@ -7,6 +7,7 @@ set design {
     mb4  {flavour pfet_01v8     w 7.25 l 1 fingers 2}
     mb5  {flavour nfet_01v8_lvt w 2.6  l 6 fingers 1}
     mb6  {flavour pfet_01v8     w 7.25 l 1 fingers 2}
+    mbc  {flavour pfet_01v8_lvt w 10   l 1 fingers 5}
     mza  {flavour nfet_01v8_lvt w 1    l 1 fingers 1}
     mzb  {flavour nfet_01v8_lvt w 2.67 l 1 fingers 1}
     m5   {flavour pfet_01v8     w 7.25 l 1 fingers 18}
@@ -28,7 +29,7 @@ set cells {
 }
 
 # vbpc divider from vdd, in units of xhigh_po W 0.69 at an extracted l of 4 um
-set divider {device sky130_fd_pr__res_xhigh_po_0p69 l 4 top 19 bottom 11}
+set divider {device sky130_fd_pr__res_xhigh_po_0p69 l 4 top 18 bottom 12}
 
 # chopping frequency; clk runs at twice it
 set fch_hz 100e3

@@ -25,7 +25,9 @@ lappend lines "* bias: the 5 uA reference, vbp, vbnc and the vbpc divider" \
     [device mb4 vbnc vbp vdd vdd] \
     [device mb5 vbnc vbnc vss vss]
 dict with divider {}
-set nodes vdd
+lappend lines "* vbpc from a divider under a PMOS diode, so that it falls as the PMOS VSG rises" \
+    [device mbc vbd vbd vdd vdd]
+set nodes vbd
 for {set k 1} {$k < $top + $bottom} {incr k} {
     lappend nodes [expr {$k == $top ? "vbpc" : "r$k"}]
 }

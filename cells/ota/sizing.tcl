@@ -370,6 +370,45 @@ proc divider_unit_ohm {corner_settings} {
     return [expr {$body + 2 * $head}]
 }
 
+# Falling slew of the unity follower over the step bench's window. The
+# input sits at the low end of the 0.4 V step while the output falls from
+# 80 % to 20 % of it, and there the PMOS cascode at the whole tail current can
+# hold the conducting pair device's drain within a few vt of the tail. That
+# device then needs more VSG (weak-inversion triode, I = Isat (1 - exp(-VSD/vt))),
+# which lifts the tail node and lets the other device conduct. The current
+# into Cc is the difference of the two, integrated over the window.
+proc step_slew {corner m1 m1c vcm vbpc tail_current cc temperature} {
+    set step 0.4
+    set points 24
+    set vt [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
+    set low [expr {$vcm - $step / 2}]
+    set time 0.0
+    for {set k 0} {$k < $points} {incr k} {
+        set out [expr {$vcm + 0.3 * $step - ($k + 0.5) * 0.6 * $step / $points}]
+        set bottom 0.0
+        set top $tail_current
+        for {set pass 0} {$pass < 50} {incr pass} {
+            set first [expr {($bottom + $top) / 2}]
+            set pair [device_point $m1 $corner $first 0.5 0]
+            set vsg [dict get $pair vgs]
+            set slope_vt [expr {$first / [dict get $pair gm]}]
+            set drain [expr {$vbpc + [dict get [device_point $m1c $corner $first 0.5 0] vgs]}]
+            set below [expr {$drain + 1e-9}]
+            set above [expr {$drain + 1.0}]
+            for {set inner 0} {$inner < 60} {incr inner} {
+                set node [expr {($below + $above) / 2}]
+                set excess [expr {$slope_vt * log(1.0 / (1.0 - exp(-($node - $drain) / $vt)))}]
+                if {$node - $low - $vsg - $excess > 0} { set above $node } else { set below $node }
+            }
+            set excess [expr {($below + $above) / 2 - $low - $vsg}]
+            set second [expr {$first * exp(($low - $out + $excess) / $slope_vt)}]
+            if {$first + $second > $tail_current} { set top $first } else { set bottom $first }
+        }
+        set time [expr {$time + $cc * 0.6 * $step / $points / ($first - $second)}]
+    }
+    return [expr {0.6 * $step / $time}]
+}
+
 # the analysis of one corner
 proc analyse {corner settings} {
     global iref load_cap divider fch_hz boltzmann cells source_inp source_inn skew_s width_difference_s \
@@ -377,11 +416,21 @@ proc analyse {corner settings} {
     set vdd [dict get $settings vdd]
     set thermal [expr {4 * $boltzmann * ([dict get $settings temp] + 273.15)}]
     set vcm [expr {$vdd / 2}]
-    foreach name {mb1 mb2 mb3 mb4 mb5 mb6 mza mzb m5 m1c m6 m7 rz} { set device($name) [size $name] }
+    foreach name {mb1 mb2 mb3 mb4 mb5 mb6 mbc mza mzb m5 m1c m6 m7 rz} { set device($name) [size $name] }
     array set device [cell_sizes]
     set cc [cap_miller_f $settings]
     set units [expr {[dict get $divider top] + [dict get $divider bottom]}]
-    set vbpc [expr {$vdd * [dict get $divider bottom] / $units}]
+    set string_ohm [expr {$units * [divider_unit_ohm $settings]}]
+
+    # vbpc: the divider's share of vdd less the VSG of the PMOS diode above it
+    set diode_vsg 0.4
+    for {set pass 0} {$pass < 30} {incr pass} {
+        set divider_current [expr {($vdd - $diode_vsg) / $string_ohm}]
+        set p(mbc) [diode_point $device(mbc) $corner $divider_current 0]
+        if {abs([dict get $p(mbc) vgs] - $diode_vsg) < 1e-7} break
+        set diode_vsg [dict get $p(mbc) vgs]
+    }
+    set vbpc [expr {($vdd - $diode_vsg) * [dict get $divider bottom] / $units}]
 
     # node voltages, solved in turn until they settle
     array set node [list vbp [expr {$vdd - 1.0}] vbnc 0.8 vz 1.3 vz2 0.6 tail [expr {$vcm + 0.45}] d [expr {$vbpc + 0.5}] \
@@ -437,7 +486,6 @@ proc analyse {corner settings} {
     set p(m4c) [device_point $device(m3c) $corner $current [expr {$node(ob) - $node(n)}] $node(n)]
 
     # supply current
-    set divider_current [expr {$vdd / ($units * [divider_unit_ohm $settings])}]
     set bias_current [expr {$i(mb2) + $i(mb4) + $i(mb6)}]
     set supply [expr {$iref + $bias_current + $i(m5) + $i(m7) + $divider_current}]
 
@@ -586,6 +634,7 @@ proc analyse {corner settings} {
         mirror_pole [expr {$mirror_pole / $pi2}] cascode_poles [expr {min($pmos_cascode_pole, $nmos_cascode_pole) / $pi2}] \
         ugb [expr {$ugb / $pi2}] phase_margin $phase_margin \
         slew [expr {$i(m5) / $cc}] rise [expr {$i(m7) / ($cc + $load_cap)}] \
+        step_slew [step_slew $corner $device(m1) $device(m1c) $vcm $vbpc $i(m5) $cc [dict get $settings temp]] \
         noise [dict create pair $pair_noise load $load_noise ch1 $ch1_noise second $second_noise bias $bias_noise total $white] \
         first_gain_1mhz $first_gain flicker_corner $flicker_corner raw_offset $raw \
         offset $offset offset_total $total fch_limit $fch_limit]
@@ -802,7 +851,8 @@ if {$figures_corner ne ""} {
         puts [format "gbw_mhz = %.6g" [expr {1e-6 * $gbw}]]
         puts [format "noise_1mhz_nv = %.6g" [expr {1e9 * sqrt([dict get $noise total])}]]
         puts [format "supply_ua = %.6g" [expr {1e6 * $supply}]]
-        puts [format "slew_vus = %.6g" [expr {1e-6 * $slew}]]
+        puts [format "slew_vus = %.6g" [expr {1e-6 * $step_slew}]]
+        puts [format "tail_slew_vus = %.6g" [expr {1e-6 * $slew}]]
         foreach device {tail pair cascode load load_cascode} {
             puts [format "%s_vds_v = %.6g" $device [dict get $drains $device]]
             puts [format "%s_vdsat_v = %.6g" $device [dict get $saturation $device]]
@@ -996,7 +1046,7 @@ set tables {}
 set table_points {}
 lappend tables supply "Supply current" {
     The supply current is the tail, the second stage, the three 5 uA bias branches (MB2 and MB3, MB4 and MB5, MB6
-    and the Rz gate diodes), the vbpc divider and the ibias reference itself, which the benches source from vdd.
+    and the Rz gate diodes), the vbpc divider under its PMOS diode and the ibias reference itself, which the benches source from vdd.
     Each mirror output is found at the VSG of MB3 and at its own VSD, so channel-length modulation is carried. The
     divider takes the kit's sheet resistance of the corner and the models' temperature coefficients.
 } [list \
@@ -1134,10 +1184,17 @@ lappend tables loop "GBW and phase margin (finding 7)" {
     [row "UGB" MHz %.2f [figures { expr {1e-6 * $ugb} }] "" "at least 5" {} {min 5}] \
     [row "phase margin" deg %.1f [figures { expr {$phase_margin} }] "65 at tt" "at least 55" {min 65 tt} {min 55}]]
 
-lappend tables slew "Slew rate" {
-    The falling output edge is set by the tail current into Cc, the rising edge by M7 into Cc and the load.
+lappend tables slew "Slew rate (finding 12)" {
+    The falling output edge is set by the tail current into Cc, the rising edge by M7 into Cc and the load. The
+    step bench reads the falling slope from 80 % to 20 % of a 0.4 V step with the input already at its low end,
+    VCM - 0.2 V. There the PMOS cascode, carrying the whole tail current, holds the drain of the conducting pair
+    device within a few vt of the tail, so that device needs more VSG (I = Isat (1 - exp(-VSD/vt)) in weak
+    inversion), the tail node rises, and the other device conducts as the output comes down towards the input. The
+    current into Cc is the difference of the two, solved at 24 points of the window from the tables' VSG of the
+    pair and the cascode, and the window's slope is its span over the time that takes.
 } [list \
-    [row "falling, I_tail/Cc" V/us %.2f [figures { expr {1e-6 * $slew} }] "" "at least 4" {} {min 4}] \
+    [row "falling, I_tail/Cc" V/us %.2f [figures { expr {1e-6 * $slew} }] "" ""] \
+    [row "falling, over the step window" V/us %.2f [figures { expr {1e-6 * $step_slew} }] "" "at least 4" {} {min 4}] \
     [row "rising, I7/(Cc + CL)" V/us %.2f [figures { expr {1e-6 * $rise} }] "" ""]]
 
 set fch_khz [format %.0f [expr {$fch_hz / 1e3}]]

@@ -2,7 +2,7 @@
 
 snofloor-prims is a Tcl library of Magic layout generators for SKY130 (sky130A) and, built only from them, a chopper-stabilised two-stage OTA for resistive sensor bridges. Each generator draws one Magic cell with its devices inside a closed guard ring and labels every port on metal. Every layout and netlist is built from source, and the sign-off command `signoff` judges the result.
 
-The library holds the generators `guard_ring`, `mos_array`, `pair_cc`, `mirror_cascode`, `chopper`, `cap_mim_array` and `res_xhigh_array`, three signed-off pair cells (`pair_ota`, `pair_small`, `pair_nmos`), two mirrors (`mirror_ota`, `mirror_ratio4`), two choppers (`chopper_in`, `chopper_out`) and four passive cells (`cap_miller`, `cap_ratio`, `res_ratio39`, `res_unit`). The chopper OTA exists as a schematic (`cells/ota/ota.spice`, typed out from `cells/ota/design.tcl`) on the schematics of its primitives, with a hand analysis and its static benches in both clock-divider states; its layout and the layout of the clock driver are not built yet. `signoff/pending` lists every item that is still open.
+The library holds the generators `guard_ring`, `mos_array`, `pair_cc`, `mirror_cascode`, `chopper`, `clock_driver`, `cap_mim_array` and `res_xhigh_array`, three signed-off pair cells (`pair_ota`, `pair_small`, `pair_nmos`), two mirrors (`mirror_ota`, `mirror_ratio4`), two choppers (`chopper_in`, `chopper_out`), the clock driver (`clock_driver`) and four passive cells (`cap_miller`, `cap_ratio`, `res_ratio39`, `res_unit`). The chopper OTA exists as a schematic (`cells/ota/ota.spice`, typed out from `cells/ota/design.tcl`) on the schematics of its primitives, with a hand analysis and its static and chopped benches; its layout is not built yet. `signoff/pending` lists every item that is still open.
 
 ## Tools
 
@@ -34,11 +34,11 @@ The OTA's sign-off ends `SIGNOFF OPEN` while it has no layout: each row's schema
 |---|---|
 | `lib/snofloor/` | Tcl package `snofloor`: one Magic script for each generator and `common.tcl` |
 | `cells/prims/` | a parameter file (`NAME.params`) and a schematic (`NAME.spice`) for each signed-off cell, hand-written or, for the resistor cells, typed out by `res_schematics.tcl`; `cells/build.tcl` runs a generator in Magic |
-| `cells/ota/` | `design.tcl` (device sizes), `netlist.tcl` and the schematic it types out, `sizing.tcl` (hand analysis), `gm_id_tables.tcl` and the tables it writes |
+| `cells/ota/` | `design.tcl` (device sizes), `netlist.tcl` and the schematic it types out, `sizing.tcl` (hand analysis), `crossings.tcl` (the skewed crossings that the hand analysis covers), `gm_id_tables.tcl` and the tables it writes |
 | `bench/` | ngspice decks, and `two_states.tcl`, which runs a static OTA bench in both divider states |
-| `checks/` | the guard-ring check, the characterisation checks of the pair, the passive cells, the choppers and the mirrors, and the sizing check of the OTA |
+| `checks/` | the guard-ring check, the characterisation checks of the pair, the passive cells, the choppers, the mirrors and the clock driver, the resistor's drift with the kit's ngspice library, and the sizing check of the OTA |
 | `signoff/` | `prims.toml`, `ota.toml`, the locked limits copied from the lock, and `pending` |
-| `tests/` | `run.tcl`, the test files `*.test.tcl`, `cases/` (inputs made here), `faults/` (deliberate test bug patches), `misses` (known failing cases, if any) |
+| `tests/` | `run.tcl`, the test files `*.test.tcl`, `cases/` (inputs made here), `faults/` (deliberate test bug patches), `fixtures/` (files taken from elsewhere), `misses` (known failing cases, if any) |
 | `doc/` | reference manual: `prims.rst`, `ota.rst`, `ota_sizing.rst` (generated), `ota_offset.rst`, `ci.rst`, `crossings.rst`, `design_review.rst` |
 
 The documents are in `doc/`: the generators and their characterisation in `prims.rst`, the OTA in `ota.rst` with its hand analysis in `ota_sizing.rst` and its chopped offset in `ota_offset.rst`, the CI time in `ci.rst`, the corner crossings in `crossings.rst`, the design review in `design_review.rst`.
