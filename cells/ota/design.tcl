@@ -12,7 +12,7 @@ set design {
     mzb  {flavour nfet_01v8_lvt w 2.67 l 1 fingers 1}
     m5   {flavour pfet_01v8     w 7.25 l 1 fingers 18}
     m1c  {flavour pfet_01v8_lvt w 10   l 1 fingers 30}
-    m6   {flavour nfet_01v8_lvt w 7.2  l 1 fingers 11}
+    m6   {flavour nfet_01v8_lvt w 7.4  l 1 fingers 11}
     m7   {flavour pfet_01v8     w 10   l 1 fingers 22}
     rz   {flavour nfet_01v8_lvt w 5    l 1 fingers 1}
 }
