@@ -17,8 +17,8 @@ at the input), after five periods at most, and prints the figures of that
 period. A half that has not settled by then prints nothing, so its row
 fails. Before this change each half always ran five periods (52.5 us) and
 picked the settled period afterwards. ``reltol`` stays 1e-5 with the step
-left to the truncation-error control. The design is that of commit aaf1169,
-and the bench change is in the working tree, to be committed after it.
+left to the truncation-error control. The bench change is in commit
+30fb914, and the timings below ran on the schematic of commit aaf1169.
 
 The stopping rule is tested on an ideal stand-in for the OTA. An input
 offset that drifts by 0.15 uV a period must run five periods in each half
@@ -144,8 +144,11 @@ needed three periods in each half instead of two, and the second half of tt
 sample 1 stopped on a difference of 0.085 uV with a result 0.100 uV from
 that of 3e-6. At 1e-4 the first half of ff_cold_hv sample 2 never settled.
 
-The whole ``signoff run signoff/ota.toml`` and the 2-core CI run were not
-repeated with the change.
+The whole ``signoff run signoff/ota.toml`` on the schematic of commit
+1c147aa, with the own corner ``fs_hot_lv`` and its 31 offset runs (186 in
+all) and the three faults, took 5 min 4 s on 8 cores and 36.4 CPU minutes,
+where that of the first chopped benches (tail of 16 fingers), with five
+periods a half and 155 offset runs, took 58.6 CPU minutes.
 
 CI runs
 -------

@@ -66,8 +66,8 @@ both temperatures, on the layout of commit 4dc1350::
     signoff sim signoff/prims.toml res_unit --samples 0 --at temp=-40,125
 
 and the same for ``res_ratio39`` and ``cap_ratio``. The row of
-``cap_miller`` comes from the same command on the layout of commit aaf1169
-(28 units), run in its working tree after ``signoff run signoff/prims.toml``.
+``cap_miller`` comes from the same command on the layout of commit 5e5856d
+(28 units), run after ``signoff run signoff/prims.toml``.
 The supply does not reach a passive cell, so it was not crossed.
 
 .. list-table::
@@ -239,18 +239,20 @@ OTA
 ---
 
 The benches ``loop``, ``noise``, ``current``, ``step`` and ``offset`` ran on
-the OTA's schematic of commit b124f2d (the tail at 18 fingers and M6 at four
-fingers of W 7)
-without mismatch at each process corner (tt, ss, ff, sf, fs, nominal
-passives) and at slow devices with low passives and fast devices with high
-passives, each crossed with both supplies and both temperatures::
+the OTA's schematic of commit 30fb914 (the first stage of the headroom
+remedy, with ``vbpc`` from the divider under a PMOS diode) without mismatch at
+each process corner (tt, ss, ff, sf, fs, nominal passives) and at slow
+devices with low passives and fast devices with high passives, each crossed
+with both supplies and both temperatures::
 
     signoff sim build/xc/ota_crossings.toml BENCH --schematic --samples 0 \
         --corner CORNER --at temp=-40,125 --at vdd=1.62,1.98
 
 where ``build/xc/ota_crossings.toml`` included ``signoff/ota.toml`` and added
 those seven corners at 1.8 V and 27 C; it is not committed. The table gives
-the worst of the four points of each corner.
+the worst of the four points of each corner. In the kit's continuous models
+the process fs raises the NMOS threshold and lowers the PMOS threshold (slow
+NMOS with fast PMOS), and sf does the opposite.
 
 .. list-table:: Worst figure of each row over the four crossings
    :header-rows: 1
@@ -265,83 +267,90 @@ the worst of the four points of each corner.
      - abs(``vos_uv``), abs(``vos_swapped_uv``) (uV)
      - ``loop_a1`` (dB)
    * - tt
-     - 95.7
-     - 13.41
-     - 64.1
-     - 16.02
-     - 145.1
-     - 5.17
-     - 9.5, 6.3
-     - see below
-   * - ss
-     - 98.5
-     - 13.02
-     - 63.7
-     - 15.99
-     - 144.5
-     - 5.24
-     - 12.5, 7.0
-     -
-   * - ff
-     - 90.8
-     - 13.75
-     - 64.0
-     - 16.14
-     - 148.6
-     - 5.03
-     - 7.0, 5.4
-     -
-   * - sf
-     - 100.7
-     - 13.80
-     - 64.6
-     - 15.75
+     - 100.4
+     - 11.32
+     - 71.6
+     - 17.95
      - 144.6
-     - 5.21
-     - 9.2, 7.2
-     -
+     - 5.72
+     - 6.5, 4.4
+     - 62.0
+   * - ss
+     - 102.2
+     - 11.27
+     - 68.6
+     - 17.89
+     - 143.8
+     - 5.80
+     - 8.0, 4.2
+     - 63.6
+   * - ff
+     - 97.9
+     - 11.28
+     - 72.3
+     - 18.12
+     - 148.4
+     - 5.58
+     - 4.6, 4.4
+     - 59.4
+   * - sf
+     - 102.1
+     - 11.46
+     - 72.1
+     - 17.65
+     - 143.8
+     - 5.75
+     - 6.5, 6.9
+     - 63.6
    * - fs
-     - 75.1
-     - 12.13
-     - 62.9
-     - 16.54
-     - 146.1
-     - 4.23
-     - 41.5, 54.1, missed
-     - 37.2
+     - 90.9
+     - 10.71
+     - 70.3
+     - 18.52
+     - 146.0
+     - 5.24
+     - 5.8, 12.7
+     - 52.4
    * - ss, low passives
-     - 98.5
-     - 13.42
-     - 58.3
-     - 15.92
-     - 145.3
-     - 5.85
-     - 11.9, 6.4
-     -
+     - 102.2
+     - 12.02
+     - 62.4
+     - 17.85
+     - 144.6
+     - 6.49
+     - 7.9, 3.7
+     - 63.7
    * - ff, high passives
-     - 90.8
-     - 13.49
-     - 67.8
-     - 16.21
-     - 148.0
-     - 4.36
-     - 7.1, 5.7
-     -
+     - 97.8
+     - 10.65
+     - 78.0
+     - 18.18
+     - 147.8
+     - 4.98
+     - 4.6, 4.8
+     - 59.3
 
-One point misses: fast NMOS with slow PMOS at 125 C and 1.62 V, where A1 falls
-to 37.2 dB (57 dB or more at every other point of that corner) and the offset
-without mismatch reads +41.5 uV and +54.1 uV in the two halves, over the
-30 uV limit before any mismatch. No locked corner reaches it, and adding it to
-``signoff/ota.toml`` would add 30 offset runs to CI, so the miss stands in
-``signoff/pending`` under the crossings row. The first design of the chopped
-benches (tail of 16 fingers, M6 of 34 um) read -9.0 uV and +3.9 uV there with
-A1 at 39.9 dB, so the larger tail took that point over the limit.
+Every row holds at every point. The least A1 and the largest offset without
+mismatch are those of fs at 125 C and 1.62 V, the own corner ``fs_hot_lv``,
+whose offset rows run 30 Monte Carlo samples in CI (see the page on the
+chopped offset). The thinnest margins are the supply current with fast
+devices at 125 C and 1.98 V (148.4 uA against 150 uA), the falling slew with
+fast devices and high passives at 125 C and 1.62 V (4.98 V/us against 4) and
+the phase margin with slow devices and low passives at -40 C and 1.62 V
+(62.4 degrees against 55).
 
-The other margins that the crossings show are the supply current with fast
-devices at 125 C and 1.98 V (148.6 uA against 150 uA) and the phase margin
-with slow devices and low passives at -40 C and 1.62 V (58.3 degrees).
+The crossings of the first schematic (commit b124f2d) had found fs at 125 C
+and 1.62 V out of headroom: A1 at 37.2 dB and the offset without mismatch at
++41.5 uV and +54.1 uV. The first remedy (commit aaf1169, ``vbpc`` at 11/30
+of VDD) read ``slew_rate`` 3.20 V/us with sf at -40 C and 1.62 V, since the
+PMOS cascode, carrying the whole tail current at the low end of the step,
+lifted the pair's drain to the tail node. The divider under a PMOS diode of
+commit 30fb914 lowers ``vbpc`` where the PMOS VSG is high (0.37 V there
+against 0.59 V before), and that point reads 5.75 V/us (design review B24).
 
-An earlier pass on the schematic with the tail of 16 fingers found
-``slew_rate`` under 4 V/us with fast devices and high passives at 125 C and
-1.62 V (3.88 V/us), as at ss_hot_lv; the tail of 18 fingers gives 4.36 V/us
-there (design review B22).
+The tail M5 is the one first-stage device that keeps less than 50 mV over its
+Vdsat at a crossing: sf at -40 C and 1.62 V leaves it 4 mV by the hand
+analysis and 10 mV in the operating point, since the pair's VSG there is
+0.717 V of the 0.81 V between VCM and VDD. The rows hold there. Monte Carlo
+was not run at the crossings other than ``fs_hot_lv``, and the extracted OTA
+has no crossings yet.

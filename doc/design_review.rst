@@ -784,6 +784,150 @@ were built.
      - Rows ``clock_divide_p1``, ``clock_divide_p2``, ``clock_hold_high``
      - in place
 
+Headroom of the first stage
+---------------------------
+
+The crossings of the first OTA schematic (commit b124f2d) found the first
+stage out of headroom at process fs, 125 C and 1.62 V (B23). A review of the
+plan, given the requirements and the revised plan and running its cases on
+the project's schematic of commit b41be80 with decks of its own, then gave
+findings 18 to 22, of which 18, 19 and 21 concern the first stage and stand
+below with B23; 20 and 22 concern the merged extraction and the in-band
+bench and stay with them. The remedy (commits aaf1169 to the present) and the
+cases found while it was made follow. In the kit's continuous models the
+process fs raises the NMOS threshold by 27 mV and lowers the LVT PMOS
+threshold by 155 mV, so fs is slow NMOS with fast PMOS, where the plan and the
+review wrote the reverse. The failing point is the same, since it is named by
+the process, and a fast PMOS is what gives the pair its low VSG there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 29 14 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Added by
+   * - B23
+     - At fs, 125 C and 1.62 V the unity follower of commit b41be80 had its
+       tail at 0.930 V (pair VSG 0.120 V) and node ``a`` at 0.598 V. The
+       PMOS cascode sat at 0.117 V of VSD against a Vdsat of 0.151 V, so the
+       output resistance at ``b`` fell to about 180 kohm, A1 to 37.2 dB, and
+       the offset without mismatch read +41.5 uV and +54.1 uV. M3 and M4
+       four times wider moved ``a`` to 0.475 V, but ``b`` stayed at VGS6,
+       and A1 stayed at 37.4 dB.
+     - high
+     - Nodes ``a`` and ``b`` lowered together: the load at L 2 (W 36 a side,
+       four fingers of W 9) with M6 re-matched (11 fingers of W 7.4), 0.517 V
+       and 0.518 V there by hand; the PMOS cascodes three times wider (30
+       fingers of W 10 L 1, Vdsat 0.096 V against 0.151 V); ``vbpc`` from a
+       divider under a PMOS diode (B24); Cc of 28 units for the phase margin
+       that the wider cascodes cost. A1 reads 52.6 dB there. ``fs_hot_lv`` is
+       an own corner of ``signoff/ota.toml``.
+     - Headroom table of the hand analysis at the locked corners and the
+       eight skewed crossings; ``make check-sizing`` at fs_hot_lv; every row
+       at ``fs_hot_lv``; the crossings run
+     - in place
+   * - 18
+     - No ``vbpc`` gave ``fs_hot_lv`` its headroom: from the tail (0.930 V)
+       to ``a`` (0.598 V) there were 0.332 V, where the pair's Vdsat
+       (0.091 V), the cascode's (0.150 V) and CH2's drop (26 mV to 30 mV)
+       need 0.367 V to 0.371 V with 50 mV each to spare. A cascode at L 2
+       made it worse, and a folded cascode breaks 150 uA with any fold
+       current over 2.9 uA.
+     - high
+     - The remedy of B23. The hand analysis puts 0.103 V to spare in that
+       stack at ``fs_hot_lv`` (0.410 V from the tail to ``a`` against
+       0.307 V needed), the pair 0.119 V and the cascodes 0.084 V past
+       Vdsat, and ``vbpc`` at 0.582 V inside its window of 0.549 V to
+       0.651 V. The folded cascode was not used.
+     - Headroom table of the hand analysis; ``make check-sizing`` at
+       ``fs_hot_lv`` (every headroom figure within 9 % of the operating
+       point); ``loop_a1`` at ``fs_hot_lv``
+     - in place
+   * - 19
+     - A nominal offset row at ``fs_hot_lv`` is no stand-in for the 30-sample
+       limit, since the sigma of every term divided by A1 grows where A1 is
+       least. Eight samples of commit b41be80 read a mean of 52.3 uV and a
+       sigma of 11.0 uV in the first half.
+     - high
+     - The own rows ``offset_crossing`` and ``offset_crossing_swapped``:
+       mean -/+ 3 sigma within -30 uV to 30 uV over 30 fixed-seed samples at
+       ``fs_hot_lv``, as the specification's row.
+     - Rows ``offset_crossing`` and ``offset_crossing_swapped``
+     - in place
+   * - 21
+     - ss_cold_lv was misstated: the pair's VSG there is 0.662 V, which
+       leaves the tail 0.148 V of VSD against a Vdsat of 0.089 V, 8 mV short
+       of the 50 mV rule, where the plan allowed a tail Vdsat of 0.12 V.
+     - medium
+     - The tail's rule is VDS - Vdsat of at least 50 mV, which the hand
+       analysis holds at every corner: 61 mV at ss_cold_lv. At the crossing
+       sf, -40 C, 1.62 V the pair's VSG of 0.714 V leaves the tail 8 mV by
+       hand (10 mV in the operating point), and no size of the tail reaches
+       50 mV there. It is the one first-stage device under 50 mV at any point,
+       and every row holds there.
+     - Headroom table of the hand analysis; the crossings run
+     - in place
+   * - B24
+     - With ``vbpc`` at a fixed 11/30 of VDD (commit aaf1169), ``slew_rate``
+       read 3.20 V/us at sf, -40 C, 1.62 V. At the low end of the step the
+       PMOS cascode carries the whole tail current with its slow PMOS VSG
+       (0.86 V) above ``vbpc``, which lifted the conducting pair device's
+       drain to the tail node; its VSD collapsed and the other device
+       conducted.
+     - high
+     - ``vbpc`` is 12/30 of VDD less the VSG of a PMOS LVT diode (five
+       fingers of W 10 L 1) above the divider, so it falls where the PMOS VSG
+       is high: 0.371 V at that point and 0.582 V at ``fs_hot_lv``. That
+       point reads 5.75 V/us.
+     - The crossings run; the slew line of the hand analysis
+     - in place
+   * - B25
+     - ``make check-sizing`` at ``fs_hot_lv`` read the falling slew 32.5 %
+       under I_tail/Cc (5.20 V/us against 7.70 V/us), past its 30 % band,
+       and 23 % under at tt. I_tail/Cc leaves out the starved pair device of
+       B24.
+     - medium
+     - The hand analysis solves the current into Cc over the step bench's
+       window with the conducting device in weak-inversion triode and the
+       other device conducting as the tail node rises: 0 % to 14 % over the
+       step bench at the six corners of the sign-off, where I_tail/Cc is 10 %
+       to 47 % over it.
+     - ``make check-sizing`` at tt and ``fs_hot_lv``
+     - in place
+   * - B26
+     - ``mirror_ota`` with six fingers of W 6 a side has no common centroid
+       in one, two or three rows, and ``mirror_cascode`` refused it.
+     - medium
+     - Four fingers of W 9 a side (the same W 36 L 2); the extracted cell
+       reads its VGS within 2 mV of the six-finger device.
+     - ``signoff run signoff/prims.toml``; the generator cases
+       ``mirror_no_centroid`` and ``mirror_three_rows_off``
+     - in place
+   * - B27
+     - The stand-in of the open row ``res_unit_tc`` with the kit's
+       ``libs.tech/ngspice`` library reads -1320 ppm/K to -1361 ppm/K, since
+       that library gives the 0p69 body a tc1 of -1.47e-3/K and the head
+       none, where the continuous models (whose figure of -2370 ppm/K the
+       row's band was set from) give -2.47e-3/K and -4.3e-4/K.
+     - medium
+     - None in the design: the kit's two libraries disagree. The row stays
+       open with a 'tool:' reason, and ``make check-res-tc`` holds the
+       simulation with that library to a hand figure from its coefficients
+       (0.14 % apart) and reports the row's band.
+     - ``make check-res-tc``
+     - in place
+
+What the remedy costs, from ``signoff run signoff/ota.toml`` on the schematic
+of commits b124f2d and 1c147aa, is given in the OTA's reference manual
+(section Headroom). The white noise rose by 2.0 nV/rtHz at ff_hot_lv, since
+the load at L 2 runs at a higher gm3, the worst chopped offset rose from
+17.7 uV to 25.1 uV at ss_cold_lv with the first stage's raw offset, and the
+supply current fell by 0.3 uA.
+
 Tests and runs in place
 -----------------------
 
@@ -801,8 +945,8 @@ OTA's schematic with its
 hand analysis, the
 sizing check and the static benches in both divider states (see `Coverage by
 the OTA schematic`_). Of the tests and runs in the tables, those of findings
-1, 3, 4, 7, 8, 9, 15 and 17, of R3, of B1 to B3, of B5 to B15, of B17 to
-B22 and of C1, C2 and C4 exist now.
+1, 3, 4, 7, 8, 9, 15, 17, 18, 19 and 21, of R3, of B1 to B3, of B5 to B15,
+of B17 to B27 and of C1, C2 and C4 exist now.
 The OTA has no layout yet, and the rest are added by later parts of the
 project.
 

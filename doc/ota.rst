@@ -49,17 +49,21 @@ Design
      - ``vbp`` diode, and 5 uA into the ``vbnc`` diode and the Rz gate stack
    * - MB5
      - ``nfet_01v8_lvt``
-     - 2, 6, 1
+     - 2.6, 6, 1
      - ``vbnc`` diode
    * - MZA, MZB
      - ``nfet_01v8_lvt``
      - 1, 1, 1 and 2.67, 1, 1
      - stacked diodes that set the gate of Rz; MZB runs at the current
        density of M6
+   * - MBC
+     - ``pfet_01v8_lvt``
+     - 10, 1, 5
+     - PMOS diode from ``vdd`` above the ``vbpc`` divider
    * - divider
      - ``sky130_fd_pr__res_xhigh_po_0p69``
-     - 22 and 10 units of l 4
-     - ``vbpc`` at 10/32 of VDD (0.51 V to 0.62 V)
+     - 18 and 12 units of l 4
+     - ``vbpc`` at 12/30 of VDD less the VSG of MBC (0.37 V to 0.72 V)
    * - M5
      - ``pfet_01v8``
      - 7.25, 1, 18
@@ -70,12 +74,12 @@ Design
      - input pair, 19 uA a side
    * - M1c, M2c
      - ``pfet_01v8_lvt``
-     - 10, 1, 10 each
+     - 10, 1, 30 each
      - PMOS cascodes, gate ``vbpc``, each in an n-well of its own on its
        source
    * - M3, M4, M3c, M4c
      - ``mirror_ota``
-     - 6, 4, 4 and 10, 1, 4 each
+     - 9, 2, 4 and 10, 1, 4 each
      - cascoded NMOS load, gates of M3 and M4 on node ``a``
    * - CH1
      - ``chopper_in``
@@ -87,7 +91,7 @@ Design
      - demodulator (crossed on phase 1) and load chopper
    * - M6
      - ``nfet_01v8_lvt``
-     - 7, 1, 4
+     - 7.4, 1, 11
      - second stage, gate on node ``b``
    * - M7
      - ``pfet_01v8``
@@ -99,7 +103,7 @@ Design
      - triode resistor from ``z`` to ``b``
    * - Cc, the ``vbp`` filter
      - ``cap_miller``
-     - 24 units of 10 x 10 each
+     - 28 units of 10 x 10 each
      - Miller capacitor from ``z`` to ``out``, and the filter on ``vbp``
    * - clock
      - ``clock_driver``
@@ -108,22 +112,83 @@ Design
 
 The gate of Rz sits one diode above a diode at the current density of M6, so
 the gate drive of Rz follows VGS6 and Rz follows 1/gm6 over the process and
-the supply. In an earlier design run (pair at L 2, M6 of 4 fingers), Rz with
-its gate on VDD gave a phase margin from 48.6 degrees at ff_cold_hv to 74.5
-degrees at ss_hot_lv, against 63.4 degrees to 72.7 degrees now. M6 is four
-fingers of W 7 L 1, sized so that VGS6 meets VGS3 near ff_hot_lv, where A1
-is least; the hand analysis then puts abs(V(b) - V(a)) at 11.8 mV at most
-(ss_cold_lv) and 0.9 mV at ff_hot_lv. The diode of Rz's gate was sized for M6 at 40 um and was
-left as it is. The tail is
-drawn with 18 fingers so that its Vdsat stays near 0.09 V at ss_cold_lv,
-where the pair's VSG leaves it about 0.15 V, and its 44 uA at tt (from 39 uA
-with 16 fingers) keep the falling slew at 4 V/us with high passives. The
-cascodes sit in wells on
-their sources, which lowers their VSG and leaves the pair 0.25 V to 0.3 V of
-VSD.
+the supply. The diode of Rz's gate was sized for M6 at 40 um and was left as
+it is. The tail is drawn with 18 fingers so that its Vdsat stays near
+0.09 V at ss_cold_lv, where the pair's VSG leaves it about 0.15 V. The
+cascodes sit in wells on their sources, which lowers their VSG. The block
+holds 398 MOS fingers, 110 MIM units and 30 resistor units in its flattened
+schematic.
 
-The block holds 346 MOS fingers, 98 MIM units and 32 resistor units in its
-flattened schematic.
+Headroom
+--------
+
+The first stage is a stack from the tail node down to nodes ``a`` and ``b``:
+the pair's VSD, the cascode's VSD and the drop across CH2 must fit between
+VCM plus the pair's VSG and VGS3. The pair's VSG spans 0.12 V (process fs at
+125 C, where the kit's continuous models give the LVT PMOS a threshold
+155 mV lower and the NMOS one 27 mV higher) to 0.71 V (process sf at -40 C),
+so the stack is shortest at fs, 125 C, 1.62 V, kept as the own corner
+``fs_hot_lv``. Three changes give it room, chosen from the hand analysis at
+the locked corners and the eight skewed crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Effect at ``fs_hot_lv`` (hand analysis)
+   * - Load at L 2 (W 36 a side) in place of L 4 (W 24), M6 re-matched to
+       11 fingers of W 7.4
+     - ``a`` and ``b`` at 0.517 V and 0.518 V (0.598 V and 0.602 V before)
+   * - PMOS cascodes of 30 fingers in place of 10
+     - cascode Vdsat 0.096 V (0.151 V before)
+   * - ``vbpc`` at 12/30 of VDD less the VSG of the PMOS diode MBC, in place of
+       10/32 of VDD
+     - 0.582 V inside its window of 0.549 V to 0.651 V; the same divider
+       puts it at 0.371 V at sf, -40 C, 1.62 V, where the pair's drain would
+       otherwise reach the tail at the low end of the step
+   * - Cc of 28 units in place of 24
+     - the phase margin that the wider cascodes and the mirror cost
+
+The hand analysis then leaves the pair 0.119 V and the cascodes 0.084 V past
+Vdsat at ``fs_hot_lv``, with 0.103 V of the stack to spare, and every
+first-stage device at least 50 mV past Vdsat at every locked corner and
+skewed crossing but the tail at sf, -40 C, 1.62 V (8 mV by hand, 10 mV in
+the operating point), where the pair's VSG takes 0.714 V of the 0.81 V
+between VCM and VDD. ``make check-sizing`` holds those figures to the
+operating point of the schematic at tt and ``fs_hot_lv``. A1 stays short of
+the 75 dB that the offset budget takes (52.6 dB at ``fs_hot_lv`` to 66.0 dB),
+and the offset rows decide.
+
+.. list-table:: Cost of the remedy, worst over the six corners of the sign-off
+   :header-rows: 1
+
+   * - Row
+     - Commit b124f2d
+     - Present design
+   * - ``noise_white`` (nV/rtHz)
+     - 16.07 (ff_hot_lv)
+     - 18.52 (fs_hot_lv), 18.07 at ff_hot_lv
+   * - ``supply_current`` (uA)
+     - 144.2 (ff_hot_lv)
+     - 143.9 (ff_hot_lv)
+   * - ``phase_margin`` (deg)
+     - 59.7 (ff_hot_lv)
+     - 65.9 (ff_hot_lv)
+   * - ``slew_rate`` (V/us)
+     - 4.38 (ss_hot_lv)
+     - 5.12 (ss_hot_lv)
+   * - ``offset_chopped`` (uV)
+     - 17.7 (ss_cold_lv)
+     - 25.1 (ss_cold_lv)
+   * - ``loop_a1`` (dB)
+     - 37.2 at ``fs_hot_lv``, 52.9 at ff_hot_lv
+     - 52.6 at ``fs_hot_lv``, 59.6 at ff_hot_lv
+
+The load at L 2 runs at a higher gm3, which raises the white noise, and its
+smaller gate area raises the raw offset of the first stage (3 sigma from
+2.1 mV to 2.9 mV by hand), which the chopped offset shows in its sigma. The
+figures of commit b124f2d lack ``fs_hot_lv`` but for A1, which its crossings
+read.
 
 Clock and divider states
 ------------------------
@@ -241,29 +306,29 @@ Results on the schematic
      - Range over the corners
    * - ``dc_gain`` (dB)
      - at least 70
-     - 90.8
-     - ff_hot_lv
-     - 90.8 to 106.4
+     - 91.1
+     - fs_hot_lv
+     - 91.1 to 104.8
    * - ``ugb`` (MHz)
      - at least 5
-     - 12.67
+     - 10.60
      - ss_hot_lv
-     - 12.67 to 15.84
+     - 10.60 to 13.63
    * - ``phase_margin`` (deg)
      - at least 55
-     - 59.7
+     - 65.9
      - ff_hot_lv
-     - 59.7 to 69.7
+     - 65.9 to 76.3
    * - ``noise_white`` (nV/rtHz)
      - at most 20
-     - 16.07
-     - ff_hot_lv
-     - 10.13 to 16.07
+     - 18.52
+     - fs_hot_lv
+     - 11.19 to 18.52
    * - ``supply_current`` (uA)
      - at most 150
-     - 144.2
+     - 143.9
      - ff_hot_lv
-     - 135.3 to 144.2
+     - 134.1 to 143.9
    * - ``loop_polarity``
      - at least 1
      - 1
@@ -271,53 +336,62 @@ Results on the schematic
      - 1
    * - ``slew_rate`` (V/us)
      - at least 4
-     - 4.38
+     - 5.12
      - ss_hot_lv
-     - 4.38 to 7.15
+     - 5.12 to 6.82
    * - ``offset_chopped`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - 17.7
+     - 25.1
      - ss_cold_lv
      - see the page on the chopped offset
    * - ``offset_swapped`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - 12.6
-     - ff_hot_lv
+     - 15.9
+     - ss_cold_lv
      - see the page on the chopped offset
+   * - ``offset_crossing`` (uV, mean -/+ 3 sigma of 30)
+     - -30 to 30
+     - -14.9
+     - fs_hot_lv
+     - -14.9 to 9.1
+   * - ``offset_crossing_swapped`` (uV, mean -/+ 3 sigma of 30)
+     - -30 to 30
+     - 23.0
+     - fs_hot_lv
+     - -1.0 to 23.0
    * - ``loop_a1`` (dB)
      - printed
-     - 52.9
-     - ff_hot_lv
-     - 52.9 to 67.7
+     - 52.6
+     - fs_hot_lv
+     - 52.6 to 66.0
 
-The figures come from ``signoff run signoff/ota.toml`` on the schematic with
-the tail at 18 fingers and M6 at four fingers of W 7 L 1 (commit b124f2d),
-run outside CI on 2026-12-25. Both divider states gave the
-same static figures to four digits at every corner, as the symmetric legs
-should.
+The figures come from ``signoff run signoff/ota.toml`` on the schematic of
+commit 1c147aa, at the five locked corners and ``fs_hot_lv``, run outside CI
+on 2026-12-25. Both divider states gave the same static figures to four
+digits at every corner, as the symmetric legs should.
 
-The three faults are caught: with CH2 on the modulator's phase
-(``demod_in_phase`` on ``loop_polarity``, ``demod_in_phase_latched`` on
-``dc_gain``) the loop gain at 10 Hz read -99 dB at tt and its polarity -1,
-and with the tail at half its fingers (``halved_tail``) ``slew_rate`` falls
-under 4 V/us.
+The three faults are caught in the same run: with CH2 on the modulator's
+phase (``demod_in_phase`` on ``loop_polarity``, ``demod_in_phase_latched`` on
+``dc_gain``) the loop's polarity reads -1 and its gain latches, and with the
+tail at half its fingers (``halved_tail``) ``slew_rate`` falls under 4 V/us.
 
 The hand analysis (``doc/ota_sizing.rst``) gives every budget at every corner,
 and ``checks/sizing.tcl`` (``make check-sizing``) holds it to the schematic at
-tt within 30 %. The falling slew reads about a quarter under I_tail/Cc,
-since the 20 % to 80 % window takes in the end of the edge, where the
-follower settles linearly.
+tt and at ``fs_hot_lv`` within 30 %, the headroom of the first-stage devices
+included. The falling slew is compared with the hand analysis's figure for
+the step bench's window, where the conducting pair device is starved at the
+low end of the step (design review B25); the bench reads 9 % to 32 % under
+I_tail/Cc.
 
 Open items
 ----------
 
-A1 reaches 52.9 dB to 67.7 dB, short of the 75 dB that the offset budget
-takes. The offset rows hold because M6 was sized so that VGS6 meets VGS3
-where A1 is least, at ff_hot_lv (see the page on the chopped offset).
+A1 reaches 52.6 dB to 66.0 dB, short of the 75 dB that the offset budget
+takes, and the offset rows hold with 5 uV to spare at ss_cold_lv and 7 uV at
+``fs_hot_lv``.
 
-The crossings outside CI ran on the schematic (``doc/crossings.rst``). Fast
-NMOS with slow PMOS at 125 C and 1.62 V, which no locked corner reaches, takes
-A1 to 37.2 dB and the offset without mismatch to +41.5 uV and +54.1 uV, over
-the 30 uV limit; it stands in ``signoff/pending``.
+The crossings outside CI ran on the schematic (``doc/crossings.rst``), and
+every row holds at every point without mismatch. The tail keeps only 10 mV
+over its Vdsat at sf, -40 C, 1.62 V.
 
 The layout does not exist yet, so every row stands open for its layout item.

@@ -67,54 +67,71 @@ Result
      - Worst abs(mean) + 3 sigma
      - Half difference (CH1 term)
    * - tt
-     - 6.13
-     - 1.24
-     - -2.93
-     - 1.13
-     - 9.9
-     - 4.53
+     - 6.59
+     - 3.58
+     - -1.12
+     - 3.60
+     - 17.3
+     - 3.85
    * - ss_hot_lv
-     - 7.45
-     - 1.86
-     - 2.60
-     - 1.81
-     - 13.0
-     - 2.42
+     - 6.32
+     - 3.41
+     - 0.64
+     - 3.43
+     - 16.6
+     - 2.84
    * - ff_cold_hv
-     - 6.19
-     - 1.00
-     - -4.38
-     - 1.12
-     - 9.2
-     - 5.28
+     - 4.91
+     - 3.49
+     - -1.89
+     - 3.51
+     - 15.4
+     - 3.40
    * - ss_cold_lv
-     - 12.55
-     - 1.71
-     - 1.20
-     - 1.53
-     - 17.7
-     - 5.67
+     - 11.27
+     - 4.60
+     - 2.11
+     - 4.59
+     - 25.1
+     - 4.58
    * - ff_hot_lv
-     - -2.56
-     - 3.68
-     - 1.66
-     - 3.66
-     - 13.6
-     - -2.11
+     - -3.11
+     - 2.91
+     - 0.66
+     - 2.93
+     - 11.8
+     - -1.89
+   * - fs_hot_lv
+     - -2.93
+     - 4.00
+     - 11.03
+     - 4.00
+     - 23.0
+     - -6.98
 
-Both rows hold at every corner with the 30 uV limit: ``offset_chopped`` reads
-17.7 uV (mean plus 3 sigma) at ss_cold_lv and ``offset_swapped`` 12.6 uV at
-ff_hot_lv, their worst. The half difference is the CH1 term of the budget,
-which follows the source mismatch (design review C2); the common part is the
-output-node imbalance over A1 with the second stage. The sizing report gives
-the total at 6.8 uV to 13.6 uV for the same design, with abs(V(b) - V(a)) at
-0.9 mV at ff_hot_lv (18.6 mV in the first design) and 11.8 mV at ss_cold_lv.
-The figures come from ``signoff run signoff/ota.toml`` on the schematic of
-commit b124f2d, run outside CI on 2026-12-25.
+Every row holds with the 30 uV limit: ``offset_chopped`` reads 25.1 uV (mean
+plus 3 sigma) at ss_cold_lv, ``offset_swapped`` 15.9 uV there, and at
+``fs_hot_lv`` ``offset_crossing`` reads -14.9 uV and
+``offset_crossing_swapped`` 23.0 uV. The half difference is the CH1 term of
+the budget, which follows the source mismatch (design review C2); the common
+part is the output-node imbalance over A1 with the second stage. The figures
+come from ``signoff run signoff/ota.toml`` on the schematic of commit
+1c147aa, run outside CI on 2026-12-25. Of the 186 runs, 112 first halves
+stopped at the third period, 73 at the fourth and one at the second, and the
+second halves alike (111, 73 and 2).
 
-One crossing outside the locked corners misses: fast NMOS with slow PMOS at
-125 C and 1.62 V reads +41.5 uV and +54.1 uV without mismatch, with A1 at
-37.2 dB (``doc/crossings.rst``).
+The headroom remedy (the reference manual of the OTA, section Headroom) took
+A1 at ``fs_hot_lv`` from 37.2 dB to 52.6 dB. Its load at L 2 has less gate
+area, which raises the first stage's raw offset, and the sigma of the chopped
+offset rose from 1.0 uV to 3.7 uV (commit b124f2d) to 2.9 uV to 4.6 uV. The
+samples of ``vos_uv`` lie on one side of the nominal run: none reads more
+than 1.2 uV under it, about half lie within 2 uV over it, and the rest 2 uV
+to 18 uV over it (one sample reads 12 uV to 18 uV over at every corner),
+which lifts both the mean and the sigma. The cause of that one-sided spread
+was not studied.
+M6 went from W 7.2 to W 7.4 a finger, which moved ``offset_crossing_swapped``
+from 27.9 uV to 23.0 uV and ``offset_chopped`` at ss_cold_lv from 25.9 uV to
+25.1 uV.
 
 Attempts
 --------

@@ -601,7 +601,7 @@ row and of each cascode row. A trial build of ``mirror_ota`` in two rows
 passed the generator's latch-up limit but took 958.0 um2, so both mirrors are
 drawn in one row. The areas of ``mirror_ota`` (27.85 um by 29.51 um) and
 ``cap_miller`` (111.34 um by 68.15 um) come from ``signoff run
-signoff/prims.toml`` in the working tree of commit aaf1169.
+signoff/prims.toml`` on the cells of commit 5e5856d.
 
 The choppers are ``chopper_in`` (CH1: NMOS of 2 fingers of W 6 L 0.15 and
 PMOS of 4 fingers of W 5 L 0.35 a switch, 433.1 um2) and ``chopper_out`` (CH2
@@ -765,7 +765,7 @@ from -40 C to 125 C gives its slope over the resistance at 27 C.
 
 The figures come from ``signoff run signoff/prims.toml`` in ``.ci/run`` on a
 clean clone of commit 4dc1350, except ``cap_miller_c``, which comes from the
-same command in the working tree of commit aaf1169 (28 units). The corners
+same command on the cells of commit 5e5856d (28 units). The corners
 set the kit's capacitor and
 resistor corners (high at ss_hot_lv, low at ff_cold_hv), which move the
 capacitors by about 13 % and the resistors by about 15 %. The capacitance
@@ -821,7 +821,7 @@ hand figures from the parameter files and fails outside its band.
        body and 0.063 over sqrt(W) for each head of a resistor unit
      - ratio 0.6 to 1.6
 
-On commit aaf1169 it read +4.2 % for ``cap_miller_c`` (6.054 pF against
+On the cells of commit 5e5856d it read +4.2 % for ``cap_miller_c`` (6.054 pF against
 5.813 pF). On commit 4dc1350 it read +3.9 % and +4.0 % for the two capacitors
 of ``cap_ratio``, +11.5 % for every resistance (the kit's
 device length includes 0.16 um under the heads and its body width is 0.056 um
@@ -908,8 +908,7 @@ with T1 = -40 C, T2 = 125 C and Tnom = 27 C, which is -1.3863e-3/K, and gives
      -
      - -1337.8
 
-The figures come from ``make check-res-tc`` on commit aaf1169, with the check
-in the working tree on top of it, on the netlist that
+The figures come from ``make check-res-tc`` of commit 5e5856d on the netlist that
 ``signoff run signoff/prims.toml --only pex`` extracted from the GDS of
 ``make gds``. The tt slope lies 0.14 % from the hand figure, and every corner
 misses the row by 420 ppm/K to 460 ppm/K, which the check reports. The library's
@@ -990,9 +989,9 @@ adds the OTA's ss_cold_lv and ff_hot_lv to the locked three.
      - 45.0
 
 The rows of ``mirror_ratio4`` come from ``signoff run signoff/prims.toml`` in
-``.ci/run`` on a clean clone of commit e9ecb91, and the same command in the
-working tree of commit aaf1169, with ``mirror_ota`` drawn as four fingers of
-W 9, gave the rows of ``mirror_ota`` and the same figures for
+``.ci/run`` on a clean clone of commit e9ecb91, and the same command on the
+cells of commit 5e5856d, with ``mirror_ota`` drawn as four fingers of W 9,
+gave the rows of ``mirror_ota`` and the same figures for
 ``mirror_ratio4``. ``pair_gm_id`` holds at the two new corners (19.94 at
 ss_cold_lv and 15.33 at ff_hot_lv). The ratio sigma is the threshold
 mismatch of the kit's ``nfet_01v8_lvt`` (5.456 mV um) over both bottom

@@ -24,7 +24,7 @@ make
 make test
 ```
 
-`make` builds every layout from its parameter file (`build/gds/`), types out the generated netlists and the OTA's sizing report, and runs `signoff run signoff/prims.toml` and `signoff run signoff/ota.toml`. `make test` runs the project's own tests and ends with `N passed, N failed`. `make check-rings` runs the guard-ring check on every built GDS. After `make`, `make check-pair` compares the pair's characterisation with a Pelgrom estimate and with the kit's own device, `make check-passives` compares the passive cells' capacitance, resistance and ratio sigma with hand figures from the kit, `make check-switches` compares the choppers' on-resistance and the mirrors' ratio sigma with hand figures, `make check-injection` compares the charge that `chopper_in`'s switches release with their channel and overlap charge and its input bias with one simulated edge of the extracted cell, `make check-clock` compares the clock driver's gap, edge time and phase widths with a lumped model of its stages, `make check-res-tc` simulates the temperature slope of the extracted `res_unit` at the three corners of its row with the kit's `libs.tech/ngspice` library, compares it with a hand figure from that library's coefficients and reports it against the row's band, and `make check-sizing` compares the OTA's hand analysis with its schematic at tt.
+`make` builds every layout from its parameter file (`build/gds/`), types out the generated netlists and the OTA's sizing report, and runs `signoff run signoff/prims.toml` and `signoff run signoff/ota.toml`. `make test` runs the project's own tests and ends with `N passed, N failed`. `make check-rings` runs the guard-ring check on every built GDS. After `make`, `make check-pair` compares the pair's characterisation with a Pelgrom estimate and with the kit's own device, `make check-passives` compares the passive cells' capacitance, resistance and ratio sigma with hand figures from the kit, `make check-switches` compares the choppers' on-resistance and the mirrors' ratio sigma with hand figures, `make check-injection` compares the charge that `chopper_in`'s switches release with their channel and overlap charge and its input bias with one simulated edge of the extracted cell, `make check-clock` compares the clock driver's gap, edge time and phase widths with a lumped model of its stages, `make check-res-tc` simulates the temperature slope of the extracted `res_unit` at the three corners of its row with the kit's `libs.tech/ngspice` library, compares it with a hand figure from that library's coefficients and reports it against the row's band, and `make check-sizing` compares the OTA's hand analysis, the headroom of its first stage included, with its schematic at tt and at the own corner `fs_hot_lv`.
 
 The OTA's sign-off ends `SIGNOFF OPEN` while it has no layout: each row's schematic item must pass, and the row itself stands in `signoff/pending`. The sign-off of the primitives ends `SIGNOFF OPEN` while the row `res_unit_tc` stands in `signoff/pending`: with the continuous models that `signoff` includes, ngspice drops the temperature coefficients of the xhigh_po body. `make check-res-tc` shows the drift with the kit's `libs.tech/ngspice` library, which applies them, but that library gives the 0p69 body a tc1 of -1.47e-3/K, and the cell reads about -1340 ppm/K, outside the row as well.
 
