@@ -51,27 +51,9 @@ set headroom_devices {
 
 # rows of a values file at the corners given, keyed by row, netlist and corner
 proc corner_values {path names} {
-    if {![file isfile $path]} { fail "no values file $path" }
-    set text [read_text $path]
-    set lines [split [string trimright $text \n] \n]
-    if {[string trimright [lindex $lines 0] \r] ne "row,where,value,unit,netlist"} {
-        fail "$path is not a signoff values file (header [string range [lindex $lines 0] 0 60])"
-    }
     set figures {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set line [string trimright $line \r]
-        if {[catch {split_record $line} fields]} {
-            fail "$path line $number is garbled: $fields"
-        }
-        if {[llength $fields] != 5} {
-            fail "$path line $number is garbled: [llength $fields] fields, 5 expected"
-        }
-        lassign $fields row where value unit netlist
-        if {![is_number $value]} {
-            fail "$path line $number is garbled: value '$value' is no number"
-        }
+    foreach record [values_records $path] {
+        lassign $record row where value unit netlist
         if {$where ni $names} continue
         if {[dict exists $figures [list $row $netlist $where]]} {
             fail "$path holds $row at $where twice for the $netlist netlist"

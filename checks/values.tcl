@@ -48,15 +48,15 @@ proc read_text {path} {
     return $text
 }
 
-# tt figures of a values file, keyed by row and netlist
-proc read_values {path} {
+# the records of a values file, each row, where, value, unit and netlist
+proc values_records {path} {
     if {![file isfile $path]} { fail "no values file $path" }
     set text [read_text $path]
     set lines [split [string trimright $text \n] \n]
     if {[string trimright [lindex $lines 0] \r] ne "row,where,value,unit,netlist"} {
         fail "$path is not a signoff values file (header [string range [lindex $lines 0] 0 60])"
     }
-    set figures {}
+    set records {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -67,10 +67,19 @@ proc read_values {path} {
         if {[llength $fields] != 5} {
             fail "$path line $number is garbled: [llength $fields] fields, 5 expected"
         }
-        lassign $fields row where value unit netlist
-        if {![is_number $value]} {
-            fail "$path line $number is garbled: value '$value' is no number"
+        if {![is_number [lindex $fields 2]]} {
+            fail "$path line $number is garbled: value '[lindex $fields 2]' is no number"
         }
+        lappend records $fields
+    }
+    return $records
+}
+
+# tt figures of a values file, keyed by row and netlist
+proc read_values {path} {
+    set figures {}
+    foreach record [values_records $path] {
+        lassign $record row where value unit netlist
         if {$where ne "tt" && ![string match "tt, *" $where]} continue
 
         # a 3sigma row gives two lines, mean less and mean plus 3 sigma, which
