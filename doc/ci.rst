@@ -171,3 +171,14 @@ CI runs
      - 2157 s (36 min)
      - 504 passed, 0 failed, one listed miss; the sign-off runs took about
        30 minutes of it
+   * - 523f026
+     - 6 (``taskset -c 2-7``)
+     - 871 s
+     - 557 passed, 0 failed, one listed miss; run at the same time as the
+       2-core run below, on the other cores
+   * - 523f026
+     - 2 (``taskset -c 0,1``)
+     - 1818 s (30 min)
+     - 557 passed, 0 failed, one listed miss; 1516 s before the tests, with
+       ``fs_hot_lv`` and its 31 offset runs added and each half of the offset
+       bench stopping once settled
