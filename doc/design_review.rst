@@ -821,10 +821,10 @@ the process, and a fast PMOS is what gives the pair its low VSG there.
      - high
      - Nodes ``a`` and ``b`` lowered together: the load at L 2 (W 36 a side,
        four fingers of W 9) with M6 re-matched (11 fingers of W 7.4), 0.517 V
-       and 0.518 V there by hand; the PMOS cascodes three times wider (30
-       fingers of W 10 L 1, Vdsat 0.096 V against 0.151 V); ``vbpc`` from a
-       divider under a PMOS diode (B24); Cc of 28 units for the phase margin
-       that the wider cascodes cost. A1 reads 52.6 dB there. ``fs_hot_lv`` is
+       and 0.518 V there in the hand analysis; the PMOS cascodes three times
+       wider (30 fingers of W 10 L 1, Vdsat 0.096 V against 0.151 V); ``vbpc``
+       from a divider under a PMOS diode (B24); Cc of 28 units for the phase
+       margin that the wider cascodes cost. A1 reads 52.6 dB there. ``fs_hot_lv`` is
        an own corner of ``signoff/ota.toml``.
      - Headroom table of the hand analysis at the locked corners and the
        eight skewed crossings; ``make check-sizing`` at fs_hot_lv; every row

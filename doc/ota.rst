@@ -152,9 +152,9 @@ the locked corners and the eight skewed crossings.
 The hand analysis then leaves the pair 0.119 V and the cascodes 0.084 V past
 Vdsat at ``fs_hot_lv``, with 0.103 V of the stack to spare, and every
 first-stage device at least 50 mV past Vdsat at every locked corner and
-skewed crossing but the tail at sf, -40 C, 1.62 V (8 mV by hand, 10 mV in
-the operating point), where the pair's VSG takes 0.714 V of the 0.81 V
-between VCM and VDD. ``make check-sizing`` holds those figures to the
+skewed crossing but the tail at sf, -40 C, 1.62 V (8 mV in the hand
+analysis, 10 mV in the operating point), where the pair's VSG takes 0.714 V
+of the 0.81 V between VCM and VDD. ``make check-sizing`` holds those figures to the
 operating point of the schematic at tt and ``fs_hot_lv``. A1 stays short of
 the 75 dB that the offset budget takes (52.6 dB at ``fs_hot_lv`` to 66.0 dB),
 and the offset rows decide.
@@ -186,9 +186,9 @@ and the offset rows decide.
 
 The load at L 2 runs at a higher gm3, which raises the white noise, and its
 smaller gate area raises the raw offset of the first stage (3 sigma from
-2.1 mV to 2.9 mV by hand), which the chopped offset shows in its sigma. The
-figures of commit b124f2d lack ``fs_hot_lv`` but for A1, which its crossings
-read.
+2.1 mV to 2.9 mV in the hand analysis), which the chopped offset shows in
+its sigma. The figures of commit b124f2d lack ``fs_hot_lv`` but for A1,
+which its crossings read.
 
 Clock and divider states
 ------------------------
