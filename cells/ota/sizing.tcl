@@ -621,7 +621,7 @@ proc analyse {corner settings} {
     set fch_limit [expr {5e-6 / (2 * $injection_charge * ($source_inp + $source_inn))}]
 
     return [dict create vdd $vdd vcm $vcm \
-        nodes [array get node] vbpc $vbpc vsg1 [dict get $p(m1) vgs] tail_vdsat [dict get $p(m5) vdsat] \
+        nodes [array get node] vbpc $vbpc vsg1 [dict get $p(m1) vgs] \
         tail_current $i(m5) second_current $i(m7) bias_current $bias_current divider_current $divider_current \
         ibias $iref supply $supply headroom $headroom drains $drains saturation $saturation \
         window_low $window_low window_high $window_high stack $stack \
@@ -1069,8 +1069,9 @@ lappend tables headroom "Headroom (findings 1, 3, 4, 11, 18 and 21)" {
     drain up to the pair's Vdsat under the tail, less the cascode's VSG. The stack from the tail to node a or b
     must hold the Vdsat of the pair and of the cascode, the drop across CH2 and 50 mV for each of the two devices.
     The table covers the locked corners and the skewed crossings (sf and fs at both supplies and temperatures,
-    nominal passives), since slow PMOS with fast NMOS at 125 C and 1.62 V (fs_hot_lv) and slow PMOS at -40 C and
-    1.62 V bound the stack from the two sides.
+    nominal passives), since fs at 125 C and 1.62 V (fs_hot_lv) and sf at -40 C and 1.62 V bound the stack from the
+    two sides. In the kit's continuous models fs is slow NMOS with fast PMOS, which gives the pair its least VSG,
+    and sf the reverse.
 } [list \
     [row "VCM = VDD/2" V %.3f [figures { expr {$vcm} }] "" ""] \
     [row "pair VSG" V %.3f [figures { expr {$vsg1} }] "" ""] \
