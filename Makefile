@@ -5,8 +5,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 PRIMS := $(sort $(basename $(notdir $(wildcard cells/prims/*.params))))
 GDS := $(PRIMS:%=build/gds/%.gds)
 LIBRARY := $(wildcard lib/snofloor/*.tcl) cells/build.tcl
+# cells signed off on their extraction with parallel fingers merged
+MERGED := pair_ota mirror_ota chopper_in
 
-.PHONY: all gds netlists signoff test check-rings check-pair check-passives check-sizing check-switches check-injection check-clock check-res-tc clean
+.PHONY: all gds netlists merged signoff test check-rings check-pair check-passives check-sizing check-switches check-injection check-clock check-res-tc clean
 
 all: signoff
 
@@ -25,7 +27,15 @@ netlists:
 	tclsh cells/prims/res_schematics.tcl
 	tclsh cells/ota/sizing.tcl
 
-signoff: gds netlists
+# signoff's own extraction (an empty merged takes the project's netlists
+# away), then the merge of its parallel fingers
+merged: gds
+	signoff extract signoff/prims.toml $(MERGED) -D merged=
+	@for cell in $(MERGED); do \
+		tclsh cells/merge_fingers.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
+signoff: gds netlists merged
 	signoff run signoff/prims.toml
 	signoff run signoff/ota.toml
 
