@@ -8,7 +8,7 @@ LIBRARY := $(wildcard lib/snofloor/*.tcl) cells/build.tcl
 # cells signed off on their extraction with parallel fingers merged
 MERGED := pair_ota mirror_ota chopper_in
 
-.PHONY: all gds netlists merged signoff test check-rings check-pair check-passives check-sizing check-switches check-injection check-clock check-res-tc clean
+.PHONY: all gds netlists merged signoff test check-rings check-pair check-passives check-sizing check-switches check-injection check-clock check-res-tc compare-merged clean
 
 all: signoff
 
@@ -76,3 +76,25 @@ check-clock:
 # res_unit's temperature slope with the kit's libs.tech/ngspice library against a hand figure from that library, the row's band reported
 check-res-tc:
 	tclsh checks/res_tc.tcl build/signoff/prims/netlists/res_unit.spice
+
+# the merged extraction against signoff's own unmerged one at tt, one sim of
+# each bench a side with the same seeds: nominal rows within 1 %, sigma rows
+# within 3/sqrt(n-1) of their n samples (9.5 % at 1000, 17.3 % at 300)
+COMPARE := pair:1000 mirror_ota:1000 chopper_in_ron:0 chopper_in_bias:0 chopper_in_charge:300
+compare-merged: gds merged
+	@rm -rf build/compare; mkdir -p build/compare
+	@for side in merged unmerged; do \
+		echo "row,where,value,unit,netlist" > build/compare/$$side.csv; \
+		if [ $$side = unmerged ]; then define="-D merged="; else define=""; fi; \
+		for run in $(COMPARE); do \
+			bench=$${run%%:*}; samples=$${run##*:}; \
+			signoff sim signoff/prims.toml $$bench --corner tt --samples $$samples $$define \
+				> build/compare/$$side.$$bench.out 2>&1 \
+				|| { tail -20 build/compare/$$side.$$bench.out; exit 1; }; \
+			tail -n +2 build/signoff/prims.sim.$$bench/spec/values.csv >> build/compare/$$side.csv || exit 1; \
+		done; \
+	done
+	tclsh checks/merge_compare.tcl build/compare/unmerged.csv build/compare/merged.csv \
+		pair_gm_id 1% pair_offset_sigma 9.5% \
+		mirror_ota_error 1% mirror_ota_rout 1% mirror_ota_ratio 9.5% \
+		chopper_in_ron 1% chopper_in_bias 1% chopper_in_charge 17.3%

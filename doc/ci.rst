@@ -150,6 +150,96 @@ all) and the three faults, took 5 min 4 s on 8 cores and 36.4 CPU minutes,
 where that of the first chopped benches (tail of 16 fingers), with five
 periods a half and 155 offset runs, took 58.6 CPU minutes.
 
+Cost of the extracted offset bench
+----------------------------------
+
+Once the OTA is laid out, its rows run on its extracted netlist. Signoff's own
+extraction writes one device line for each finger; the project's merge of
+parallel fingers (``cells/merge_fingers.tcl``, the reference manual of the
+primitives, section Merged extraction) brings the count back to that of the
+schematic, with the dummies and the wiring capacitance added. The table gives
+the CPU time of one nominal run of the offset bench at each corner of
+``signoff/ota.toml``, on the schematic and on its finger-expanded stand-in,
+in which ``bench/expand_fingers.tcl`` writes each kit device of ``m=N`` as N
+devices of one finger, the count that signoff's extraction carries.
+
+The decks were written by ``signoff sim signoff/ota.toml offset --schematic
+--samples 0 --corner CORNER`` on the OTA of commit cc46d82 (unchanged since
+a935ec1). Each was run as ``ngspice -b run.sp`` in a copy of its run folder
+with signoff's own ``.spiceinit`` (one thread), pinned to one core
+(``taskset``), three times, the schematic on one core and the stand-in on
+another while the offset-terms study ran on five more. The table gives the
+median user CPU time; the three timings of one deck differed by up to 20 % on
+the schematic and 44 % on the stand-in. The schematic holds 92 transistor
+lines (390 fingers) and 34 other kit devices; the stand-in 390 transistors
+and 86 other kit devices. Both printed the same figures to the digit at every
+corner but one (``vos_uv`` at ff_hot_lv, -5.513 uV against -5.512 uV), and
+took the same periods.
+
+.. list-table:: CPU time of one nominal offset run, OTA of cc46d82
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (s)
+     - Finger-expanded (s)
+     - Ratio
+     - Periods (each half)
+   * - tt
+     - 11.7
+     - 29.2
+     - 2.49
+     - 3
+   * - ss_hot_lv
+     - 10.4
+     - 28.3
+     - 2.72
+     - 3
+   * - ff_cold_hv
+     - 14.0
+     - 38.7
+     - 2.75
+     - 4
+   * - ss_cold_lv
+     - 14.4
+     - 35.9
+     - 2.49
+     - 4
+   * - ff_hot_lv
+     - 7.8
+     - 19.4
+     - 2.50
+     - 2
+   * - fs_hot_lv
+     - 11.0
+     - 24.1
+     - 2.19
+     - 3
+
+The six runs take 69.4 s on the schematic and 175.6 s expanded, 2.53 times.
+These runs are dearer than the 49.0 s of aaf1169 above, since ss_cold_lv and
+ff_cold_hv now take four periods a half after the headroom remedy, and since
+five other simulations shared the machine.
+
+Projection
+~~~~~~~~~~
+
+The 2-core CI of 523f026 below took 1818 s, and the OTA's sign-off on its
+schematic is most of it: 36.4 CPU minutes on 8 cores (section Time of one
+run), about 18 minutes of wall time on 2 cores. Nearly all of it is the 186
+offset runs. On its merged extraction an offset run costs about what it costs
+on the schematic, whose device count the merge matches, plus the top level's
+wiring capacitance and the primitives' dummies, which the schematic lacks.
+Taking 20 % for those, an assumption until the layout exists, the OTA's
+sign-off takes about 44 CPU minutes, 22 minutes on 2 cores, and the whole CI
+about 34 minutes, with the OTA's drc, lvs and extraction to add (those of all
+twelve primitives took under a minute on 8 cores). On the finger-expanded
+netlist, 2.53 times the schematic, the OTA's sign-off would take about
+92 CPU minutes, 46 minutes on 2 cores, and the whole CI about 58 minutes
+before the layout checks, at the 60-minute limit. The projection holds the
+OTA's rows on its merged extraction within 60 minutes on 2 cores with about
+25 minutes to spare, from which the in-band bench of finding 22 (booked at
+15 CPU minutes, 7.5 minutes on 2 cores) comes.
+
 CI runs
 -------
 

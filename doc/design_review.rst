@@ -928,6 +928,77 @@ the load at L 2 runs at a higher gm3, the worst chopped offset rose from
 17.7 uV to 25.1 uV at ss_cold_lv with the first stage's raw offset, and the
 supply current fell by 0.3 uA.
 
+Merged extraction and the CI budget
+-----------------------------------
+
+Findings 20 and 22 of the same review concern the cost of the OTA's benches
+on its extracted netlist. The merge of parallel fingers that finding 20 asks
+for is built (``cells/merge_fingers.tcl``, run by ``make merged``), and
+``pair_ota``, ``mirror_ota`` and ``chopper_in`` are signed off on it. The
+OTA has no layout yet, so its own merged extraction and the in-band bench
+are still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 29 14 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Added by
+   * - 20
+     - The three levers of the plan gave about 2.6 times, not the 3 times
+       that the offset bench on the extracted OTA needs to fit CI: stopping
+       each half once settled 1.62 times, continuing into the second half
+       1.04 times, and fewer devices at most 1.53 times on a fit of 14.0 s
+       plus 0.167 s a device.
+     - high
+     - Parallel fingers of signoff's extraction are merged into one device
+       with ``mult`` and ``m`` equal to their count and each net's junction
+       kept; the three primitives of the first stage are signed off on it,
+       and their rows are compared with the unmerged extraction at tt
+       (reference manual of the primitives, section Merged extraction). The
+       cost of one offset run on the schematic, whose device count a merged
+       netlist matches, and on the finger-expanded stand-in is in the CI
+       time document, with the projection of the whole CI.
+     - ``make compare-merged``; the cost table of the CI time document;
+       the 2-core CI run
+     - in place for the primitives; the OTA's own merged extraction comes
+       with its layout
+   * - 22
+     - Ten CPU minutes cannot hold the in-band bench: a 250 Hz bin needs a
+       4 ms record, about 15 CPU minutes on the schematic and 38 on the
+       finger-expanded netlist, and the held-chopper comparison doubles it
+       in CI.
+     - medium
+     - The in-band bench runs on the merged netlist at a ``reltol`` that its
+       own comparison accepts, booked at 15 CPU minutes; the held-chopper
+       comparison runs once at one point, in the tests.
+     - The in-band noise study (not built yet, ``todo:study:inband_noise``
+       in ``signoff/pending``)
+     - in-band noise study
+   * - B28
+     - Magic's own ``ext2spice merge conservative`` on ``pair_ota`` gives
+       three devices (M=64, 64 and 32) but keeps the one device on which
+       Magic hangs the rest of the tail node's diffusion (as = 294.8 um2) and
+       multiplies it by 32: 9644 um2 of junction on the tail against the
+       526.4 um2 that the unmerged extraction carries. It also writes ``M``
+       without ``mult``, and the kit sizes its mismatch by ``mult``.
+     - high
+     - The project's own merge over signoff's unmerged extraction: each
+       merged device carries ad, as, pd and ps equal to its group's total on
+       that net over its count, so each net keeps its junction area and
+       perimeter exactly, and ``mult`` equals ``m``. The script reads its
+       output back and fails if any net's junction or the count of fingers
+       moved. The merged ``pair_ota`` carries 526.4 um2 and 3872 um on its
+       tail, as the unmerged one.
+     - ``tests/merge_fingers.test.tcl`` (``merge_fingers_pair_tail_area``,
+       ``merge_fingers_pair_junctions_kept``, ``merge_fingers_check_limit``); ``signoff run
+       signoff/prims.toml`` on the merged netlists
+     - in place
+
 Tests and runs in place
 -----------------------
 
@@ -940,13 +1011,15 @@ The repository holds the generators ``guard_ring``, ``mos_array`` and
 ``res_ratio39`` and ``res_unit`` with their characterisation and
 ``checks/passives.tcl``, the generators ``mirror_cascode`` and ``chopper`` with
 their four cells and ``checks/switches.tcl`` and ``checks/injection.tcl``,
-the generator ``clock_driver`` with its cell and ``checks/clock.tcl``, and the
+the generator ``clock_driver`` with its cell and ``checks/clock.tcl``, the
+merge of parallel fingers ``cells/merge_fingers.tcl`` with ``checks/merge_compare.tcl``
+and ``bench/expand_fingers.tcl``, and the
 OTA's schematic with its
 hand analysis, the
 sizing check and the static benches in both divider states (see `Coverage by
 the OTA schematic`_). Of the tests and runs in the tables, those of findings
-1, 3, 4, 7, 8, 9, 15, 17, 18, 19 and 21, of R3, of B1 to B3, of B5 to B15,
-of B17 to B27 and of C1, C2 and C4 exist now.
+1, 3, 4, 7, 8, 9, 15, 17, 18, 19, 20 (for the primitives) and 21, of R3, of B1 to B3, of B5 to B15,
+of B17 to B28 and of C1, C2 and C4 exist now.
 The OTA has no layout yet, and the rest are added by later parts of the
 project.
 

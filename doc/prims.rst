@@ -628,6 +628,139 @@ passes on each. Density and antenna rules are not run on these cells. No bench
 measures ``pair_small`` and ``pair_nmos``; they are signed off for their
 layout only.
 
+Merged extraction
+-----------------
+
+``pair_ota``, ``mirror_ota`` and ``chopper_in`` are signed off on their
+extracted netlist with parallel fingers merged, which the OTA's benches need
+to fit CI once they run on its extraction (design review, finding 20; the CI
+time document, section Cost of the extracted offset bench). ``make merged``
+runs ``signoff extract signoff/prims.toml pair_ota mirror_ota chopper_in -D
+merged=``, where the empty ``merged`` makes ``signoff`` extract the cells
+itself, and then ``cells/merge_fingers.tcl`` on each into ``build/merged/``,
+to which ``extracted`` points in ``signoff/prims.toml``.
+
+The merge joins the transistor lines of one model with the same gate and
+bulk nets, the same two source and drain nets in either order, and equal W,
+L and every other parameter but the junction's ``ad``, ``as``, ``pd`` and
+``ps``. The merged device carries ``mult`` and ``m`` equal to the count of
+its fingers, since the kit sizes its mismatch by ``mult``, and on each of its
+two nets the group's total junction area and perimeter divided by the count,
+so that every net keeps its junction exactly. Every other line (the wiring
+capacitance, the passive devices) passes unchanged. The script reads its
+output back and fails if any net's junction or the count of fingers moved.
+Magic's own ``ext2spice merge conservative`` was not used: on ``pair_ota``
+it multiplied the tail diffusion that Magic hangs on one dummy by 32, 9644 um2
+of junction against 526.4 um2, and wrote ``M`` without ``mult`` (design
+review B28).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Transistor lines, unmerged
+     - Merged
+     - Merged devices
+   * - ``pair_ota``
+     - 160
+     - 3
+     - A and B of 64 fingers each, the 32 dummies
+   * - ``mirror_ota``
+     - 22
+     - 7
+     - the two bottom devices and two cascodes of 4 fingers each, and three
+       dummy pairs (the bottom row's on ``vss``, each cascode row's on its
+       source)
+   * - ``chopper_in``
+     - 28
+     - 10
+     - the eight switches, and an NMOS and a PMOS dummy pair
+
+In ``signoff run signoff/prims.toml`` of ``make`` on commit cc46d82, drc, lvs
+and pex passed on all twelve cells with the three merged netlists, and the
+wiring capacitance that pex reads was the same as on the unmerged ones
+(1143.45 fF in ``pair_ota``, 74.09 fF in ``mirror_ota`` and 97.06 fF in
+``chopper_in``). The merged tail of ``pair_ota`` carries 526.4 um2 and
+3872 um of junction, as the unmerged one. The spec group took 42 s on 8 cores
+against 76 s unmerged.
+
+``make compare-merged`` simulates the benches of the three cells at tt on the
+merged and on the unmerged extraction with the same seeds and compares each
+row with ``checks/merge_compare.tcl``: a nominal row within 1 %, a sigma row
+within 3/sqrt(n - 1) of its n samples, the resolution of a sigma of n normal
+samples to three of its own standard errors. The table comes from that target
+on the cells of commit cc46d82, run outside CI on 2026-12-25 (29 min 46 s on
+8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Unmerged
+     - Merged
+     - Difference
+     - Tolerance
+   * - ``pair_gm_id`` (1/V)
+     - 17.5164
+     - 17.5163
+     - -0.0005 %
+     - 1 %
+   * - ``pair_offset_sigma`` (uV, 1000 samples)
+     - 462.35
+     - 480.61
+     - +3.95 %
+     - 9.5 %
+   * - ``mirror_ota_error`` (ppm)
+     - 28.4298
+     - 28.4296
+     - -0.0007 %
+     - 1 %
+   * - ``mirror_ota_rout`` (Mohm)
+     - 18.5908
+     - 18.5908
+     - 0.0000 %
+     - 1 %
+   * - ``mirror_ota_ratio`` (ppm, 1000 samples)
+     - 15684.6
+     - 15649.2
+     - -0.23 %
+     - 9.5 %
+   * - ``chopper_in_ron`` (ohm)
+     - 192.354
+     - 192.354
+     - 0 %
+     - 1 %
+   * - ``chopper_in_bias`` (nA)
+     - 0.238382
+     - 0.238419
+     - +0.016 %
+     - 1 %
+   * - ``chopper_in_charge`` (fC, 300 samples)
+     - 0.28130
+     - 0.28087
+     - -0.15 %
+     - 17.3 %
+
+All eight rows hold their tolerance. The nominal rows agree to a part in
+10^5 or better; ``chopper_in_bias``, the one transient among them, moves by
+a part in 6000, which was not traced further. The sigma rows differ because
+the draws differ: the kit draws one mismatch for each device line, so the
+unmerged netlist draws one for each finger, and their mean carries the
+mismatch of the whole device, while the merged one draws once for the device
+with its size given by ``mult``. The two have the same spread but not the same
+samples, so their sigmas over 30 samples differ by chance: the spec rows read
+552.6 uV merged against 413.6 uV unmerged for ``pair_offset_sigma``, 15921 ppm
+against 18632 ppm for ``mirror_ota_ratio`` and 0.299 fC against 0.257 fC for
+``chopper_in_charge``, each inside the 3/sqrt(29) = 56 % that 30 samples
+resolve. An earlier run of 300 samples of the pair, on the same cells, read
+524.6 uV merged against 444.6 uV unmerged, 18 % apart, outside its 17.3 %; at
+1000 samples the two are 3.95 % apart. A deck made here outside the
+repository, with one merged kit device of ``pair_ota``'s size against its 64
+one-finger devices at a fixed bias, read a drain-current sigma of 0.775 %
+unmerged and 0.778 % merged over 200 seeds, and the extracted ``pair_ota``
+itself 0.816 % and 0.799 %, so the kit's per-finger draws are independent and
+average as one device of the whole size.
+
 Characterisation
 ----------------
 
@@ -647,9 +780,9 @@ with the loop opened.
      - ff_cold_hv
      - Limit
    * - ``pair_offset_sigma`` (uV, sigma of 30 fixed-seed samples)
-     - 413.6
-     - 416.0
-     - 411.7
+     - 552.6
+     - 556.0
+     - 549.7
      - printed
    * - ``pair_gm_id`` (1/V at 18 uA)
      - 17.52
@@ -657,8 +790,11 @@ with the loop opened.
      - 19.63
      - at least 15
 
-The figures come from ``signoff run signoff/prims.toml`` on commit 2469485, the
-first with the pair at L 1.5. The gm/ID limit follows the noise budget of the
+The figures come from ``signoff run signoff/prims.toml`` in ``make`` on
+commit cc46d82, on the merged extraction (section `Merged extraction`_). The
+gm/ID figures equal those of commit 2469485, the first with the pair at L 1.5,
+on the unmerged extraction, to the digits printed. There the offset sigma read
+413.6 uV, 416.0 uV and 411.7 uV, since each finger drew its own mismatch. The gm/ID limit follows the noise budget of the
 OTA, which takes gm1 about 11 % under its tt figure at ss_hot_lv.
 
 ``checks/pair_char.tcl`` (``make check-pair``) compares two figures at tt with
@@ -672,9 +808,9 @@ independent estimates, and fails outside its band:
      - Estimate
      - Band
    * - offset sigma
-     - 413.6 uV
+     - 552.6 uV
      - 512.7 uV from Pelgrom, sqrt(2) AVt / sqrt(W L) with AVt = 10.89 mV um
-       and W L = 902.4 um2 (ratio 0.807)
+       and W L = 902.4 um2 (ratio 1.078)
      - ratio 0.6 to 1.6
    * - gm/ID
      - 17.52 /V
@@ -958,7 +1094,7 @@ adds the OTA's ss_cold_lv and ff_hot_lv to the locked three.
      - -230.3
      - 253.4
    * - ``mirror_ota_ratio`` (ppm, sigma of 30 samples)
-     - 18632
+     - 15921
      -
      -
      -
@@ -992,13 +1128,17 @@ The rows of ``mirror_ratio4`` come from ``signoff run signoff/prims.toml`` in
 ``.ci/run`` on a clean clone of commit e9ecb91, and the same command on the
 cells of commit 5e5856d, with ``mirror_ota`` drawn as four fingers of W 9,
 gave the rows of ``mirror_ota`` and the same figures for
-``mirror_ratio4``. ``pair_gm_id`` holds at the two new corners (19.94 at
+``mirror_ratio4``. On the merged extraction (``make`` on commit cc46d82) the
+rows of ``mirror_ota`` are unchanged to the digits printed but for its ratio
+sigma, 15921 ppm against 18632 ppm, whose samples draw one mismatch for each
+merged device instead of one for each finger. ``pair_gm_id`` holds at the two new corners (19.94 at
 ss_cold_lv and 15.33 at ff_hot_lv). The ratio sigma is the threshold
 mismatch of the kit's ``nfet_01v8_lvt`` (5.456 mV um) over both bottom
 devices times their gm/ID, which ``checks/switches.tcl`` (``make
 check-switches``) computes as its hand figure: 15590 ppm for ``mirror_ota``
 (36 um of W at L 2, gm/ID 17.1) and 13181 ppm for ``mirror_ratio4``, so the
-bench reads 1.20 and 0.92 times it, within its band of 0.6 to 1.6. In
+bench reads 1.02 times it on the merged extraction (1.20 times unmerged) and
+0.92 times it, within its band of 0.6 to 1.6. In
 the OTA both legs of the load are chopped, so this mismatch moves to fch.
 
 Choppers
@@ -1046,15 +1186,18 @@ gives the difference of the charge they receive in one edge. A time step of
      - 0.822
      - -1.9 to 1.9
    * - ``chopper_in_charge`` (fC, sigma of 30 samples)
-     - 0.257
+     - 0.299
      -
      -
      -
      -
      - printed
 
-The figures come from ``signoff run signoff/prims.toml`` on commit 254f6dc.
-CH1 was first drawn with 10 um of NMOS a switch, as the plan's prototype, and
+The figures come from ``signoff run signoff/prims.toml`` on commit 254f6dc,
+those of ``chopper_in`` from the same command in ``make`` on commit cc46d82, on
+its merged extraction. They equal those of 254f6dc to the digits printed but
+for the charge sigma (0.257 fC unmerged), whose samples draw one mismatch for
+each merged device. CH1 was first drawn with 10 um of NMOS a switch, as the plan's prototype, and
 read 1004 ohm at ss_cold_lv, over its 1 kohm, so its NMOS is now 12 um. The
 input bias of 0.82 nA at ff_hot_lv is 4.1 fC an edge, against the 9.5 fC of
 the offset budget's CH1 line. ``checks/switches.tcl`` puts the on-resistance
@@ -1084,7 +1227,8 @@ against +1.770 fC from one edge, so extraction takes about a third off the
 input bias, through the diffusion and wiring capacitance at ``a`` and ``x``.
 The figures come from ``make check-injection`` after ``signoff run
 signoff/prims.toml`` on the cells of commit 1b82adb (unchanged since 254f6dc), run outside CI on
-2026-12-25. The charge mismatch row has no hand comparison of its own; it is
+2026-12-25, and the same check on the merged extraction after ``make`` on
+commit cc46d82 printed the same figures to the digits given here. The charge mismatch row has no hand comparison of its own; it is
 read by the same integration as the bias row, which the second step covers.
 
 
