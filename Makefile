@@ -8,7 +8,7 @@ LIBRARY := $(wildcard lib/snofloor/*.tcl) cells/build.tcl
 # cells signed off on their extraction with parallel fingers merged
 MERGED := pair_ota mirror_ota chopper_in
 
-.PHONY: all gds netlists merged signoff test check-rings check-pair check-passives check-sizing check-switches check-injection check-clock check-res-tc compare-merged clean
+.PHONY: all gds netlists merged signoff test check-rings check-pair check-passives check-sizing check-switches check-injection check-clock check-res-tc compare-merged offset-terms clean
 
 all: signoff
 
@@ -56,9 +56,15 @@ check-pair:
 check-passives:
 	tclsh checks/passives.tcl build/signoff/prims/spec/values.csv
 
-# the OTA's hand analysis against its schematic at tt
+# the OTA's hand analysis against its schematic at tt; TERMS=build/offset_terms/runs.csv
+# adds the load's square coefficient against the offset-terms study
 check-sizing:
-	tclsh checks/sizing.tcl build/signoff/ota/spec/values.csv
+	tclsh checks/sizing.tcl build/signoff/ota/spec/values.csv $(if $(TERMS),-terms $(TERMS))
+
+# the offset terms of the OTA's schematic: a source in series with one gate of
+# each matched group, at -5 to +5 mV, at tt, ss_cold_lv and fs_hot_lv
+offset-terms: netlists
+	tclsh bench/offset_terms.tcl tt ss_cold_lv fs_hot_lv
 
 # the choppers' on-resistance and the mirrors' ratio sigma against hand figures
 check-switches:

@@ -19,6 +19,11 @@ rseries fb inn {rinn}
 * chopper period is two clk periods, 10 us
 vclk clk 0 pulse(0 {vdd} 2.5u 1n 1n 1.249u 5u)
 
+* the divider's storage nodes in the p1 state of the static benches, so that
+* dynamic gmin stepping completes; without them it failed, true gmin stepping
+* followed, and one run fell back to source stepping and a transient
+.nodeset v(xdut.xclock.master)={vdd} v(xdut.xclock.slave)={vdd} v(xdut.xclock.nor1)={vdd} v(xdut.xclock.nor2)=0
+
 * Each half runs from its own operating point one chopper period at a time
 * and stops at the first period whose average agrees with the one before it
 * within 10 uV at the output (0.1 uV at the input), after five periods at

@@ -8,6 +8,11 @@ cl out 0 10p
 * clk at 2 fch = 200 kHz rises at 2.5 us and every 5 us after; the step
 * falls at 10 us, in the middle of a phase
 vclk clk 0 pulse(0 {vdd} 2.5u 1n 1n 2.499u 5u)
+
+* the divider's storage nodes in the p1 state of the static benches, so that
+* dynamic gmin stepping completes; without them it failed, true gmin stepping
+* followed, and one run fell back to source stepping and a transient
+.nodeset v(xdut.xclock.master)={vdd} v(xdut.xclock.slave)={vdd} v(xdut.xclock.nor1)={vdd} v(xdut.xclock.nor2)=0
 vin inp 0 pwl(0 {vdd/2 + 0.2} 10u {vdd/2 + 0.2} 10.05u {vdd/2 - 0.2})
 
 .control

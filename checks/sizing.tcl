@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-set usage "usage: tclsh checks/sizing.tcl VALUES_CSV ?-op CORNER OP_FILE ...? ?-work DIR?"
+set usage "usage: tclsh checks/sizing.tcl VALUES_CSV ?-op CORNER OP_FILE ...? ?-work DIR? ?-terms RUNS_CSV?"
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fail {message} {
@@ -10,6 +10,8 @@ proc fail {message} {
 source [file join $root checks values.tcl]
 
 set band 0.30
+# the load's square coefficient against the offset-terms study at tt
+set square_factor 1.5
 set state_margin 0.5
 
 # each corner and the configuration that defines it
@@ -178,6 +180,7 @@ set values_path ""
 set op_paths {}
 set work [file join $root build sizing op]
 set nodeset_given {}
+set terms_path ""
 while {[llength $arguments]} {
     set arguments [lassign $arguments argument]
     switch -- $argument {
@@ -189,6 +192,10 @@ while {[llength $arguments]} {
             }
             if {[dict exists $op_paths $corner]} { fail "-op gives $corner twice" }
             dict set op_paths $corner $path
+        }
+        -terms {
+            if {![llength $arguments]} { fail $usage }
+            set arguments [lassign $arguments terms_path]
         }
         -work {
             if {![llength $arguments]} { fail $usage }
@@ -311,6 +318,37 @@ foreach corner [dict keys $corners] {
         compare "$label ($row) at $corner" [dict get $bench $corner $row] [dict get $hand_corner $name] $unit \
             [expr {$unit eq "dB" ? "dB" : "linear"}]
     }
+}
+# The study's square coefficient of the load at tt is the mean of its two
+# halves, which see the same term.
+if {$terms_path ne ""} {
+    namespace eval offset_fit [list source [file join $root checks offset_fit.tcl]]
+    set runs [offset_fit::read_runs $terms_path]
+    set coefficients {}
+    foreach half {first second} {
+        set xs {}
+        set ys {}
+        foreach mv $offset_fit::voltages {
+            if {![dict exists $runs tt load $half $mv]} { fail "$terms_path has no load run at $mv mV at tt" }
+            lappend xs $mv
+            lappend ys [dict get $runs tt load $half $mv]
+        }
+        lappend coefficients [lindex [offset_fit::fit_square $xs $ys] 2]
+    }
+    set study [expr {([lindex $coefficients 0] + [lindex $coefficients 1]) / 2}]
+    if {![dict exists $hand tt load_square_k] || [dict get $hand tt load_square_k] <= 0} {
+        fail "the hand analysis gives no positive load_square_k at tt"
+    }
+    set hand_k [dict get $hand tt load_square_k]
+    set ratio [expr {$study / $hand_k}]
+    set verdict ok
+    if {$ratio > $square_factor || $ratio < 1.0 / $square_factor} {
+        set verdict "more than a factor $square_factor apart, FAIL"
+        incr failed
+    }
+    puts [format "load square coefficient at tt: study %.4g uV/mV2, hand %.4g uV/mV2, ratio %.3f, %s" \
+        $study $hand_k $ratio $verdict]
+    incr count
 }
 if {$failed} { fail "$failed of $count comparisons out of band" }
 puts "sizing check: $count comparisons in band"

@@ -272,3 +272,12 @@ CI runs
      - 557 passed, 0 failed, one listed miss; 1516 s before the tests, with
        ``fs_hot_lv`` and its 31 offset runs added and each half of the offset
        bench stopping once settled
+   * - ee23273
+     - 4 (``taskset -c 2-5``)
+     - 1166 s
+     - 597 passed, 0 failed, one listed miss; the primitives signed off on
+       their merged extraction, run at the same time as the 2-core run below
+   * - ee23273
+     - 2 (``taskset -c 0,1``)
+     - 1832 s (31 min)
+     - 597 passed, 0 failed, one listed miss; the OTA still on its schematic

@@ -999,6 +999,164 @@ are still to come.
        signoff/prims.toml`` on the merged netlists
      - in place
 
+Offset terms of the repaired first stage
+----------------------------------------
+
+A review of the offset terms on the schematic of commit a935ec1, with
+sources in series with one gate at a time in a copy of the netlist through
+the unchanged offset bench, gave finding 23. The study that the finding asks
+for is in the OTA's chopped-offset document (section Offset terms), made by
+``bench/offset_terms.tcl`` (``make offset-terms``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 29 14 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Added by
+   * - 23
+     - The offset budget had no line for the load's mismatch. A 5 mV source
+       at the gate of M4 moved both halves of the offset bench by +70.6 uV
+       at tt and by +73.3 uV for -5 mV, a term of one sign that goes with the
+       square of the mismatch, which made most of the offset rows' sigma.
+     - high
+     - Measured and explained: the chopped mirror carries its mismatch dV as
+       f(f^-1(I) + dV) in one phase and f(f^-1(I) - dV) in the other, and the
+       second-order part (1/2) f'' dV^2 has one sign in both; the loop of the
+       gain-100 bench cancels only the share lambda of the load's square wave
+       that the pair follows at fch, so the input sees k dV^2 with k =
+       (1 - lambda) f''/(2 gm1). The hand analysis carries the term (the load
+       ripple line of the offset budget), and its k at tt is 2.85 uV/mV2
+       against the study's 2.88 uV/mV2. The remedy, source degeneration of
+       the load, which divides f'' by (1 + gm Rs)^3, is a change of topology
+       and went to one reviewer (R24 below); it is not built yet, so the
+       target of 15 uV on each offset row is not reached.
+     - The offset-terms study and its table; ``make check-sizing
+       TERMS=build/offset_terms/runs.csv``; the four offset rows at six
+       corners
+     - in place for the study and the budget line; the remedy is open
+
+The remedy that the mechanism suggests, source degeneration of the load, is
+a change of topology and went to one reviewer who had only the requirements,
+the plan and the proposal (gm3 Rs of about 0.45 from ``res_xhigh_po`` under M3
+and M4, M6 re-matched by fingers) and simulated it on copies of the
+schematic of commit a935ec1 with decks of their own. Its findings follow;
+the remedy is not built (the OTA's chopped-offset document, section Remedy).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 7 29 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R24-1
+     - With M6 re-matched by fingers, V(b) does not follow the resistor's
+       drop at V(a): the offset without mismatch at fs_hot_lv read +32.3 uV
+       and +46.1 uV (+57.7 uV and +71.4 uV with the resistor's temperature
+       coefficient applied), against -6.0 uV and +8.0 uV, and +12.3 uV and
+       +16.3 uV at ff_hot_lv.
+     - high
+     - M6 kept at the load's density on matched units of the same resistor
+       in the ratio of the currents (3 and 10 units), which read -7.8 uV and
+       +5.9 uV at fs_hot_lv; it costs phase margin (R24-4).
+     - The offset bench without mismatch at fs_hot_lv and ff_hot_lv; V(a) -
+       V(b) in the hand analysis at every corner and crossing
+   * - R24-2
+     - ngspice drops the temperature coefficient of the kit's xhigh_po body
+       (as for ``res_unit_tc``, B27): a unit read 1299.8 ohm, 1301.2 ohm and
+       1292.0 ohm at -40 C, 27 C and 125 C, where the model card gives
+       0.78 times at 125 C. Every hot-corner figure of a degenerated load is
+       optimistic.
+     - high
+     - The resistor's coefficients applied in the decks (an expression in
+       ``temper``) before a degenerated load is judged.
+     - A unit-resistance row at -40 C and 125 C against the model card
+   * - R24-3
+     - The drop raises ``a`` and ``b``: M2c kept 46.3 mV of VDS - Vdsat at
+       fs_hot_lv (90.4 mV before), M3 and M4 49.3 mV at ff, -40 C, 1.62 V,
+       high passives, with the coefficient applied, and A1 fell from 52.6 dB
+       to 47.4 dB at fs_hot_lv.
+     - high
+     - The ``vbpc`` tap at 13/30 and MB5 on a matched resistor (86 mV to
+       124 mV on M3 and M4).
+     - The headroom table of the hand analysis at every corner and crossing
+   * - R24-4
+     - Six fingers of M6 lower gm6 from 1287 uS to 1094 uS: phase margin
+       58.7 degrees at ss, -40 C, low passives (63.9 before, the reviewer's
+       own loop deck), and 55.0 degrees with the fix of R24-1. Rz alone does
+       not recover both the cold and the hot end.
+     - medium
+     - Rz and Cc re-tuned for the degenerated M6, at least 60 degrees there.
+     - The loop bench at ss and ff with low and high passives
+   * - R24-5
+     - gm3 Rs falls with the resistor at the hot, low-resistance corners, so
+       k stays at 1.27 (fs_hot_lv), 0.96 (ff_hot_lv) and 0.87 (ss_hot_lv)
+       uV/mV2 with the coefficient applied, against 0.72; 5 mV at M4's gate
+       gives 39.8 uV at fs_hot_lv.
+     - medium
+     - Rs sized for the hottest low-resistance corner (about 2.3 kohm at tt,
+       50 mV), which doubles the headroom cost of R24-3.
+     - The offset-terms study also at ff_hot_lv and ss_hot_lv
+   * - R24-6
+     - One 5p73 unit of l 3.6 a side has a ratio sigma of 1.45 %, 0.41 mV at
+       the gate against the load's 0.91 mV, so k sigma squared reads 0.68 uV
+       against the budget's 0.6 uV.
+     - medium
+     - At least 84 um2 a resistor: two 5p73 units of l 7.4 in parallel a side
+       in an ABBA row with end dummies.
+     - The 30-sample offset runs; a unit-mismatch row of the array
+   * - R24-7
+     - ``m=`` on the kit's ``res_xhigh_po_0p69`` and ``_5p73`` wrappers is
+       ignored unless the base resistor appears elsewhere with the same
+       parameters (``l=4 mult=10 m=10`` read one unit, 12.6 kohm). A trial
+       here with ``mult=9 m=9`` on each side railed the OTA for the same
+       reason.
+     - medium
+     - Parallel resistor units are separate instances, as in every cell of
+       the library. The merge of parallel fingers joins transistor lines only
+       and passes resistors unchanged.
+     - ``merge_fingers_passives_unchanged`` in ``tests/merge_fingers.test.tcl``
+   * - R24-8
+     - On the degenerated netlists 6 of about 70 operating points converged
+       to a wrong state (an offset half read 6736 uV from V(a) = -0.93 V),
+       none of about 45 on the present schematic.
+     - medium
+     - A ``.nodeset`` on ``a`` and ``b`` with a degenerated load, and a bench
+       that fails with V(a) outside 0.3 V to 0.8 V.
+     - With the remedy, when it is built
+   * - R24-9
+     - ``mirror_cascode`` ties the bottom sources to its rail, and
+       ``res_xhigh_array`` has no interleaved two-resistor pattern; the fix of
+       R24-1 needs a third resistor in a ratio of 1 to 3.33.
+     - low
+     - Source ports in ``mirror_cascode`` and an interleaved pattern with end
+       dummies in ``res_xhigh_array``, with the cell signed off again.
+     - ``make check-rings``, LVS and the rows of ``mirror_ota``
+
+The reviewer also found, on the present schematic, the tail M5 with 10 mV of
+VDS - Vdsat at sf, -40 C, 1.62 V (as finding 21 and the hand analysis give)
+and A1 of 65.9 dB at tt and 52.6 dB at fs_hot_lv, below the 75 dB of the
+plan's budget, which makes the terms divided by A1 weigh as they do.
+
+Finding 23's trace reported that 100 of the 2-core CI's offset runs needed
+gmin stepping and one converged only by ngspice's transient fallback
+(ff_cold_hv, sample 27). In ``make`` on commit cc46d82, 172 of the 186 offset
+runs began with a failed dynamic gmin stepping. The offset and step benches
+now carry the ``.nodeset`` of the divider's p1 state from the static benches:
+with it, dynamic gmin stepping completes at tt and on ff_cold_hv sample 27,
+which no longer falls back to source stepping and the transient, and sample
+27 reads 2.711 uV against 2.699 uV. Newton from the ``.nodeset`` alone still
+does not converge directly; the static benches do so only with the 10 kohm
+tie of their hold, which a chopping transient cannot keep, and a ``.nodeset``
+on ``out``, ``fb`` and ``inn`` besides did not help.
+
 Tests and runs in place
 -----------------------
 
@@ -1013,12 +1171,13 @@ The repository holds the generators ``guard_ring``, ``mos_array`` and
 their four cells and ``checks/switches.tcl`` and ``checks/injection.tcl``,
 the generator ``clock_driver`` with its cell and ``checks/clock.tcl``, the
 merge of parallel fingers ``cells/merge_fingers.tcl`` with ``checks/merge_compare.tcl``
-and ``bench/expand_fingers.tcl``, and the
+and ``bench/expand_fingers.tcl``, the offset-terms study ``bench/offset_terms.tcl``
+with ``checks/offset_fit.tcl`` and ``bench/offset_waves.tcl``, and the
 OTA's schematic with its
 hand analysis, the
 sizing check and the static benches in both divider states (see `Coverage by
 the OTA schematic`_). Of the tests and runs in the tables, those of findings
-1, 3, 4, 7, 8, 9, 15, 17, 18, 19, 20 (for the primitives) and 21, of R3, of B1 to B3, of B5 to B15,
+1, 3, 4, 7, 8, 9, 15, 17, 18, 19, 20 (for the primitives), 21 and 23 (the study), of R3, of B1 to B3, of B5 to B15,
 of B17 to B28 and of C1, C2 and C4 exist now.
 The OTA has no layout yet, and the rest are added by later parts of the
 project.

@@ -66,10 +66,12 @@ proc offset_bench_stand_in {name waveform} {
         "print first_end_us second_end_us"
         .endc
     }
+    # the stand-in has no divider for the bench's .nodeset
+    set nodeset ".nodeset v(xdut.xclock.master)={vdd} v(xdut.xclock.slave)={vdd} v(xdut.xclock.nor1)={vdd} v(xdut.xclock.nor2)=0"
     set output [offset_bench_output $name {".param vdd=1.8"} \
         [list ".include [file join $root tests cases offset_bench standin.spice]"] \
         [list "rsource source inp {rinp}" [list "rsource source known {rinp}" "vknown inp known $waveform"] \
-            .endc $ends]]
+            .endc $ends $nodeset {}]]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)\s*$} $line -> figure value]} { dict set figures $figure $value }

@@ -377,3 +377,96 @@ case sizing_report {
     }
     if {![llength [lsearch -all -glob [dict keys $tables] "Finger count*"]]} { error "the report holds no finger count" }
 }
+
+# the load's square coefficient against the offset-terms study at tt
+# (tests/cases/sizing/terms.csv: the tt rows of make offset-terms)
+namespace eval sizing_fit [list source [file join $root checks offset_fit.tcl]]
+
+# the study's coefficient: the mean of the two halves' square fits
+proc sizing_study_k {path} {
+    set runs [sizing_fit::read_runs $path]
+    set sum 0.0
+    foreach half {first second} {
+        set xs {}
+        set ys {}
+        foreach mv $sizing_fit::voltages {
+            lappend xs $mv
+            lappend ys [dict get $runs tt load $half $mv]
+        }
+        set sum [expr {$sum + [lindex [sizing_fit::fit_square $xs $ys] 2]}]
+    }
+    expr {$sum / 2}
+}
+
+# a copy of the terms case with every load shift from its 0 mV run scaled
+proc sizing_terms_scaled {case scale} {
+    global sizing_cases sizing_work
+    set handle [open [file join $sizing_cases terms.csv]]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] corner group device mv first second
+        if {$group eq "load" && $mv == 0} { set zero [list $first $second] }
+    }
+    set out [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[lindex $fields 1] eq "load"} {
+            lassign $zero first_zero second_zero
+            lset fields 4 [expr {$first_zero + $scale * ([lindex $fields 4] - $first_zero)}]
+            lset fields 5 [expr {$second_zero + $scale * ([lindex $fields 5] - $second_zero)}]
+        }
+        lappend out [join $fields ,]
+    }
+    set path [file join $sizing_work $case terms.csv]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $out \n]
+    close $handle
+    return $path
+}
+
+case sizing_square_in_band {
+    global sizing_cases
+    set output [expect_pass {*}[sizing_check {*}[sizing_inputs] -terms [file join $sizing_cases terms.csv]]]
+    if {![regexp {load square coefficient at tt: study (\S+) uV/mV2, hand (\S+) uV/mV2, ratio \S+, ok} $output -> study hand]} {
+        error "no square comparison in: [string range $output end-400 end]"
+    }
+    set expected [sizing_study_k [file join $sizing_cases terms.csv]]
+    if {abs($study - $expected) > 1e-3 * abs($expected)} { error "study $study, the fit gives $expected" }
+    if {abs($hand - [sizing_hand tt load_square_k]) > 1e-3 * abs($hand)} { error "hand $hand" }
+}
+
+# a part in 1000 past the factor of 1.5, above and below the hand figure
+case sizing_square_past_factor {
+    global sizing_cases
+    set study [sizing_study_k [file join $sizing_cases terms.csv]]
+    set hand [sizing_hand tt load_square_k]
+    foreach {case target} [list over [expr {1.5 * 1.001 * $hand}] under [expr {$hand / 1.5 / 1.001}]] {
+        set path [sizing_terms_scaled $case [expr {$target / $study}]]
+        expect_fail "*load square coefficient at tt*factor 1.5 apart, FAIL*" {*}[sizing_check {*}[sizing_inputs] -terms $path]
+    }
+    foreach {case target} [list inside_over [expr {1.5 * 0.999 * $hand}] inside_under [expr {$hand / 1.5 / 0.999}]] {
+        set path [sizing_terms_scaled $case [expr {$target / $study}]]
+        expect_pass {*}[sizing_check {*}[sizing_inputs] -terms $path]
+    }
+}
+
+case sizing_square_missing_run {
+    set path [sizing_edited terms.csv missing_run {{^tt,load,xm4,2,.*$} {}}]
+    expect_fail "*no load run at 2 mV at tt*" {*}[sizing_check {*}[sizing_inputs] -terms $path]
+}
+
+case sizing_square_garbled {
+    set path [sizing_edited terms.csv garbled_run {{^tt,load,xm4,1,.*$} {tt,load,xm4,1,six,2.0,3,3}}]
+    expect_fail "*garbled*six*" {*}[sizing_check {*}[sizing_inputs] -terms $path]
+}
+
+case sizing_square_missing_file {
+    global sizing_work
+    expect_fail "*no runs file*" {*}[sizing_check {*}[sizing_inputs] -terms [file join $sizing_work nothing.csv]]
+}
+
+case sizing_square_no_path {
+    expect_fail "*usage*" {*}[sizing_check {*}[sizing_inputs] -terms]
+}

@@ -3,10 +3,12 @@
 # (10 ns), so the 20 % to 80 % part of the 0.4 V edge is all slewing
 proc step_bench_run {name clamp} {
     global root
+    # the stand-in has no divider for the bench's .nodeset
+    set body [lsearch -all -inline -not -glob [deck_body [file join $root bench ota_step.sp]] ".nodeset *"]
     run_deck [file join step_bench $name] [list "* step bench on a stand-in" ".param vdd=1.8" \
         ".subckt ota inp inn out ibias clk vdd vss" \
         "bout 0 out i = max(min(1m*(v(inp) - v(inn)), $clamp), -$clamp)" \
-        "rout out 0 1g" ".ends" {*}[deck_body [file join $root bench ota_step.sp]] .end]
+        "rout out 0 1g" ".ends" {*}$body .end]
 }
 
 proc step_bench_figure {output name} {

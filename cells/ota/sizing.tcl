@@ -16,6 +16,7 @@ set iref 5e-6
 set load_cap 10e-12
 set source_inp 2500.0
 set source_inn 99.0
+set bench_gain 100.0
 set skew_s 1e-9
 set width_difference_s 1e-9
 set edge_s 0.3e-9
@@ -411,7 +412,7 @@ proc step_slew {corner m1 m1c vcm vbpc tail_current cc temperature} {
 
 # the analysis of one corner
 proc analyse {corner settings} {
-    global iref load_cap divider fch_hz boltzmann cells source_inp source_inn skew_s width_difference_s \
+    global iref load_cap divider fch_hz boltzmann cells source_inp source_inn skew_s width_difference_s bench_gain \
         overlap_s overlap_uv_per_s avt_v_um margin_v prototype_ch1 prototype_charge edge_s
     set vdd [dict get $settings vdd]
     set thermal [expr {4 * $boltzmann * ([dict get $settings temp] + 273.15)}]
@@ -607,6 +608,22 @@ proc analyse {corner settings} {
     set second_sigma [expr {sqrt($sigma(m6) ** 2 + $sigma(m3) ** 2 + ([dict get $p(m7) gm] / $gm6 * $sigma(m7)) ** 2
         + ([dict get $p(m5) gm] / (2 * $gm3) * $sigma(m5)) ** 2
         + ([dict get $p(mb3) gm] / $i(mb2) * $sigma(mb3) * ($i(m7) / $gm6 - $current / $gm3)) ** 2)}]
+    # The chopped load carries its mismatch dV as f(f^-1(I) + dV) in one phase
+    # and f(f^-1(I) - dV) in the other, whose second-order part (1/2) f'' dV^2
+    # has one sign in both. The loop of the offset bench makes the pair follow
+    # the share lambda of the load's square wave at fch, which cancels that
+    # share; with the closed-loop time constant tau = G/UGB and the half period
+    # h, lambda = 1 - (2 tau/h) tanh(h/(2 tau)). The term's mean is k sigma^2
+    # of the load's difference and its sigma sqrt(2) times that (finding 23).
+    set step 0.1
+    set gm_above [dict get [device_point $device(m3) $corner [expr {$current * (1 + $step)}] $node(n) 0] gm]
+    set gm_below [dict get [device_point $device(m3) $corner [expr {$current * (1 - $step)}] $node(n) 0] gm]
+    set load_curvature [expr {$gm3 * ($gm_above - $gm_below) / (2 * $step * $current)}]
+    set tau [expr {$bench_gain / $ugb}]
+    set half_period [expr {0.5 / $fch_hz}]
+    set followed [expr {1 - 2 * $tau / $half_period * tanh($half_period / (2 * $tau))}]
+    set square_k [expr {(1 - $followed) * $load_curvature / (2 * $gm1)}]
+    set load_sigma [apply $pelgrom $avt_n $device(m3)]
     set offset [dict create \
         imbalance [expr {$imbalance / $a1}] \
         toggling [expr {2 * $fch_hz * $toggled_cap * $imbalance / $gm1}] \
@@ -615,7 +632,8 @@ proc analyse {corner settings} {
         injection [expr {2 * $fch_hz * $injection_charge * ($source_inp + $source_inn)}] \
         duty [expr {$fch_hz * $width_difference_s * $raw}] \
         overlap [expr {1e-6 * $overlap_uv_per_s * $overlap_s}] \
-        second [expr {3 * $second_sigma / $a1}]]
+        second [expr {3 * $second_sigma / $a1}] \
+        load_square [expr {(1 + 3 * sqrt(2)) * $square_k * $load_sigma ** 2}]]
     set total 0
     dict for {term value} $offset { set total [expr {$total + $value}] }
     set fch_limit [expr {5e-6 / (2 * $injection_charge * ($source_inp + $source_inn))}]
@@ -637,7 +655,8 @@ proc analyse {corner settings} {
         step_slew [step_slew $corner $device(m1) $device(m1c) $vcm $vbpc $i(m5) $cc [dict get $settings temp]] \
         noise [dict create pair $pair_noise load $load_noise ch1 $ch1_noise second $second_noise bias $bias_noise total $white] \
         first_gain_1mhz $first_gain flicker_corner $flicker_corner raw_offset $raw \
-        offset $offset offset_total $total fch_limit $fch_limit]
+        offset $offset offset_total $total fch_limit $fch_limit \
+        load_curvature $load_curvature followed $followed square_k $square_k load_sigma $load_sigma]
 }
 
 # the prototype's share of the net channel charge of one gate that reached the
@@ -852,6 +871,7 @@ if {$figures_corner ne ""} {
         puts [format "noise_1mhz_nv = %.6g" [expr {1e9 * sqrt([dict get $noise total])}]]
         puts [format "supply_ua = %.6g" [expr {1e6 * $supply}]]
         puts [format "slew_vus = %.6g" [expr {1e-6 * $step_slew}]]
+        puts [format "load_square_k = %.6g" $square_k]
         puts [format "tail_slew_vus = %.6g" [expr {1e-6 * $slew}]]
         foreach device {tail pair cascode load load_cascode} {
             puts [format "%s_vds_v = %.6g" $device [dict get $drains $device]]
@@ -1210,8 +1230,11 @@ lappend tables offset "Chopped offset budget (finding 17 on the CH1 line)" [stri
     of the pair, the load and the cascodes). CH1 injection is 2 fch Q (R_inp + R_inn) with 2.5 kohm and 99 ohm. CH2
     and CH3 overlap is zero with the break-before-make edges that the clock driver must give (the plan saw 6 uV for
     2 ns). The second-stage term is the 3-sigma threshold mismatch of M6 against the load, with the current errors
-    of M7 and the tail and the error of MB3 that moves both currents, over A1. The total is the plain sum of the
-    terms.
+    of M7 and the tail and the error of MB3 that moves both currents, over A1. The load ripple term is k sigma^2 of
+    the load's threshold difference, (1 + 3 sqrt(2)) times for its mean and 3 sigma, with k = (1 - lambda)
+    f''/(2 gm1): f'' is the load device's d gm/d VGS from its gm at 0.9 and 1.1 times its current, and lambda =
+    1 - (2 tau/h) tanh(h/(2 tau)) the share of the load's square wave that the pair follows in the offset bench's
+    loop, with tau = G/UGB (G = 100) and h half the chopper period. The total is the plain sum of the terms.
 }] [list \
     [row "A1 at the corner" dB %.1f [figures { in_db $a1 }] "" ""] \
     [row "output-node imbalance" uV %.2f [figures { expr {1e6 * [dict get $offset imbalance]} }] 6 "" {max 6}] \
@@ -1223,6 +1246,11 @@ lappend tables offset "Chopped offset budget (finding 17 on the CH1 line)" [stri
     [row "clock duty" uV %.2f [figures { expr {1e6 * [dict get $offset duty]} }] 0.3 "" {max 0.3}] \
     [row "CH2 and CH3 overlap" uV %.2f [figures { expr {1e6 * [dict get $offset overlap]} }] 2 "" {max 2}] \
     [row "second stage" uV %.2f [figures { expr {1e6 * [dict get $offset second]} }] 3 "" {max 3}] \
+    [row "load curvature f''" mA/V2 %.2f [figures { expr {1e3 * $load_curvature} }] "" ""] \
+    [row "share followed at fch, lambda" "" %.3f [figures { expr {$followed} }] "" ""] \
+    [row "load square coefficient k" uV/mV2 %.2f [figures { expr {$square_k} }] "" ""] \
+    [row "load sigma (M3 against M4)" mV %.3f [figures { expr {1e3 * $load_sigma} }] "" ""] \
+    [row "load ripple, rectified" uV %.2f [figures { expr {1e6 * [dict get $offset load_square]} }] 3 "" {max 3}] \
     [row "total at matched sources" uV %.1f [figures { expr {1e6 * ($offset_total - [dict get $offset injection])} }] \
         15 "" {max 15}] \
     [row "total" uV %.1f [figures { expr {1e6 * $offset_total} }] "" "at most 30" {} {max 30}]]
