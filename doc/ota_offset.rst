@@ -477,7 +477,8 @@ analysis).
 Source degeneration of M3 and M4 divides f'' by (1 + gm3 Rs)\ :sup:`3` for a
 drop of gm3 Rs/(gm/ID) at node ``a``. With ideal 1.3 kohm resistors
 (gm3 Rs = 0.46, 28 mV) in a copy of the study's tt netlist, k fell from
-2.88 uV/mV2 to 0.68 uV/mV2 (16.7 uV for 5 mV). A change of topology, it went
+2.88 uV/mV2 to 0.68 uV/mV2 (the offset moved by 18.3 uV for +5 mV and by
+15.5 uV for -5 mV). A change of topology, it went
 to one reviewer who had only the requirements, the plan and the proposal,
 and who simulated it on copies of the schematic with decks of their own
 (design review, R24-1 to R24-9). The proposal holds at tt but not as a whole.
