@@ -2,7 +2,7 @@ set gm_id_tables_script [file join $root cells ota gm_id_tables.tcl]
 set gm_id_tables_work [file join $build gm_id_tables]
 set gm_id_tables_lengths {
     pfet_01v8_lvt {0.5 1 2 3}
-    nfet_01v8_lvt {0.5 1 2 4 6}
+    nfet_01v8_lvt {0.5 1 2 3 4 6}
     pfet_01v8     {0.5 1 2}
     nfet_01v8     {0.5 1 2 4}
 }

@@ -9,10 +9,10 @@ set design {
     mb6  {flavour pfet_01v8     w 7.25 l 1 fingers 2}
     mbc  {flavour pfet_01v8_lvt w 10   l 1 fingers 5}
     mza  {flavour nfet_01v8_lvt w 1    l 1 fingers 1}
-    mzb  {flavour nfet_01v8_lvt w 2.67 l 1 fingers 1}
+    mzb  {flavour nfet_01v8_lvt w 3.43 l 1 fingers 1}
     m5   {flavour pfet_01v8     w 7.25 l 1 fingers 18}
     m1c  {flavour pfet_01v8_lvt w 10   l 1 fingers 30}
-    m6   {flavour nfet_01v8_lvt w 7.4  l 1 fingers 11}
+    m6   {flavour nfet_01v8_lvt w 9.5  l 1 fingers 11}
     m7   {flavour pfet_01v8     w 10   l 1 fingers 22}
     rz   {flavour nfet_01v8_lvt w 5    l 1 fingers 1}
 }
@@ -21,7 +21,7 @@ set design {
 # to these sizes in cells/prims
 set cells {
     pair    {cell pair_ota    flavour pfet_01v8_lvt w 9.4 l 1.5 fingers 64}
-    load    {cell mirror_ota  flavour nfet_01v8_lvt w 9 l 2 fingers 4 cascode_w 10 cascode_l 1 cascode_fingers 4}
+    load    {cell mirror_ota  flavour nfet_01v8_lvt w 6.75 l 3 fingers 8 cascode_w 5 cascode_l 1 cascode_fingers 8}
     ch1     {cell chopper_in  nmos_w 12 nmos_l 0.15 pmos_w 20 pmos_l 0.35}
     ch2     {cell chopper_out nmos_w 2 nmos_l 0.15 pmos_w 4 pmos_l 0.35}
     cc      {cell cap_miller  units 28 unit_w 10 unit_l 10}

@@ -11,7 +11,7 @@ source [file join $root checks values.tcl]
 
 set lengths {
     pfet_01v8_lvt {0.5 1 2 3}
-    nfet_01v8_lvt {0.5 1 2 4 6}
+    nfet_01v8_lvt {0.5 1 2 3 4 6}
     pfet_01v8     {0.5 1 2}
     nfet_01v8     {0.5 1 2 4}
 }
