@@ -339,6 +339,94 @@ fast devices and high passives at 125 C and 1.62 V (4.98 V/us against 4) and
 the phase margin with slow devices and low passives at -40 C and 1.62 V
 (62.4 degrees against 55).
 
+The same benches ran again on the schematic of commit 5c074d4, with the load
+at W 54 L 3 and M6 at W 9.5 (the page on the chopped offset, section
+Remedy), in the same way, outside CI on 2026-12-25.
+
+.. list-table:: Worst figure of each row over the four crossings, commit 5c074d4
+   :header-rows: 1
+
+   * - Corner
+     - ``dc_gain`` (dB)
+     - ``ugb`` (MHz)
+     - ``phase_margin`` (deg)
+     - ``noise_white`` (nV/rtHz)
+     - ``supply_current`` (uA)
+     - ``slew_rate`` (V/us)
+     - abs(``vos_uv``), abs(``vos_swapped_uv``) (uV)
+     - ``loop_a1`` (dB)
+   * - tt
+     - 101.0
+     - 11.43
+     - 65.7
+     - 17.93
+     - 144.7
+     - 5.63
+     - 5.1, 5.9
+     - 62.6
+   * - ss
+     - 102.7
+     - 11.39
+     - 63.9
+     - 17.87
+     - 143.8
+     - 5.69
+     - 6.5, 5.7
+     - 64.2
+   * - ff
+     - 98.5
+     - 11.38
+     - 66.5
+     - 18.10
+     - 148.4
+     - 5.51
+     - 7.3, 5.8
+     - 60.1
+   * - sf
+     - 102.3
+     - 11.46
+     - 66.0
+     - 17.64
+     - 143.8
+     - 5.64
+     - 4.7, 9.8
+     - 63.8
+   * - fs
+     - 92.7
+     - 10.84
+     - 65.7
+     - 18.49
+     - 146.0
+     - 5.29
+     - 8.7, 5.2
+     - 54.3
+   * - ss, low passives
+     - 102.8
+     - 12.05
+     - 57.2
+     - 17.83
+     - 144.6
+     - 6.44
+     - 6.4, 5.6
+     - 64.3
+   * - ff, high passives
+     - 98.4
+     - 10.82
+     - 72.3
+     - 18.16
+     - 147.8
+     - 4.89
+     - 7.3, 6.1
+     - 60.0
+
+Every row holds at every point. The larger load costs the phase margin most
+with slow devices and low passives at -40 C and 1.62 V: 57.2 degrees against
+62.4 before, 2.2 degrees over the limit, the thinnest margin of the block.
+The supply current (148.4 uA with fast devices at 125 C and 1.98 V) and the
+falling slew (4.89 V/us with fast devices and high passives at 125 C and
+1.62 V) are as before. The offset without mismatch stays under 10 uV at every
+point (9.8 uV in the swapped half with sf at 125 C and 1.98 V).
+
 The crossings of the first schematic (commit b124f2d) had found fs at 125 C
 and 1.62 V out of headroom: A1 at 37.2 dB and the offset without mismatch at
 +41.5 uV and +54.1 uV. The first remedy (commit aaf1169, ``vbpc`` at 11/30

@@ -1031,21 +1031,26 @@ for is in the OTA's chopped-offset document (section Offset terms), made by
        that the pair follows at fch, so the input sees k dV^2 with k =
        (1 - lambda) f''/(2 gm1). The hand analysis carries the term (the load
        ripple line of the offset budget), and its k at tt is 2.85 uV/mV2
-       against the study's 2.88 uV/mV2. The remedy, source degeneration of
-       the load, which divides f'' by (1 + gm Rs)^3, is a change of topology
-       and went to one reviewer (R24 below); it is not built yet, so the
-       target of 15 uV on each offset row is not reached.
+       against the study's 2.88 uV/mV2. The load is drawn at W 54 L 3 (2.25
+       times the gate area at the same W/L) with M6 re-matched at W 9.5,
+       which cuts k sigma^2 from 2.38 uV to 1.05 uV at tt: the worst offset
+       row reads 14.8 uV (ss_cold_lv) against 25.1 uV, at 6 degrees of phase
+       margin (59.9 at ff_hot_lv). k itself stays at 2.87 uV/mV2, so 5 mV at
+       M4's gate still gives 73 uV; source degeneration, which divides f''
+       by (1 + gm Rs)^3, is a change of topology and went to one reviewer
+       (R24 below), and it is not built.
      - The offset-terms study and its table; ``make check-sizing
        TERMS=build/offset_terms/runs.csv``; the four offset rows at six
-       corners
-     - in place for the study and the budget line; the remedy is open
+       corners; the crossings run
+     - in place; the shift from 5 mV at M4's gate stays open
 
 The remedy that the mechanism suggests, source degeneration of the load, is
 a change of topology and went to one reviewer who had only the requirements,
 the plan and the proposal (gm3 Rs of about 0.45 from ``res_xhigh_po`` under M3
 and M4, M6 re-matched by fingers) and simulated it on copies of the
 schematic of commit a935ec1 with decks of their own. Its findings follow;
-the remedy is not built (the OTA's chopped-offset document, section Remedy).
+degeneration is not built (the OTA's chopped-offset document, section
+Remedy), and the larger load was taken instead.
 
 .. list-table::
    :header-rows: 1

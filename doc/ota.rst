@@ -53,7 +53,7 @@ Design
      - ``vbnc`` diode
    * - MZA, MZB
      - ``nfet_01v8_lvt``
-     - 1, 1, 1 and 2.67, 1, 1
+     - 1, 1, 1 and 3.43, 1, 1
      - stacked diodes that set the gate of Rz; MZB runs at the current
        density of M6
    * - MBC
@@ -79,7 +79,7 @@ Design
        source
    * - M3, M4, M3c, M4c
      - ``mirror_ota``
-     - 9, 2, 4 and 10, 1, 4 each
+     - 6.75, 3, 8 and 5, 1, 8 each
      - cascoded NMOS load, gates of M3 and M4 on node ``a``
    * - CH1
      - ``chopper_in``
@@ -91,7 +91,7 @@ Design
      - demodulator (crossed on phase 1) and load chopper
    * - M6
      - ``nfet_01v8_lvt``
-     - 7.4, 1, 11
+     - 9.5, 1, 11
      - second stage, gate on node ``b``
    * - M7
      - ``pfet_01v8``
@@ -112,12 +112,13 @@ Design
 
 The gate of Rz sits one diode above a diode at the current density of M6, so
 the gate drive of Rz follows VGS6 and Rz follows 1/gm6 over the process and
-the supply. The diode of Rz's gate was sized for M6 at 40 um and was left as
-it is. The tail is drawn with 18 fingers so that its Vdsat stays near
+the supply. MZB keeps M6's current density when M6 is re-matched: its W is
+2.67 um times M6's finger W over 7.4 um. The tail is drawn with 18 fingers so that its Vdsat stays near
 0.09 V at ss_cold_lv, where the pair's VSG leaves it about 0.15 V. The
 cascodes sit in wells on their sources, which lowers their VSG. The block
-holds 398 MOS fingers, 110 MIM units and 30 resistor units in its flattened
-schematic.
+holds 414 MOS fingers, 110 MIM units and 30 resistor units in its flattened
+schematic. The load is drawn at W 54 L 3 for the chopped offset (the page on
+the chopped offset, section Remedy).
 
 Headroom
 --------
@@ -149,14 +150,15 @@ the locked corners and the eight skewed crossings.
    * - Cc of 28 units in place of 24
      - the phase margin that the wider cascodes and the mirror cost
 
-The hand analysis then leaves the pair 0.119 V and the cascodes 0.084 V past
-Vdsat at ``fs_hot_lv``, with 0.103 V of the stack to spare, and every
+The hand analysis then left the pair 0.119 V and the cascodes 0.084 V past
+Vdsat at ``fs_hot_lv``, with 0.103 V of the stack to spare; with the load at
+W 54 L 3 (VGS3 12 mV lower) it leaves 0.120 V, 0.100 V and 0.120 V, and every
 first-stage device at least 50 mV past Vdsat at every locked corner and
 skewed crossing but the tail at sf, -40 C, 1.62 V (8 mV in the hand
 analysis, 10 mV in the operating point), where the pair's VSG takes 0.714 V
 of the 0.81 V between VCM and VDD. ``make check-sizing`` holds those figures to the
 operating point of the schematic at tt and ``fs_hot_lv``. A1 stays short of
-the 75 dB that the offset budget takes (52.6 dB at ``fs_hot_lv`` to 66.0 dB),
+the 75 dB that the offset budget takes (54.3 dB at ``fs_hot_lv`` to 66.4 dB),
 and the offset rows decide.
 
 .. list-table:: Cost of the remedy, worst over the six corners of the sign-off
@@ -164,7 +166,7 @@ and the offset rows decide.
 
    * - Row
      - Commit b124f2d
-     - Present design
+     - Commit 1c147aa
    * - ``noise_white`` (nV/rtHz)
      - 16.07 (ff_hot_lv)
      - 18.52 (fs_hot_lv), 18.07 at ff_hot_lv
@@ -306,29 +308,29 @@ Results on the schematic
      - Range over the corners
    * - ``dc_gain`` (dB)
      - at least 70
-     - 91.1
+     - 92.7
      - fs_hot_lv
-     - 91.1 to 104.8
+     - 92.7 to 105.1
    * - ``ugb`` (MHz)
      - at least 5
-     - 10.60
+     - 10.82
      - ss_hot_lv
-     - 10.60 to 13.63
+     - 10.82 to 13.65
    * - ``phase_margin`` (deg)
      - at least 55
-     - 65.9
+     - 59.9
      - ff_hot_lv
-     - 65.9 to 76.3
+     - 59.9 to 70.7
    * - ``noise_white`` (nV/rtHz)
      - at most 20
-     - 18.52
+     - 18.49
      - fs_hot_lv
-     - 11.19 to 18.52
+     - 11.21 to 18.49
    * - ``supply_current`` (uA)
      - at most 150
      - 143.9
      - ff_hot_lv
-     - 134.1 to 143.9
+     - 134.2 to 143.9
    * - ``loop_polarity``
      - at least 1
      - 1
@@ -336,39 +338,40 @@ Results on the schematic
      - 1
    * - ``slew_rate`` (V/us)
      - at least 4
-     - 5.12
+     - 5.02
      - ss_hot_lv
-     - 5.12 to 6.82
+     - 5.02 to 6.77
    * - ``offset_chopped`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - 25.1
+     - 14.8
      - ss_cold_lv
      - see the page on the chopped offset
    * - ``offset_swapped`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - 15.9
-     - ss_cold_lv
+     - -9.3
+     - ff_cold_hv
      - see the page on the chopped offset
    * - ``offset_crossing`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - -14.9
+     - -14.3
      - fs_hot_lv
-     - -14.9 to 9.1
+     - -14.3 to -0.4
    * - ``offset_crossing_swapped`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - 23.0
+     - 13.5
      - fs_hot_lv
-     - -1.0 to 23.0
+     - -0.4 to 13.5
    * - ``loop_a1`` (dB)
      - printed
-     - 52.6
+     - 54.3
      - fs_hot_lv
-     - 52.6 to 66.0
+     - 54.3 to 66.4
 
-The figures come from ``signoff run signoff/ota.toml`` on the schematic of
-commit 1c147aa, at the five locked corners and ``fs_hot_lv``, run outside CI
-on 2026-12-25. Both divider states gave the same static figures to four
-digits at every corner, as the symmetric legs should.
+The figures come from ``signoff run signoff/ota.toml`` on the schematic in
+``make`` on commit 5c074d4, at the five locked corners and ``fs_hot_lv``, run
+outside CI on 2026-12-25. The same command on the schematic of commit
+1c147aa (load W 36 L 2) gave the static figures to four digits in both divider
+states at every corner, as the symmetric legs should; that was not repeated.
 
 The three faults are caught in the same run: with CH2 on the modulator's
 phase (``demod_in_phase`` on ``loop_polarity``, ``demod_in_phase_latched`` on
@@ -386,9 +389,11 @@ I_tail/Cc.
 Open items
 ----------
 
-A1 reaches 52.6 dB to 66.0 dB, short of the 75 dB that the offset budget
-takes, and the offset rows hold with 5 uV to spare at ss_cold_lv and 7 uV at
-``fs_hot_lv``.
+A1 reaches 54.3 dB to 66.4 dB, short of the 75 dB that the offset budget
+takes, and the offset rows hold with 15 uV to spare at ss_cold_lv and
+``fs_hot_lv``. The load's mismatch still reaches the offset with the square
+coefficient of the offset-terms study (2.87 uV/mV2 at tt), so a 5 mV mismatch
+of the load in the layout would move it by 73 uV.
 
 The crossings outside CI ran on the schematic (``doc/crossings.rst``), and
 every row holds at every point without mismatch. The tail keeps only 10 mV

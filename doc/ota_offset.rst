@@ -67,71 +67,79 @@ Result
      - Worst abs(mean) + 3 sigma
      - Half difference (CH1 term)
    * - tt
-     - 6.59
-     - 3.58
-     - -1.12
-     - 3.60
-     - 17.3
-     - 3.85
+     - 3.92
+     - 1.71
+     - -3.82
+     - 1.72
+     - 9.1
+     - 3.87
    * - ss_hot_lv
-     - 6.32
-     - 3.41
-     - 0.64
-     - 3.43
-     - 16.6
-     - 2.84
-   * - ff_cold_hv
-     - 4.91
-     - 3.49
-     - -1.89
      - 3.51
-     - 15.4
-     - 3.40
+     - 1.69
+     - -2.42
+     - 1.68
+     - 8.6
+     - 2.96
+   * - ff_cold_hv
+     - 2.50
+     - 1.65
+     - -4.27
+     - 1.67
+     - 9.3
+     - 3.38
    * - ss_cold_lv
-     - 11.27
-     - 4.60
-     - 2.11
-     - 4.59
-     - 25.1
-     - 4.58
+     - 8.28
+     - 2.17
+     - -0.82
+     - 2.14
+     - 14.8
+     - 4.55
    * - ff_hot_lv
-     - -3.11
-     - 2.91
-     - 0.66
-     - 2.93
-     - 11.8
-     - -1.89
+     - -6.21
+     - 1.56
+     - -2.50
+     - 1.54
+     - 10.9
+     - -1.85
    * - fs_hot_lv
-     - -2.93
-     - 4.00
-     - 11.03
-     - 4.00
-     - 23.0
-     - -6.98
+     - -7.37
+     - 2.32
+     - 6.56
+     - 2.31
+     - 14.3
+     - -6.96
 
-Every row holds with the 30 uV limit: ``offset_chopped`` reads 25.1 uV (mean
-plus 3 sigma) at ss_cold_lv, ``offset_swapped`` 15.9 uV there, and at
-``fs_hot_lv`` ``offset_crossing`` reads -14.9 uV and
-``offset_crossing_swapped`` 23.0 uV. The half difference is the CH1 term of
-the budget, which follows the source mismatch (design review C2); the common
-part is the output-node imbalance over A1 with the second stage. The figures
-come from ``signoff run signoff/ota.toml`` on the schematic of commit
-1c147aa, run outside CI on 2026-12-25. Of the 186 runs, 112 first halves
-stopped at the third period, 73 at the fourth and one at the second, and the
-second halves alike (111, 73 and 2).
+Every row holds with the 30 uV limit and the study's target of 15 uV:
+``offset_chopped`` reads 14.8 uV (mean plus 3 sigma) at ss_cold_lv,
+``offset_swapped`` 9.3 uV at ff_cold_hv, and at ``fs_hot_lv``
+``offset_crossing`` reads -14.3 uV and ``offset_crossing_swapped`` 13.5 uV.
+The half difference is the CH1 term of the budget, which follows the source
+mismatch (design review C2); the common part is the output-node imbalance
+over A1 with the second stage. The figures come from ``signoff run
+signoff/ota.toml`` on the schematic in ``make`` on commit 5c074d4, with the
+load at W 54 L 3 and M6 at W 9.5 (section Remedy), run outside CI on
+2026-12-25.
+
+Before that change, with the load at W 36 L 2 and M6 at W 7.4 (commit
+1c147aa, the same command), the worst figures were 25.1 uV
+(``offset_chopped`` at ss_cold_lv, mean 11.27 uV and sigma 4.60 uV), 15.9 uV
+(``offset_swapped`` there), -14.9 uV and 23.0 uV (``offset_crossing`` and
+``offset_crossing_swapped``), with sigmas of 2.9 uV to 4.6 uV. Of its 186
+runs, 112 first halves stopped at the third period, 73 at the fourth and one
+at the second, and the second halves alike (111, 73 and 2).
 
 The headroom remedy (the reference manual of the OTA, section Headroom) took
-A1 at ``fs_hot_lv`` from 37.2 dB to 52.6 dB. Its load at L 2 has less gate
-area, which raises the first stage's raw offset, and the sigma of the chopped
+A1 at ``fs_hot_lv`` from 37.2 dB to 52.6 dB. Its load at L 2 had less gate
+area, which raised the first stage's raw offset, and the sigma of the chopped
 offset rose from 1.0 uV to 3.7 uV (commit b124f2d) to 2.9 uV to 4.6 uV. The
-samples of ``vos_uv`` lie on one side of the nominal run: none reads more
-than 1.2 uV under it, about half lie within 2 uV over it, and the rest 2 uV
-to 18 uV over it (one sample reads 12 uV to 18 uV over at every corner),
-which lifts both the mean and the sigma. That one-sided spread is the load's
+samples of ``vos_uv`` lay on one side of the nominal run: none read more
+than 1.2 uV under it, about half lay within 2 uV over it, and the rest 2 uV
+to 18 uV over it (one sample read 12 uV to 18 uV over at every corner),
+which lifted both the mean and the sigma. That one-sided spread is the load's
 square term (section `Offset terms`_).
-M6 went from W 7.2 to W 7.4 a finger, which moved ``offset_crossing_swapped``
-from 27.9 uV to 23.0 uV and ``offset_chopped`` at ss_cold_lv from 25.9 uV to
-25.1 uV.
+With the W 36 load, M6 went from W 7.2 to W 7.4 a finger, which moved
+``offset_crossing_swapped`` from 27.9 uV to 23.0 uV and ``offset_chopped`` at
+ss_cold_lv from 25.9 uV to 25.1 uV.
 
 Offset terms
 ------------
@@ -495,18 +503,70 @@ white noise at 1 MHz fell from 14.0 nV/rtHz to 11.0 nV/rtHz at tt and from
 18.5 nV/rtHz to 15.0 nV/rtHz at fs_hot_lv, the supply current did not move
 (140.1 uA at tt), and the UGB stayed at 9.4 MHz or more.
 
-The remedy is therefore not built. The target of this study, each offset row
-at or under 15 uV (abs(mean) + 3 sigma) and at most 25 uV from 5 mV at M4's
-gate at tt, is not reached: the rows stand as in the Result above (worst
-25.1 uV, ``offset_chopped`` at ss_cold_lv, and 23.0 uV,
-``offset_crossing_swapped`` at fs_hot_lv), and 5 mV at M4's gate moves the
-offset by 73.4 uV at tt. What stands in the way is that a degenerated load
-is one package with M6 on matched resistor units, the ``vbpc`` tap at 13/30,
-MB5 on a matched resistor, a new compensation, source ports in
-``mirror_cascode`` and a resistor array with interleaved units, which goes
-back to review as a whole, and that the resistor's temperature coefficient
-has to be in the models before its hot-corner figures hold. The limits stay
-at 30 uV, and every row holds them.
+Degeneration is therefore not built. The remedy taken is the other lever
+that the mechanism leaves, less mismatch of the load at the same current
+density: the load at W 54 L 3 (eight fingers of W 6.75 a leg, 2.25 times the
+gate area of W 36 L 2 at the same W/L) with M6 re-matched to fingers of W 9.5
+(from 7.4) and the lower diode of Rz's gate at W 3.43 (from 2.67), so that it
+keeps M6's current density. The load's threshold difference falls from a
+sigma of 0.909 mV to 0.606 mV, and k sigma\ :sup:`2` from 2.38 uV to 1.05 uV
+at tt. k itself is unchanged, since f'' and gm3 hardly move at the same
+density: ``make offset-terms`` on commit 5c074d4 reads 2.87 uV/mV2 at tt,
+3.73 uV/mV2 at ss_cold_lv and 2.54 uV/mV2 at fs_hot_lv (the hand analysis
+2.81, 3.65 and 2.42, and ``make check-sizing TERMS=...`` a ratio of 1.020 at
+tt), and 5 mV at M4's gate still moves the offset by 73.1 uV at tt. M6 was
+set from the offset bench without mismatch at the six corners: W 9 left
+``fs_hot_lv`` at -1.4 uV and +12.5 uV, W 10 at -15.4 uV and -1.5 uV, and
+W 9.4 and 9.5 between them, where the offset of both ``fs_hot_lv`` and
+ss_cold_lv is least; the 30-sample rows of W 9.4 read 15.07 uV at ss_cold_lv
+and those of W 9.5 the figures of the Result above.
+
+.. list-table:: Cost of the larger load, worst over the six corners of the sign-off
+   :header-rows: 1
+
+   * - Row
+     - W 36 L 2, commit 1c147aa
+     - W 54 L 3, commit 5c074d4
+   * - ``offset_chopped`` (uV)
+     - 25.1 (ss_cold_lv)
+     - 14.8 (ss_cold_lv)
+   * - ``offset_crossing_swapped`` (uV)
+     - 23.0 (fs_hot_lv)
+     - 13.5 (fs_hot_lv)
+   * - ``phase_margin`` (deg)
+     - 65.9 (ff_hot_lv)
+     - 59.9 (ff_hot_lv)
+   * - ``ugb`` (MHz)
+     - 10.60 (ss_hot_lv)
+     - 10.82 (ss_hot_lv)
+   * - ``noise_white`` (nV/rtHz)
+     - 18.52 (fs_hot_lv)
+     - 18.49 (fs_hot_lv)
+   * - ``supply_current`` (uA)
+     - 143.9 (ff_hot_lv)
+     - 143.9 (ff_hot_lv)
+   * - ``slew_rate`` (V/us)
+     - 5.12 (ss_hot_lv)
+     - 5.02 (ss_hot_lv)
+   * - ``loop_a1`` (dB)
+     - 52.6 (fs_hot_lv)
+     - 54.3 (fs_hot_lv)
+
+The phase margin pays for the larger gate area at node ``a``: the mirror's
+pole falls from 74 MHz to 33 MHz at tt in the hand analysis. The stack of the
+first stage gains room, since VGS3 is 12 mV lower: 0.120 V to spare at
+``fs_hot_lv`` (0.103 V before), every first-stage device at least 50 mV past
+Vdsat at every locked corner, and the load devices 0.082 V at the crossing
+fs, -40 C, 1.62 V (0.088 V before). ``mirror_ota`` grows from 821.9 um2 to
+1426.6 um2.
+
+The target of the study is thus met for the four rows (worst 14.8 uV against
+15 uV, on the schematic) but not for the shift from 5 mV at M4's gate, which
+stays at 73 uV against 25 uV, so the layout's own mismatch of the load costs
+as much as before for a given mismatch. Reaching it needs f'' lower, and the
+one way found, degeneration, is a package for its own review (R24 in the
+design review), with the xhigh_po temperature coefficient in the models
+first. The limits stay at 30 uV, and every row holds them.
 
 Attempts
 --------

@@ -427,7 +427,7 @@ ring's tap contacts, inside Magic's latch-up rule.
 
 Example::
 
-    snofloor::mirror_cascode mirror_ota flavour nfet_01v8_lvt w 9 l 2 cascode_w 10 cascode_l 1 fingers 4 ratio 1
+    snofloor::mirror_cascode mirror_ota flavour nfet_01v8_lvt w 6.75 l 3 cascode_w 5 cascode_l 1 fingers 8 ratio 1
 
 chopper
 -------
@@ -589,19 +589,23 @@ The passive cells are these.
      - ``AAAAAAAA``
      - 122.4
 
-The mirrors are ``mirror_ota`` (1:1, four fingers of W 9 L 2 and four cascode
-fingers of W 10 L 1 a leg, 821.9 um2), the OTA's first-stage load, and
-``mirror_ratio4`` (1:4, two and eight fingers, 1495.4 um2). The OTA's sizing
-gives the load six fingers of W 6 L 2 a leg. Three two-finger units a leg
-share no centroid in one row or in three, and two rows need a multiple of
-four fingers, so ``mirror_ota`` draws the same 36 um of W at L 2 as four
-fingers of W 9 (``BBAAAABB``). Its extracted netlist holds 22 devices: four
-bottom and four cascode fingers a leg, and a dummy at each end of the bottom
-row and of each cascode row. A trial build of ``mirror_ota`` in two rows
-passed the generator's latch-up limit but took 958.0 um2, so both mirrors are
-drawn in one row. The areas of ``mirror_ota`` (27.85 um by 29.51 um) and
-``cap_miller`` (111.34 um by 68.15 um) come from ``signoff run
-signoff/prims.toml`` on the cells of commit 5e5856d.
+The mirrors are ``mirror_ota`` (1:1, eight fingers of W 6.75 L 3 and eight
+cascode fingers of W 5 L 1 a leg, 1426.6 um2, 64.09 um by 22.26 um), the
+OTA's first-stage load, and ``mirror_ratio4`` (1:4, two and eight fingers,
+1495.4 um2). The load was W 36 L 2 (four fingers of W 9, 821.9 um2) until
+the offset-terms study of the OTA (its chopped-offset document, section
+Remedy) took it to 2.25 times the gate area at the same W/L, which shrinks
+the square of its mismatch. The generator gives each leg as many cascode
+fingers as bottom fingers, so the cascodes keep their W 40 in fingers of
+W 5. Three two-finger units a leg share no centroid in one row or in three,
+which ruled out six fingers a leg in both sizes. Its extracted netlist holds
+38 devices: eight bottom and eight cascode fingers a leg, and a dummy at each
+end of the bottom row and of each cascode row. A trial build of the W 36
+``mirror_ota`` in two rows passed the generator's latch-up limit but took
+958.0 um2, so both mirrors are drawn in one row. The area of ``mirror_ota``
+comes from ``signoff run signoff/prims.toml`` in ``make`` on commit 5c074d4,
+that of ``cap_miller`` (111.34 um by 68.15 um) from the same command on the
+cells of commit 5e5856d.
 
 The choppers are ``chopper_in`` (CH1: NMOS of 2 fingers of W 6 L 0.15 and
 PMOS of 4 fingers of W 5 L 0.35 a switch, 433.1 um2) and ``chopper_out`` (CH2
@@ -666,7 +670,7 @@ review B28).
      - 3
      - A and B of 64 fingers each, the 32 dummies
    * - ``mirror_ota``
-     - 22
+     - 22 (W 36 L 2), 38 since 5c074d4
      - 7
      - the two bottom devices and two cascodes of 4 fingers each, and three
        dummy pairs (the bottom row's on ``vss``, each cascode row's on its
@@ -680,7 +684,8 @@ In ``signoff run signoff/prims.toml`` of ``make`` on commit cc46d82, drc, lvs
 and pex passed on all twelve cells with the three merged netlists, and the
 wiring capacitance that pex reads was the same as on the unmerged ones
 (1143.45 fF in ``pair_ota``, 74.09 fF in ``mirror_ota`` and 97.06 fF in
-``chopper_in``). The merged tail of ``pair_ota`` carries 526.4 um2 and
+``chopper_in``); on commit 5c074d4 the W 54 ``mirror_ota`` reads 104.73 fF.
+The merged tail of ``pair_ota`` carries 526.4 um2 and
 3872 um of junction, as the unmerged one. The spec group took 42 s on 8 cores
 against 76 s unmerged.
 
@@ -1073,8 +1078,8 @@ The mirror benches run the reference leg as a diode through its cascode at
 18 uA (``mirror_ota``) or 4.5 uA (``mirror_ratio4``) and hold the output leg
 through a source whose current gives the ratio error and, from a 1 Hz
 ``.ac``, the output resistance. The bench of ``mirror_ota`` holds the
-cascode gate at 0.745 V and the output leg at 0.53 V, the OTA's ``vbnc`` and
-``a`` at tt in an operating point of its schematic. The bench of
+cascode gate at 0.745 V and the output leg at 0.52 V, the OTA's ``vbnc`` and
+``a`` at tt in its hand analysis (0.53 V for the W 36 load). The bench of
 ``mirror_ratio4`` holds them at 0.85 V and 0.6 V. The corners are the five of ``signoff/prims.toml``, which
 adds the OTA's ss_cold_lv and ff_hot_lv to the locked three.
 
@@ -1088,23 +1093,23 @@ adds the OTA's ss_cold_lv and ff_hot_lv to the locked three.
      - ss_cold_lv
      - ff_hot_lv
    * - ``mirror_ota_error`` (ppm)
-     - 28.4
-     - 108.6
-     - -27.6
-     - -230.3
-     - 253.4
+     - 30.1
+     - 106.3
+     - -21.7
+     - -212.1
+     - 228.9
    * - ``mirror_ota_ratio`` (ppm, sigma of 30 samples)
-     - 15921
+     - 9753
      -
      -
      -
      -
    * - ``mirror_ota_rout`` (Mohm)
-     - 18.6
-     - 19.5
-     - 16.0
-     - 11.7
-     - 21.7
+     - 21.9
+     - 23.1
+     - 19.0
+     - 12.3
+     - 26.5
    * - ``mirror_ratio4_error`` (ppm)
      - 89.8
      - 57.2
@@ -1125,20 +1130,20 @@ adds the OTA's ss_cold_lv and ff_hot_lv to the locked three.
      - 45.0
 
 The rows of ``mirror_ratio4`` come from ``signoff run signoff/prims.toml`` in
-``.ci/run`` on a clean clone of commit e9ecb91, and the same command on the
-cells of commit 5e5856d, with ``mirror_ota`` drawn as four fingers of W 9,
-gave the rows of ``mirror_ota`` and the same figures for
-``mirror_ratio4``. On the merged extraction (``make`` on commit cc46d82) the
-rows of ``mirror_ota`` are unchanged to the digits printed but for its ratio
-sigma, 15921 ppm against 18632 ppm, whose samples draw one mismatch for each
-merged device instead of one for each finger. ``pair_gm_id`` holds at the two new corners (19.94 at
+``.ci/run`` on a clean clone of commit e9ecb91, and those of ``mirror_ota``
+(W 54 L 3, merged extraction) from the same command in ``make`` on commit
+5c074d4, which gave the same figures for ``mirror_ratio4``. The W 36 L 2 cell
+read 28.4 ppm, 15921 ppm and 18.6 Mohm at tt on its merged extraction
+(``make`` on commit cc46d82), and 18632 ppm of ratio sigma unmerged, whose
+samples draw one mismatch for each finger. ``pair_gm_id`` holds at the two new corners (19.94 at
 ss_cold_lv and 15.33 at ff_hot_lv). The ratio sigma is the threshold
 mismatch of the kit's ``nfet_01v8_lvt`` (5.456 mV um) over both bottom
 devices times their gm/ID, which ``checks/switches.tcl`` (``make
-check-switches``) computes as its hand figure: 15590 ppm for ``mirror_ota``
-(36 um of W at L 2, gm/ID 17.1) and 13181 ppm for ``mirror_ratio4``, so the
-bench reads 1.02 times it on the merged extraction (1.20 times unmerged) and
-0.92 times it, within its band of 0.6 to 1.6. In
+check-switches``) computes as its hand figure: 10331 ppm for ``mirror_ota``
+(54 um of W at L 3, gm/ID 17.0) and 13181 ppm for ``mirror_ratio4``, so the
+bench reads 0.94 and 0.92 times it, within its band of 0.6 to 1.6 (the W 36
+cell read 1.02 times its 15590 ppm on the merged extraction and 1.20 times
+unmerged). In
 the OTA both legs of the load are chopped, so this mismatch moves to fch.
 
 Choppers
