@@ -462,7 +462,10 @@ tt to the study's within a factor of 1.5 (ratio 1.011 on the run above). The
 hand budget puts the term, (1 + 3 sqrt(2)) k sigma\ :sup:`2` for its mean and
 3 sigma, at 9.9 uV to 16.0 uV over the six corners against the budget's
 3 uV, and the total of the hand budget at matched sources at 16.3 uV to
-22.7 uV against its 15 uV target.
+22.7 uV against its 15 uV target. These figures, the table and the
+waveforms are of the load at W 36 L 2 (commit a935ec1); with the present
+load at W 54 L 3 the hand budget's load ripple line reads 4.4 uV to 7.0 uV
+and its total at matched sources 9.5 uV to 15.5 uV (section Remedy).
 
 Remedy
 ~~~~~~
