@@ -281,3 +281,22 @@ CI runs
      - 2 (``taskset -c 0,1``)
      - 1832 s (31 min)
      - 597 passed, 0 failed, one listed miss; the OTA still on its schematic
+   * - b81af00
+     - 6 (``taskset -c 2-7``)
+     - 1015 s
+     - 623 passed, 0 failed, one listed miss; run at the same time as the
+       2-core run below
+   * - b81af00
+     - 2 (``taskset -c 0,1``)
+     - 1848 s (31 min)
+     - 623 passed, 0 failed, one listed miss; the offset bench with the
+       divider's ``.nodeset``
+   * - a4b1e4e
+     - 4 (``taskset -c 2-5``)
+     - 1125 s
+     - 623 passed, 0 failed, one listed miss; run at the same time as the
+       2-core run below, with another simulation on cores 6 and 7
+   * - a4b1e4e
+     - 2 (``taskset -c 0,1``)
+     - 1708 s (28 min)
+     - 623 passed, 0 failed, one listed miss; the load at W 54 L 3

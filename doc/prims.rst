@@ -766,6 +766,15 @@ unmerged and 0.778 % merged over 200 seeds, and the extracted ``pair_ota``
 itself 0.816 % and 0.799 %, so the kit's per-finger draws are independent and
 average as one device of the whole size.
 
+The W 54 L 3 ``mirror_ota`` of commit 5c074d4 was compared in the same way
+with its bench alone (``signoff sim signoff/prims.toml mirror_ota``
+``--corner tt --samples 1000`` with and without ``-D merged=``, and
+``checks/merge_compare.tcl``, outside CI on 2026-12-25): ``mirror_ota_error``
+30.0698 ppm unmerged against 30.0552 ppm merged (-0.049 %),
+``mirror_ota_rout`` 21.8958 Mohm against 21.8960 Mohm, and
+``mirror_ota_ratio`` 10271.9 ppm against 9951.0 ppm (-3.12 %), all within
+their tolerance.
+
 Characterisation
 ----------------
 
