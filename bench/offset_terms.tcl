@@ -12,6 +12,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join $root checks values.tcl]
+
 # group, subcircuit, device: one device of each matched pair, the side whose
 # gate the design review's trace used
 set groups {
@@ -57,13 +59,6 @@ proc insert_source {text subckt device mv} {
     set volts [expr {$mv * 1e-3}]
     set lines [lreplace $lines $at $at [join $words " "] "voffset_term offset_term_gate $gate dc $volts"]
     return [join $lines \n]
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc write_file {path text} {
@@ -127,7 +122,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         # signoff's own ngspice settings (one thread, its behaviour flags)
         file mkdir [file join $out $corner spice]
         file copy $init [file join $out $corner spice]
-        set cells [read_file [file join $base cells.spice]]
+        set cells [read_text [file join $base cells.spice]]
         foreach {group subckt device} $groups {
             foreach mv $voltages {
                 set folder [file join $out $corner $group.$mv]

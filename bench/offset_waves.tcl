@@ -9,6 +9,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks values.tcl]
+
 # name and vector, drain currents of the kit devices through their inner model
 set vectors {
     out  v(out)
@@ -26,13 +28,6 @@ set vectors {
 set period 10e-6
 set start 2.5e-6
 set periods 4
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # the deck of a run folder with its control block replaced
 proc wave_deck {text} {
@@ -72,7 +67,7 @@ proc mean {times values from to} {
 # the vectors of wrdata's output, each column pair a time and a value
 proc read_waves {path count} {
     set times {}
-    foreach line [split [string trim [read_file $path]] \n] {
+    foreach line [split [string trim [read_text $path]] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != 2 * $count} { error "$path: a line of [llength $words] words, [expr {2 * $count}] expected" }
         lappend times [lindex $words 0]
@@ -97,7 +92,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         file delete -force $work
         file mkdir $work
         file copy [file join $folder cells.spice] $work
-        if {[catch {wave_deck [read_file [file join $folder run.sp]]} deck]} { fail "$folder: $deck" }
+        if {[catch {wave_deck [read_text [file join $folder run.sp]]} deck]} { fail "$folder: $deck" }
         set handle [open [file join $work run.sp] w]
         puts -nonewline $handle $deck
         close $handle

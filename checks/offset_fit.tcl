@@ -17,9 +17,7 @@ proc fail {message} {
     exit 1
 }
 
-proc is_number {text} {
-    expr {[string is double -strict $text] && $text == $text && abs($text) < 1e300}
-}
+source [file join [file dirname [file normalize [info script]]] values.tcl]
 
 # least squares of y = c + a x + b x^2; returns {c a b largest_residual}
 proc fit_square {xs ys} {
@@ -71,6 +69,19 @@ proc residual_limit {xs ys} {
     expr {$residual_floor + $residual_share * $largest}
 }
 
+# the fit of one group and half over the study's voltages; {c a b residual limit}
+proc group_fit {runs corner group half} {
+    variable voltages
+    set xs {}
+    set ys {}
+    foreach mv $voltages {
+        if {![dict exists $runs $corner $group $half $mv]} { fail "$corner $group has no run at $mv mV" }
+        lappend xs $mv
+        lappend ys [dict get $runs $corner $group $half $mv]
+    }
+    return [list {*}[fit_square $xs $ys] [residual_limit $xs $ys]]
+}
+
 # runs keyed by corner, group, half and mv
 proc read_runs {path} {
     variable voltages
@@ -110,16 +121,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "%-11s %-9s %-6s %10s %12s %12s %10s %8s" corner group half c_uv a_uv_mv b_uv_mv2 residual limit]
     dict for {corner by_group} $runs {
         dict for {group by_half} $by_group {
-            dict for {half by_mv} $by_half {
-                set xs {}
-                set ys {}
-                foreach mv $voltages {
-                    if {![dict exists $by_mv $mv]} { fail "$corner $group has no run at $mv mV" }
-                    lappend xs $mv
-                    lappend ys [dict get $by_mv $mv]
-                }
-                lassign [fit_square $xs $ys] c a b residual
-                set limit [residual_limit $xs $ys]
+            foreach half [dict keys $by_half] {
+                lassign [group_fit $runs $corner $group $half] c a b residual limit
                 set mark ""
                 if {$residual > $limit} {
                     set mark " poor fit"

@@ -326,14 +326,7 @@ if {$terms_path ne ""} {
     set runs [offset_fit::read_runs $terms_path]
     set coefficients {}
     foreach half {first second} {
-        set xs {}
-        set ys {}
-        foreach mv $offset_fit::voltages {
-            if {![dict exists $runs tt load $half $mv]} { fail "$terms_path has no load run at $mv mV at tt" }
-            lappend xs $mv
-            lappend ys [dict get $runs tt load $half $mv]
-        }
-        lappend coefficients [lindex [offset_fit::fit_square $xs $ys] 2]
+        lappend coefficients [lindex [offset_fit::group_fit $runs tt load $half] 2]
     }
     set study [expr {([lindex $coefficients 0] + [lindex $coefficients 1]) / 2}]
     if {![dict exists $hand tt load_square_k] || [dict get $hand tt load_square_k] <= 0} {

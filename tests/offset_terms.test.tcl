@@ -135,21 +135,26 @@ case offset_fit_missing_file {
     expect_fail "*no runs file*" [info nameofexecutable] $fit_script [file join $build offset_fit nothing.csv]
 }
 
-case offset_fit_wrong_header {
-    global fit_script build
-    set path [file join $build offset_fit header.csv]
+# a runs file of one line alone
+proc fit_header_case {name line} {
+    global build
+    set path [file join $build offset_fit $name.csv]
+    file mkdir [file dirname $path]
     set handle [open $path w]
-    puts $handle "row,where,value,unit,netlist"
+    puts $handle $line
     close $handle
+    return $path
+}
+
+case offset_fit_wrong_header {
+    global fit_script
+    set path [fit_header_case header "row,where,value,unit,netlist"]
     expect_fail "*no runs file*" [info nameofexecutable] $fit_script $path
 }
 
 case offset_fit_empty {
-    global fit_script build
-    set path [file join $build offset_fit empty.csv]
-    set handle [open $path w]
-    puts $handle "corner,group,device,mv,vos_uv,vos_swapped_uv,settled_first,settled_second"
-    close $handle
+    global fit_script
+    set path [fit_header_case empty "corner,group,device,mv,vos_uv,vos_swapped_uv,settled_first,settled_second"]
     expect_fail "*no runs*" [info nameofexecutable] $fit_script $path
 }
 

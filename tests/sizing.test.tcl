@@ -387,13 +387,7 @@ proc sizing_study_k {path} {
     set runs [sizing_fit::read_runs $path]
     set sum 0.0
     foreach half {first second} {
-        set xs {}
-        set ys {}
-        foreach mv $sizing_fit::voltages {
-            lappend xs $mv
-            lappend ys [dict get $runs tt load $half $mv]
-        }
-        set sum [expr {$sum + [lindex [sizing_fit::fit_square $xs $ys] 2]}]
+        set sum [expr {$sum + [lindex [sizing_fit::group_fit $runs tt load $half] 2]}]
     }
     expr {$sum / 2}
 }
@@ -454,7 +448,7 @@ case sizing_square_past_factor {
 
 case sizing_square_missing_run {
     set path [sizing_edited terms.csv missing_run {{^tt,load,xm4,2,.*$} {}}]
-    expect_fail "*no load run at 2 mV at tt*" {*}[sizing_check {*}[sizing_inputs] -terms $path]
+    expect_fail "*tt load has no run at 2 mV*" {*}[sizing_check {*}[sizing_inputs] -terms $path]
 }
 
 case sizing_square_garbled {
