@@ -5,6 +5,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 PRIMS := $(sort $(basename $(notdir $(wildcard cells/prims/*.params))))
 GDS := $(PRIMS:%=build/gds/%.gds)
 LIBRARY := $(wildcard lib/snofloor/*.tcl) cells/build.tcl
+# the OTA's layout, built in a folder of its own, since its Magic session
+# writes every cell it places, primitives too
+OTA_GDS := build/ota/ota.gds
 # cells signed off on their extraction with parallel fingers merged
 MERGED := pair_ota mirror_ota chopper_in
 
@@ -12,7 +15,7 @@ MERGED := pair_ota mirror_ota chopper_in
 
 all: signoff
 
-gds: $(GDS)
+gds: $(GDS) $(OTA_GDS)
 
 # each cell's Magic session writes its .mag views beside the GDS
 build/gds/%.gds: cells/prims/%.params $(LIBRARY)
@@ -20,6 +23,13 @@ build/gds/%.gds: cells/prims/%.params $(LIBRARY)
 	CELL=$* PARAMS=$< OUT=build/gds $(MAGIC) cells/build.tcl > build/gds/$*.log 2>&1 \
 		|| { tail -20 build/gds/$*.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+$(OTA_GDS): cells/ota/layout.tcl cells/ota/design.tcl $(wildcard cells/prims/*.params) $(LIBRARY)
+	@mkdir -p build/ota
+	@rm -f $@
+	OUT=build/ota $(MAGIC) cells/ota/layout.tcl > build/ota/ota.log 2>&1 \
+		|| { tail -20 build/ota/ota.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for ota"; exit 1; }
 
 # typed-out schematics, which are committed beside their scripts
 netlists:
@@ -31,7 +41,8 @@ netlists:
 # away), then the merge of its parallel fingers
 merged: gds
 	signoff extract signoff/prims.toml $(MERGED) -D merged=
-	@for cell in $(MERGED); do \
+	signoff extract signoff/ota.toml ota -D merged=
+	@for cell in $(MERGED) ota; do \
 		tclsh cells/merge_fingers.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
@@ -40,7 +51,7 @@ signoff: gds netlists merged
 	signoff run signoff/ota.toml
 
 check-rings: gds
-	$(PYTHON_EXE) checks/guard_rings.py $(GDS)
+	$(PYTHON_EXE) checks/guard_rings.py $(GDS) $(OTA_GDS)
 
 test:
 	tclsh tests/run.tcl

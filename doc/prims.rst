@@ -232,6 +232,54 @@ Example::
 
     snofloor::pair_cc pair_ota flavour pfet_01v8_lvt w 9.4 l 1.5 fingers 64 rows 16
 
+mos_block
+---------
+
+``snofloor::mos_block cell ?key value ...?`` draws a ``mos_array`` of any
+pattern in the rings that ``pair_cc`` draws round its pair: a P-type array
+sits in its own n-well, tied to its source strips through an n-tap ring
+(``guard_ring_n_CELL``, net ``s``), inside a p-tap ring on the substrate net;
+an N-type array has the p-tap ring only. The OTA's own devices (the bias
+mirrors, the tail, the PMOS cascodes, the ``vbpc`` diode, M6, M7, Rz and the
+two diodes that set the gate of Rz) are drawn with it. ``pair_cc`` and
+``mos_block`` share the ring code (``snofloor::ringed_array``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``flavour``, ``w``, ``l``, ``pattern``, ``dummies``
+     - as ``mos_array``
+     -
+   * - ``ring``
+     - 0.29
+     - width of each guard ring in um
+   * - ``net``
+     - ``vss``
+     - net of the p-tap ring
+
+The ports are those of ``mos_array`` and the ring's net, on met1 pads in the
+top cell. Every device has an even finger count, since neighbouring fingers
+of one device share their drain strip.
+
+Example::
+
+    snofloor::mos_block ota_tail flavour pfet_01v8 w 7.25 l 1 pattern AAAAAA/AAAAAA/AAAAAA
+
+Wiring
+------
+
+``snofloor::wire level points ?width?`` paints a Manhattan path on metal
+``level`` (1 to 5) through the points, each leg horizontal or vertical, a
+half width past each point. The default widths are 0.26 um on met1 and met2,
+0.4 um on met3 and met4 and 1.6 um on met5. ``snofloor::via x y low high``
+stacks the contacts from metal ``low`` up to metal ``high`` at a point, with a
+landing pad on every level (0.36 um on met1, 0.38 um on met2, 0.5 um on met3,
+0.6 um on met4 and 1.6 um on met5, large enough for the enclosure and area
+rules of each). The OTA's layout uses both for its top-level wiring.
+
 cap_mim_array
 -------------
 

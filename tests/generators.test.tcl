@@ -306,3 +306,16 @@ generator_case mirror_count_at_limit        ok
 generator_case mirror_count_over_limit      "*'fingers' = 4 and 'ratio' = 250 give 1004 fingers a group, more than the 1000 finger limit*"
 generator_case mirror_latchup_reach         "*'rows' = 2 puts the middle of array case_mirror_latchup_reach_bottom 15.01 um from the ring's tap contacts, beyond the 14.9 um latch-up reach (LU.2)*"
 generator_case mirror_latchup_one_row       ok
+
+# ringed arrays of the OTA's own devices, and the top-level wiring
+generator_case block_pmos            ok
+generator_case block_nmos            ok
+generator_case block_made_up_flavour "*'flavour' = 'nokit' is no device flavour*"
+generator_case block_missing_pattern "*missing parameter 'pattern'*"
+generator_case block_unpaired        "*'pattern' row 'AB' must pair its fingers*"
+generator_case block_net_no_name     "*'net' = '1vss' is no net name*"
+generator_case block_ring_too_narrow "*'ring' = 0.285 um is below the minimum of 0.29 um*"
+generator_case block_unknown_key     "*unknown parameter 'rows'*"
+generator_case wire_straight         ok
+generator_case wire_diagonal         "*neither horizontal nor vertical*"
+generator_case via_stack             ok

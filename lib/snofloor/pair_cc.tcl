@@ -27,19 +27,28 @@ proc snofloor::pair_cc {cell args} {
     }
     centroid_check pair_cc $pattern
 
-    set array [mos_array ${cell}_array flavour [dict get $opts flavour] \
-        w [dict get $opts w] l [dict get $opts l] pattern [join $pattern /] \
-        dummies [dict get $opts dummies]]
+    set result [ringed_array $cell [dict get $opts flavour] [dict get $opts w] [dict get $opts l] \
+        [join $pattern /] [dict get $opts dummies] $ring [dict get $opts net]]
+    dict set result pattern $pattern
+    return $result
+}
+
+# a mos_array in its rings: a p-type array gets an n-tap ring in its own
+# n-well tied to its source strips, and every array an outer p-tap ring
+proc snofloor::ringed_array {cell flavour w l pattern dummies ring substrate} {
+    set device [flavour $cell flavour $flavour]
+    set array [mos_array ${cell}_array flavour $flavour w $w l $l pattern $pattern dummies $dummies]
     lassign [dict get $array bbox] ax1 ay1 ax2 ay2
 
-    # rings: an n-tap ring in the pair's own n-well, tied to the source, inside
-    # a p-tap ring on the substrate net; an n-type pair has the p-tap ring only
+    # rings: an n-tap ring in the array's own n-well, tied to the source,
+    # inside a p-tap ring on the substrate net; an n-type array has the
+    # p-tap ring only
     set gap 0.4
     set inner [list [expr {$ax1 - $gap}] [expr {$ay1 - $gap}] [expr {$ax2 + $gap}] [expr {$ay2 + $gap}]]
     set rings {}
     if {[dict get $device polarity] eq "p"} {
         guard_ring guard_ring_n_$cell $inner width $ring kind ntap net s
-        lappend rings guard_ring_n_$cell s $inner
+        lappend rings guard_ring_n_$cell
         lassign $inner x1 y1 x2 y2
         set well [expr {$ring + 0.18}]
         set space [expr {$well + 0.6}]
@@ -48,17 +57,16 @@ proc snofloor::pair_cc {cell args} {
     } else {
         set outer $inner
     }
-    set net [dict get $opts net]
-    guard_ring guard_ring_p_$cell $outer width $ring kind ptap net $net
-    lappend rings guard_ring_p_$cell $net $outer
+    guard_ring guard_ring_p_$cell $outer width $ring kind ptap net $substrate
+    lappend rings guard_ring_p_$cell
 
     newcell $cell
     place ${cell}_array 0 0
-    foreach {name ringnet box} $rings {
+    foreach name $rings {
         place $name 0 0
     }
 
-    # the pair's n-well, from the n-tap ring's outer edge inwards, and the
+    # the array's n-well, from the n-tap ring's outer edge inwards, and the
     # source trunks bridged onto that ring in met1
     if {[dict get $device polarity] eq "p"} {
         lassign $inner x1 y1 x2 y2
@@ -81,11 +89,12 @@ proc snofloor::pair_cc {cell args} {
         pin $net metal1 $tx [expr {$ay2 - 0.26}] [expr {$tx + 0.26}] $ay2
         lappend ports $net
     }
-    set net [dict get $opts net]
-    ring_pin $net $outer $ring
-    lappend ports $net
+    ring_pin $substrate $outer $ring
+    lappend ports $substrate
 
     set result [finish $cell $ports]
-    dict set result pattern $pattern
+    dict set result trunks [dict get $array trunks]
+    dict set result top $ay2
+    dict set result outer $outer
     return $result
 }
