@@ -67,10 +67,20 @@ check-pair:
 check-passives:
 	tclsh checks/passives.tcl build/signoff/prims/spec/values.csv
 
-# the OTA's hand analysis against its schematic at tt; TERMS=build/offset_terms/runs.csv
-# adds the load's square coefficient against the offset-terms study
+# the OTA's hand analysis against its schematic at tt and fs_hot_lv, whose
+# bench rows signoff sim runs here, since signoff run reads the extraction;
+# TERMS=build/offset_terms/runs.csv adds the load's square coefficient
+# against the offset-terms study
+SIZING_BENCHES := loop noise current step
 check-sizing:
-	tclsh checks/sizing.tcl build/signoff/ota/spec/values.csv $(if $(TERMS),-terms $(TERMS))
+	@mkdir -p build/sizing
+	@echo "row,where,value,unit,netlist" > build/sizing/schematic.csv
+	@for corner in tt fs_hot_lv; do for bench in $(SIZING_BENCHES); do \
+		signoff sim signoff/ota.toml $$bench --schematic --corner $$corner > build/sizing/$$bench.$$corner.out 2>&1 \
+			|| { tail -20 build/sizing/$$bench.$$corner.out; exit 1; }; \
+		tail -n +2 build/signoff/ota.sim.$$bench/spec/values.csv >> build/sizing/schematic.csv || exit 1; \
+	done; done
+	tclsh checks/sizing.tcl build/sizing/schematic.csv $(if $(TERMS),-terms $(TERMS))
 
 # the offset terms of the OTA's schematic: a source in series with one gate of
 # each matched group, at -5 to +5 mV, at tt, ss_cold_lv and fs_hot_lv

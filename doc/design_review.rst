@@ -572,13 +572,17 @@ each effect rather than the design's value.
        while ``clock_skew`` allows 1 ns. The extracted ``clock_driver`` reads
        0.108 ns to 0.199 ns.
      - high
-     - A skew row tight enough for the offset (the reviewer proposes 15 ps),
-       or a last stage that aligns each complementary pair. Not done yet;
-       the offset bench runs with the schematic of the clock driver, so its
-       skew is in the figures.
-     - Rows ``offset_chopped`` and ``offset_swapped``; a fault that delays
-       ``p1b`` by 100 ps, not written yet
-     - chopped benches
+     - No skew row: the offset rows run on the merged extraction of the
+       whole block, whose clock driver, rails and chopper loads set the skew
+       at CH1, so the skew is in every sample of the rows. The skew measured
+       on that netlist is 78 ps to 119 ps at tt and 107 ps to 133 ps at
+       ff_hot_lv (finding L5), and the rows hold with 4.4 uV to spare at
+       worst. The extraction carries no wire resistance; the longest rail
+       is about 160 um of met4 of 0.4 um, some 19 ohm into 60 fF, 1 ps.
+     - Rows ``offset_chopped``, ``offset_swapped``, ``offset_crossing`` and
+       ``offset_crossing_swapped`` on the extracted block; a fault that
+       delays ``p1b`` by 100 ps, not written
+     - in place
    * - C4
      - The sizing's cost of the offset bench (2 settling and 10 averaged
        periods a half at a fixed 2 ns step, 224 min for 150 runs on 2 cores)
@@ -934,9 +938,8 @@ Merged extraction and the CI budget
 Findings 20 and 22 of the same review concern the cost of the OTA's benches
 on its extracted netlist. The merge of parallel fingers that finding 20 asks
 for is built (``cells/merge_fingers.tcl``, run by ``make merged``), and
-``pair_ota``, ``mirror_ota`` and ``chopper_in`` are signed off on it. The
-OTA has no layout yet, so its own merged extraction and the in-band bench
-are still to come.
+``pair_ota``, ``mirror_ota`` and ``chopper_in`` are signed off on it, and
+since its layout the OTA too. The in-band bench is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -964,9 +967,9 @@ are still to come.
        netlist matches, and on the finger-expanded stand-in is in the CI
        time document, with the projection of the whole CI.
      - ``make compare-merged``; the cost table of the CI time document;
-       the 2-core CI run
-     - in place for the primitives; the OTA's own merged extraction comes
-       with its layout
+       the 2-core CI run; the OTA's merged extraction against the unmerged
+       one at tt (the OTA's reference manual, section Layout)
+     - in place
    * - 22
      - Ten CPU minutes cannot hold the in-band bench: a 250 Hz bin needs a
        4 ms record, about 15 CPU minutes on the schematic and 38 on the
@@ -1162,6 +1165,102 @@ does not converge directly; the static benches do so only with the 10 kohm
 tie of their hold, which a chopping transient cannot keep, and a ``.nodeset``
 on ``out``, ``fb`` and ``inn`` besides did not help.
 
+The OTA's layout
+----------------
+
+These came up while the OTA was laid out (``cells/ota/layout.tcl``) and
+signed off on its merged extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 29 14 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Added by
+   * - L1
+     - The layout's parasitics took the phase margin under its row: 50.5
+       degrees at ff_hot_lv on the first extraction, against 58.7 degrees
+       on the schematic with the same fingers. Removing the extracted
+       capacitors of one group of nets at a time from the loop bench's deck
+       gave back 4.0 degrees for ``d1`` and ``d2`` (360 fF each, the pair's
+       drain buses and the cascode's n-well), 3.0 for the chopped nodes of
+       the first stage, 2.8 for the tail, 1.4 for the bias lines and 1.0 for
+       ``g1`` and ``g2``. Rz alone could not mend it: W from 3 um to 8 um in
+       all peaked at 53.4 degrees (W 6).
+     - high
+     - Cc from 28 to 32 units and Rz from W 5 to W 6 (two fingers of 3): the
+       extracted block reads 60.4 degrees at ff_hot_lv and at least 8.12 MHz
+       of UGB. The falling slew drops to 4.57 V/us at ss_hot_lv, and the
+       lower bandwidth of the gain-100 bench widens the offset rows to
+       25.6 uV at worst (``fs_hot_lv``). The schematic reads 72.0 to 74.1
+       degrees at tt and ``fs_hot_lv``.
+     - ``phase_margin``, ``slew_rate`` and the offset rows on the extracted
+       block at six corners
+     - in place
+   * - L2
+     - The library's arrays pair their fingers on shared drains, so a
+       device of one finger or an odd count cannot be drawn: MB1, MB2, MB5,
+       MZA, MZB, Rz, M6 and MBC, and the plan's ``halved_tail`` (9 fingers).
+     - low
+     - Each such device keeps its total W in twice the fingers at half the
+       W. ``halved_tail`` halves the finger W of M5 instead, which halves the
+       tail current as half the fingers would, and ``slew_rate`` catches it
+       at five of six corners (2.70 V/us at ss_hot_lv).
+     - ``make check-sizing``; the fault ``halved_tail``
+     - in place
+   * - L3
+     - ``mirror_ota`` draws the gate strap of its cascodes in met2 across
+       the trunk ends of ``s2`` and ``o2``, so those two ports cannot be
+       reached from outside in met2, and a stub from them shorts ``n2`` or
+       ``o2`` to ``vbnc``.
+     - medium
+     - The top cell takes ``s2`` on the right cascode's outer source trunk,
+       and lifts ``o2`` from its trunk end straight to met3 on a via stack.
+       The generator still labels ports that only a via stack reaches.
+     - ``lvs`` of ``ota``
+     - in place in the top cell
+   * - L4
+     - The ``vss`` bus of ``cap_miller`` runs in met3 beside its ``ba``
+       port, so a met3 wire from ``ba`` outwards crosses it: the first LVS
+       of the block found ``vdd`` and ``vss`` shorted through the ``vbp``
+       filter.
+     - medium
+     - ``ba`` of the filter leaves in met4, and the ``vss`` bus in met3 on
+       the far side.
+     - ``lvs`` of ``ota``
+     - in place
+   * - L5
+     - The rails and their complements are not of equal length. The
+       complements' gate buses sit in the middle of each chopper and take
+       longer taps, so ``p1b`` carries 56.4 fF of wiring against 40.1 fF on
+       ``p1``, and ``p2b`` 57.7 fF against 53.0 fF. The skew at CH1 on the
+       extracted block, from the step bench's deck with the rails saved, is
+       97.7 ps and 119.1 ps for ``p1`` rising and falling at tt, 77.9 ps and
+       104.5 ps for ``p2``, and 107 ps to 133 ps at ff_hot_lv, most of it
+       the driver's own (0.108 ns to 0.199 ns on the extracted driver).
+     - medium
+     - None in the layout; the offset rows hold with the skew in them (C3).
+       Equal loads on each rail would ask for a jog on the shorter one.
+     - The offset rows on the extracted block
+     - open
+   * - L6
+     - The input wires couple to the pair's gate wiring around CH1:
+       ``inp`` to ``g1`` 8.2 fF, ``inn`` to ``g1`` 9.4 fF and to ``g2``
+       8.1 fF, where they run up beside the pair and cross its gate trunks.
+     - low
+     - None: a capacitive path of a few fF against 3.8 pF of gate carries
+       no DC and only the input's own signal.
+     - ``checks/net_wiring.tcl`` on the merged extraction
+     - open
+
+The area of the block, 115 970 um2, is about twice what its cells need. The
+pair's sixteen rows and the two capacitors set the outline, and the layout
+is not compacted.
+
 Tests and runs in place
 -----------------------
 
@@ -1181,11 +1280,13 @@ with ``checks/offset_fit.tcl`` and ``bench/offset_waves.tcl``, and the
 OTA's schematic with its
 hand analysis, the
 sizing check and the static benches in both divider states (see `Coverage by
-the OTA schematic`_). Of the tests and runs in the tables, those of findings
-1, 3, 4, 7, 8, 9, 15, 17, 18, 19, 20 (for the primitives), 21 and 23 (the study), of R3, of B1 to B3, of B5 to B15,
-of B17 to B28 and of C1, C2 and C4 exist now.
-The OTA has no layout yet, and the rest are added by later parts of the
-project.
+the OTA schematic`_), and the OTA's layout with ``mos_block``, the wiring
+procedures and ``checks/net_wiring.tcl``, signed off on its merged
+extraction with the faults ``demod_in_phase``, ``halved_tail`` and
+``opened_outer_ring``. Of the tests and runs in the tables, those of findings
+1 to 21 and 23 (the study), of R3, of B1 to B3, of B5 to B15, of B17 to B28,
+of C1 to C4 and of L1 to L6 exist now. Finding 22 waits for the in-band
+noise study.
 
 .. list-table::
    :header-rows: 1

@@ -7,8 +7,10 @@ long L, a second stage of M6 and M7, and Miller compensation through a
 tracking Rz. Its schematic ``cells/ota/ota.spice`` is typed out by
 ``cells/ota/netlist.tcl`` from the sizes in ``cells/ota/design.tcl``, and the
 pair, the load, the three choppers, the clock driver and both capacitors are
-subcircuits of the primitives in ``cells/prims``. The layout does not exist
-yet, so every row of ``signoff/ota.toml`` is held on the schematic.
+subcircuits of the primitives in ``cells/prims``. The layout
+``cells/ota/layout.tcl`` places the primitives and the block's own device
+arrays and wires them in Magic, and ``signoff/ota.toml`` signs the block off
+on its extraction with parallel fingers merged.
 
 Pins
 ----
@@ -41,7 +43,7 @@ Design
      - Role
    * - MB1, MB2
      - ``nfet_01v8``
-     - 2, 4, 1 each
+     - 1, 4, 2 each
      - diode on ``ibias`` and its 5 uA mirror into MB3
    * - MB3, MB4, MB6
      - ``pfet_01v8``
@@ -49,16 +51,16 @@ Design
      - ``vbp`` diode, and 5 uA into the ``vbnc`` diode and the Rz gate stack
    * - MB5
      - ``nfet_01v8_lvt``
-     - 2.6, 6, 1
+     - 1.3, 6, 2
      - ``vbnc`` diode
    * - MZA, MZB
      - ``nfet_01v8_lvt``
-     - 1, 1, 1 and 3.43, 1, 1
+     - 0.5, 1, 2 and 1.715, 1, 2
      - stacked diodes that set the gate of Rz; MZB runs at the current
        density of M6
    * - MBC
      - ``pfet_01v8_lvt``
-     - 10, 1, 5
+     - 5, 1, 10
      - PMOS diode from ``vdd`` above the ``vbpc`` divider
    * - divider
      - ``sky130_fd_pr__res_xhigh_po_0p69``
@@ -91,7 +93,7 @@ Design
      - demodulator (crossed on phase 1) and load chopper
    * - M6
      - ``nfet_01v8_lvt``
-     - 9.5, 1, 11
+     - 4.75, 1, 22
      - second stage, gate on node ``b``
    * - M7
      - ``pfet_01v8``
@@ -99,11 +101,11 @@ Design
      - second-stage current source, 76 uA at tt
    * - Rz
      - ``nfet_01v8_lvt``
-     - 5, 1, 1
+     - 3, 1, 2
      - triode resistor from ``z`` to ``b``
    * - Cc, the ``vbp`` filter
      - ``cap_miller``
-     - 28 units of 10 x 10 each
+     - 32 units of 10 x 10 each
      - Miller capacitor from ``z`` to ``out``, and the filter on ``vbp``
    * - clock
      - ``clock_driver``
@@ -115,10 +117,16 @@ the gate drive of Rz follows VGS6 and Rz follows 1/gm6 over the process and
 the supply. MZB keeps M6's current density when M6 is re-matched: its W is
 2.67 um times M6's finger W over 7.4 um. The tail is drawn with 18 fingers so that its Vdsat stays near
 0.09 V at ss_cold_lv, where the pair's VSG leaves it about 0.15 V. The
-cascodes sit in wells on their sources, which lowers their VSG. The block
-holds 414 MOS fingers, 110 MIM units and 30 resistor units in its flattened
-schematic. The load is drawn at W 54 L 3 for the chopped offset (the page on
-the chopped offset, section Remedy).
+cascodes sit in wells on their sources, which lowers their VSG. The load is
+drawn at W 54 L 3 for the chopped offset (the page on the chopped offset,
+section Remedy). The library's arrays pair their fingers on shared drains,
+so every device has an even count: the single-finger and odd-finger devices
+of the first schematic (MB1, MB2, MB5, MZA, MZB, Rz, M6 and MBC) keep their
+total W in twice the fingers at half the W. Cc grew from 28 to 32 units and
+Rz from W 5 to W 6 when the layout's parasitics took 8 degrees of phase
+margin at ff_hot_lv (design review, finding L1). The extracted block holds
+490 MOS fingers (118 devices once parallel fingers are merged), 120 MIM units
+and 32 resistor units.
 
 Headroom
 --------
@@ -228,6 +236,165 @@ The clock driver is a cell of the primitive library, with its bench
 ``bench/clock_driver.sp`` and its rows in ``signoff/prims.toml``, which the
 reference manual of the primitives describes.
 
+Layout
+------
+
+The block is drawn by ``cells/ota/layout.tcl``, which ``make`` runs in Magic
+into ``build/ota/``. It builds the six primitives from their parameter files
+in ``cells/prims`` with the library's generators, draws the block's own
+devices as ``mos_block`` arrays (the bias mirrors, the tail, the PMOS
+cascodes, the ``vbpc`` diode, M6, M7, Rz and the two diodes under the gate of
+Rz) and the ``vbpc`` divider as a ``res_xhigh_array`` of 9, 12 and 9 units
+(the 12 in the middle on ``vbpc`` to ``vss``), places them and wires the top
+cell. Every array sits in its own closed rings, and an outer p-tap ring on
+``vss`` surrounds the block.
+
+The pair's sixteen rows, which latch-up rule LU.3 asks for, make it 25.6 um
+wide and 217 um tall. It is placed on the axis of symmetry (x = 0) with its
+ports at the top. CH1 sits on the axis above it, upside down, so that its
+inputs and outputs face the pair: ``g1`` and ``g2`` run from CH1 to the pair's
+gate trunks as mirror images of equal length (15.5 um), and ``inp`` and ``inn``
+run in met3 from their pins on the bottom edge, beside the axis, up both sides
+of the pair to CH1. The cascodes sit left and right of CH1 as mirror images
+(the left one drawn mirrored), each pair drain reaches its cascode's n-tap
+ring, which is the cascode's source, and each cascode drain runs up to CH2.
+CH2 sits on the axis above CH1 and CH3 upside down above CH2, so nodes ``a``
+and ``b`` are two met2 straps between them, and the load sits upside down on
+top. The clock driver is placed at the top left. Its four rails run in met4
+between CH1 and CH2 and along the top of CH3, with met3 taps down to the
+choppers' gate buses, and cross neither the pair nor the input wires. The
+bias row, the divider and the ``vbpc`` diode lie left of the pair with a
+channel of met3 tracks between them, the second stage and Cc right of it
+with a channel of their own, and the ``vbp`` filter at the bottom left.
+``vbp`` and ``vz`` reach the right side in met4 under the pair. ``vdd`` runs
+on met5, a spine on the axis over the choppers' n-tap rings and a strap
+along the top and down both sides, with the ``vdd`` pin at the top. The
+rings of the centre stack are chained on the axis in met2 down to the outer
+ring, and the other arrays' rings reach the channels' ``vss`` tracks.
+
+.. figure:: ota_layout.png
+   :width: 100%
+
+   The OTA's layout, drawn from ``build/ota/ota.gds`` of commit af8db51 by
+   ``doc/layout_view.py``, with the outline and name of each placed cell.
+
+The placed cells, with the lower left corner and the size of each bounding
+box, are these (written by ``doc/layout_view.py`` from the same GDS).
+
+.. include:: ota_floorplan.rst
+
+The block measures 326.8 um by 354.8 um over its outer ring, and
+``signoff run signoff/ota.toml`` on commit af8db51 gives ``ota.area_um2``
+115 970 um2. The outline is not compacted: the pair's height and the two
+capacitors of 123 um by 68 um set it, and about half of it is empty.
+
+The extraction names the nets that the benches probe (``a``, ``b``, ``p1``,
+``p2`` and the divider's storage nodes ``xclock_master``, ``xclock_slave``,
+``xclock_nor1`` and ``xclock_nor2``) from labels in the top cell. Its wiring
+capacitance of the sensitive nets, summed over the coupling capacitors of
+``build/merged/ota.spice`` by ``checks/net_wiring.tcl`` on commit af8db51,
+is this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Largest parts (fF)
+   * - ``inp``, ``inn``
+     - 50.3, 50.8
+     - ``vss`` 17.6 and 21.8, ``g1`` 8.2 and 9.4
+   * - ``g1``, ``g2``
+     - 240.9, 240.6
+     - ``tail`` 90.6 and 90.8, ``d1`` or ``d2`` 61.9, each other 53.8
+   * - ``d1``, ``d2``
+     - 360.6, 358.1
+     - ``tail`` 92.7 and 92.6, ``vss`` 88.4 and 88.0
+   * - ``c1``, ``c2``
+     - 73.3, 74.2
+     - ``d1`` or ``d2`` 36.3, ``vbpc`` 23.4 and 22.8
+   * - ``a``, ``b``
+     - 76.8, 60.2
+     - ``vss`` 39.2 and 29.6
+   * - ``z``, ``out``
+     - 403.6, 585.5
+     - each other 326.3, ``vss`` 65.3 and 203.2
+   * - ``p1``, ``p1b``
+     - 40.1, 56.4
+     - each other 13.6
+   * - ``p2``, ``p2b``
+     - 53.0, 57.7
+     - each other 17.5
+
+Most of the pair's nodes' wiring lies inside the pair, where its drain,
+gate and source buses run side by side over sixteen rows, and each cascode's
+n-well adds its junction to ``d1`` or ``d2``. The complements carry more
+wiring than their rails because the choppers' complement gate buses sit in
+the middle of each cell and take longer taps. The skew that the rails and
+the driver leave at CH1 is in the offset rows (design review, C3). For one
+net the summed figure was set against a hand figure: ``inp`` has about
+253 um of met3 of 0.4 um, which at the kit's met3 area and fringe
+capacitance (12.37 aF/um2 and 40.99 aF/um in Magic's extraction rules) comes
+to 22 fF to the substrate, against 17.6 fF to ``vss`` extracted, where the
+wires that cross it take the rest.
+
+The merged extraction was compared once at tt with ``signoff``'s own
+unmerged extraction of the block (``signoff sim signoff/ota.toml BENCH
+--corner tt``, with ``-D merged=`` for the unmerged netlist, on the cells of
+commit af8db51).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Merged
+     - Unmerged
+     - Difference
+     - Tolerance
+   * - ``dc_gain`` (dB)
+     - 104.2519
+     - 104.2519
+     - 1e-7
+     - 0.1
+   * - ``phase_margin`` (deg)
+     - 68.4191
+     - 68.4182
+     - 0.0009
+     - 0.5
+   * - ``slew_rate`` (V/us)
+     - 5.32455
+     - 5.32457
+     - 0.0003 %
+     - 2 %
+   * - ``vos_uv``, no mismatch (uV)
+     - -2.360
+     - -2.358
+     - 0.002
+     - 0.5
+   * - ``vos_swapped_uv``, no mismatch (uV)
+     - -1.437
+     - -1.441
+     - 0.004
+     - 0.5
+   * - ``vos_uv``, sample 1 (uV)
+     - -2.665
+     - -2.723
+     - 0.058
+     - 0.5
+   * - ``vos_swapped_uv``, sample 1 (uV)
+     - -1.480
+     - -1.272
+     - 0.208
+     - 0.5
+
+Sample 1 with its seed is within the tolerance, but the samples do not match
+one by one: a merged device draws its mismatch once with ``mult`` equal to its
+fingers, and the unmerged netlist draws it for each finger, so the same seed
+gives another draw of the same spread. Sample 2 differs by 1.09 uV and
+1.16 uV, outside 0.5 uV, and sample 24 by 14.1 uV. Over the 30 samples the
+first half reads a mean of -1.23 uV and a sigma of 2.95 uV merged, and
+-1.51 uV and 2.59 uV unmerged.
+
 Benches
 -------
 
@@ -295,8 +462,8 @@ current is clamped at 40 uA and 50 uA into the 10 pF, and holds the slope to
 transconductor into 1 Mohm and 1 pF, a buffer with 1 kohm out into 11 pF) and
 holds its magnitude and phase at 10 Hz and 10 MHz to the hand figures.
 
-Results on the schematic
-------------------------
+Results on the extracted netlist
+--------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -308,29 +475,29 @@ Results on the schematic
      - Range over the corners
    * - ``dc_gain`` (dB)
      - at least 70
-     - 92.7
+     - 91.96
      - fs_hot_lv
-     - 92.7 to 105.1
+     - 91.96 to 104.31
    * - ``ugb`` (MHz)
      - at least 5
-     - 10.82
+     - 8.12
      - ss_hot_lv
-     - 10.82 to 13.65
+     - 8.12 to 11.31
    * - ``phase_margin`` (deg)
      - at least 55
-     - 59.9
+     - 60.4
      - ff_hot_lv
-     - 59.9 to 70.7
+     - 60.4 to 71.1
    * - ``noise_white`` (nV/rtHz)
      - at most 20
-     - 18.49
+     - 18.63
      - fs_hot_lv
-     - 11.21 to 18.49
+     - 11.27 to 18.63
    * - ``supply_current`` (uA)
      - at most 150
      - 143.9
      - ff_hot_lv
-     - 134.2 to 143.9
+     - 134.1 to 143.9
    * - ``loop_polarity``
      - at least 1
      - 1
@@ -338,45 +505,70 @@ Results on the schematic
      - 1
    * - ``slew_rate`` (V/us)
      - at least 4
-     - 5.02
+     - 4.57
      - ss_hot_lv
-     - 5.02 to 6.77
+     - 4.57 to 6.30
    * - ``offset_chopped`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - 14.8
-     - ss_cold_lv
-     - see the page on the chopped offset
+     - -23.2
+     - ff_hot_lv
+     - -23.2 to 18.6
    * - ``offset_swapped`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - -9.3
-     - ff_cold_hv
-     - see the page on the chopped offset
+     - 15.3
+     - ss_cold_lv
+     - -13.3 to 15.3
    * - ``offset_crossing`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - -14.3
+     - -25.6
      - fs_hot_lv
-     - -14.3 to -0.4
+     - -25.6 to -3.3
    * - ``offset_crossing_swapped`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - 13.5
+     - 11.7
      - fs_hot_lv
-     - -0.4 to 13.5
+     - -10.8 to 11.7
    * - ``loop_a1`` (dB)
      - printed
-     - 54.3
+     - 54.5
      - fs_hot_lv
-     - 54.3 to 66.4
+     - 54.5 to 66.7
 
-The figures come from ``signoff run signoff/ota.toml`` on the schematic in
-``make`` on commit 5c074d4, at the five locked corners and ``fs_hot_lv``, run
-outside CI on 2026-12-25. The same command on the schematic of commit
-1c147aa (load W 36 L 2) gave the static figures to four digits in both divider
-states at every corner, as the symmetric legs should; that was not repeated.
+The figures come from ``signoff run signoff/ota.toml`` in ``make`` on commit
+af8db51, on the merged extraction at the five locked corners and
+``fs_hot_lv``, run outside CI on 2026-12-26. ``drc``, ``lvs`` and ``pex``
+pass, and ``make check-rings`` passes on ``ota.gds``. The offset rows read
+wider than on the schematic of commit 5c074d4 (14.8 uV at most): at
+ff_hot_lv and ``fs_hot_lv`` the first half's mean sits near -15 uV, and the
+lower UGB of the larger Cc lowers the bandwidth of the gain-100 bench, which
+raises the load's rectified ripple (the page on the chopped offset, section
+Mechanism).
 
-The three faults are caught in the same run: with CH2 on the modulator's
-phase (``demod_in_phase`` on ``loop_polarity``, ``demod_in_phase_latched`` on
-``dc_gain``) the loop's polarity reads -1 and its gain latches, and with the
-tail at half its fingers (``halved_tail``) ``slew_rate`` falls under 4 V/us.
+The faults patch the layout source and the schematic alike, and the
+sign-off's check that the merged netlist is an extraction of the patched
+schematic passes under each. In the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - ``demod_in_phase``
+     - CH2's taps of the rails swapped in ``layout.tcl`` and its phases in
+       ``netlist.tcl``
+     - ``loop_polarity``: -1 at every corner
+   * - ``demod_in_phase_latched``
+     - the same
+     - ``dc_gain``: -261.3 dB at tt, -82.1 dB to -261.3 dB over the corners
+   * - ``halved_tail``
+     - M5 at half its finger W in ``design.tcl``, so in the sizing, the
+       schematic and the layout (the arrays cannot draw 9 fingers)
+     - ``slew_rate``: 2.70 V/us at ss_hot_lv, five of six corners under
+       4 V/us
+   * - ``opened_outer_ring``
+     - one contact pitch cut from the right side of the outer ring
+     - ``make check-rings``: ring open
 
 The hand analysis (``doc/ota_sizing.rst``) gives every budget at every corner,
 and ``checks/sizing.tcl`` (``make check-sizing``) holds it to the schematic at
@@ -389,14 +581,16 @@ I_tail/Cc.
 Open items
 ----------
 
-A1 reaches 54.3 dB to 66.4 dB, short of the 75 dB that the offset budget
-takes, and the offset rows hold with 15 uV to spare at ss_cold_lv and
-``fs_hot_lv``. The load's mismatch still reaches the offset with the square
-coefficient of the offset-terms study (2.87 uV/mV2 at tt), so a 5 mV mismatch
-of the load in the layout would move it by 73 uV.
+A1 reaches 54.5 dB to 66.7 dB on the extracted netlist, short of the 75 dB
+that the offset budget takes, and ``offset_crossing`` keeps 4.4 uV of its
+30 uV. The load's mismatch still reaches the offset with the square
+coefficient of the offset-terms study (2.87 uV/mV2 at tt on the schematic),
+so a 5 mV mismatch of the load would move it by 73 uV.
 
-The crossings outside CI ran on the schematic (``doc/crossings.rst``), and
-every row holds at every point without mismatch. The tail keeps only 10 mV
-over its Vdsat at sf, -40 C, 1.62 V.
+The crossings ran on the schematic of commit 5c074d4 (``doc/crossings.rst``),
+before Cc and Rz changed; the extracted block has not run them yet
+(``todo:study:crossings``). The tail keeps only 10 mV over its Vdsat at sf,
+-40 C, 1.62 V.
 
-The layout does not exist yet, so every row stands open for its layout item.
+The layout is not compacted, and the rails and their complements differ in
+wiring by 16.3 fF (``p1``) and 4.7 fF (``p2``).

@@ -621,9 +621,9 @@ The passive cells are these.
      - Pattern
      - Area (um2)
    * - ``cap_miller``
-     - 28 of W 10 L 10, about 6 pF for the OTA's Cc and the filter of vbp
-     - ``AAAAAAA/AAAAAAA/AAAAAAA/AAAAAAA``
-     - 7587.8
+     - 32 of W 10 L 10, about 7 pF for the OTA's Cc and the filter of vbp
+     - ``AAAAAAAA/AAAAAAAA/AAAAAAAA/AAAAAAAA``
+     - 8394.7
    * - ``cap_ratio``
      - A of 5 and B of 20, of W 10 L 10 (1 pF and 4 pF)
      - ``BBBBB/BABAB/BBABB/BABAB/BBBBB``
@@ -652,8 +652,8 @@ end of the bottom row and of each cascode row. A trial build of the W 36
 ``mirror_ota`` in two rows passed the generator's latch-up limit but took
 958.0 um2, so both mirrors are drawn in one row. The area of ``mirror_ota``
 comes from ``signoff run signoff/prims.toml`` in ``make`` on commit 5c074d4,
-that of ``cap_miller`` (111.34 um by 68.15 um) from the same command on the
-cells of commit 5e5856d.
+that of ``cap_miller`` (123.18 um by 68.15 um) from the same command on
+commit af8db51.
 
 The choppers are ``chopper_in`` (CH1: NMOS of 2 fingers of W 6 L 0.15 and
 PMOS of 4 fingers of W 5 L 0.35 a switch, 433.1 um2) and ``chopper_out`` (CH2
@@ -668,7 +668,7 @@ and loaded by an unused inverter as ``slave`` is loaded by ``slave_b``, so
 that both NOR inputs switch one gate after ``clk`` with equal loads (design
 review B18).
 
-The dummy ring holds 26 units in ``cap_miller`` and 24 in ``cap_ratio``, and
+The dummy ring holds 28 units in ``cap_miller`` and 24 in ``cap_ratio``, and
 each resistor row has one dummy at each end. A single unit of B cannot share
 the centre of an even row, so
 ``res_ratio39`` sets its 39:1 ratio with two units of B at the centre and 39
@@ -906,9 +906,9 @@ from -40 C to 125 C gives its slope over the resistance at 27 C.
      - ff_cold_hv
      - Limit
    * - ``cap_miller_c`` (pF)
-     - 6.054
-     - 6.839
-     - 5.324
+     - 6.920
+     - 7.816
+     - 6.085
      - printed
    * - ``cap_ratio_ca`` (pF)
      - 1.078
@@ -963,7 +963,8 @@ from -40 C to 125 C gives its slope over the resistance at 27 C.
 
 The figures come from ``signoff run signoff/prims.toml`` in ``.ci/run`` on a
 clean clone of commit 4dc1350, except ``cap_miller_c``, which comes from the
-same command on the cells of commit 5e5856d (28 units). The corners
+same command in ``make`` on commit af8db51 (32 units, from 28 when the OTA's
+layout needed the phase margin back). The corners
 set the kit's capacitor and
 resistor corners (high at ss_hot_lv, low at ff_cold_hv), which move the
 capacitors by about 13 % and the resistors by about 15 %. The capacitance
@@ -1019,8 +1020,8 @@ hand figures from the parameter files and fails outside its band.
        body and 0.063 over sqrt(W) for each head of a resistor unit
      - ratio 0.6 to 1.6
 
-On the cells of commit 5e5856d it read +4.2 % for ``cap_miller_c`` (6.054 pF against
-5.813 pF). On commit 4dc1350 it read +3.9 % and +4.0 % for the two capacitors
+On commit af8db51 it read +4.2 % for ``cap_miller_c`` (6.920 pF against
+6.643 pF). On commit 4dc1350 it read +3.9 % and +4.0 % for the two capacitors
 of ``cap_ratio``, +11.5 % for every resistance (the kit's
 device length includes 0.16 um under the heads and its body width is 0.056 um
 narrower than drawn), and ratios of 0.961 and 0.853 for the two ratio sigmas.

@@ -2,7 +2,7 @@
 
 snofloor-prims is a Tcl library of Magic layout generators for SKY130 (sky130A) and, built only from them, a chopper-stabilised two-stage OTA for resistive sensor bridges. Each generator draws one Magic cell with its devices inside a closed guard ring and labels every port on metal. Every layout and netlist is built from source, and the sign-off command `signoff` judges the result.
 
-The library holds the generators `guard_ring`, `mos_array`, `pair_cc`, `mirror_cascode`, `chopper`, `clock_driver`, `cap_mim_array` and `res_xhigh_array`, three signed-off pair cells (`pair_ota`, `pair_small`, `pair_nmos`), two mirrors (`mirror_ota`, `mirror_ratio4`), two choppers (`chopper_in`, `chopper_out`), the clock driver (`clock_driver`) and four passive cells (`cap_miller`, `cap_ratio`, `res_ratio39`, `res_unit`). The chopper OTA exists as a schematic (`cells/ota/ota.spice`, typed out from `cells/ota/design.tcl`) on the schematics of its primitives, with a hand analysis and its static and chopped benches; its layout is not built yet. `signoff/pending` lists every item that is still open.
+The library holds the generators `guard_ring`, `mos_array`, `mos_block`, `pair_cc`, `mirror_cascode`, `chopper`, `clock_driver`, `cap_mim_array` and `res_xhigh_array`, the wiring procedures `wire` and `via`, three signed-off pair cells (`pair_ota`, `pair_small`, `pair_nmos`), two mirrors (`mirror_ota`, `mirror_ratio4`), two choppers (`chopper_in`, `chopper_out`), the clock driver (`clock_driver`) and four passive cells (`cap_miller`, `cap_ratio`, `res_ratio39`, `res_unit`). The chopper OTA has a schematic (`cells/ota/ota.spice`, typed out from `cells/ota/design.tcl`) on the schematics of its primitives, a hand analysis, its static and chopped benches, and a layout (`cells/ota/layout.tcl`) built from the library's generators, on whose extraction with merged fingers it is signed off. `signoff/pending` lists every item that is still open.
 
 ## Tools
 
@@ -24,9 +24,9 @@ make
 make test
 ```
 
-`make` builds every layout from its parameter file (`build/gds/`), types out the generated netlists and the OTA's sizing report, writes the extraction of `pair_ota`, `mirror_ota` and `chopper_in` with their parallel fingers merged (`make merged`: `signoff extract`, then `cells/merge_fingers.tcl`, into `build/merged/`), on which those three cells are signed off, and runs `signoff run signoff/prims.toml` and `signoff run signoff/ota.toml`. `make test` runs the project's own tests and ends with `N passed, N failed`. `make check-rings` runs the guard-ring check on every built GDS. After `make`, `make check-pair` compares the pair's characterisation with a Pelgrom estimate and with the kit's own device, `make check-passives` compares the passive cells' capacitance, resistance and ratio sigma with hand figures from the kit, `make check-switches` compares the choppers' on-resistance and the mirrors' ratio sigma with hand figures, `make check-injection` compares the charge that `chopper_in`'s switches release with their channel and overlap charge and its input bias with one simulated edge of the extracted cell, `make check-clock` compares the clock driver's gap, edge time and phase widths with a lumped model of its stages, `make check-res-tc` simulates the temperature slope of the extracted `res_unit` at the three corners of its row with the kit's `libs.tech/ngspice` library, compares it with a hand figure from that library's coefficients and reports it against the row's band, `make compare-merged` simulates the rows of those three cells at tt on the merged extraction and on `signoff`'s own unmerged one with the same seeds and compares them (`checks/merge_compare.tcl`), and `make check-sizing` compares the OTA's hand analysis, the headroom of its first stage included, with its schematic at tt and at the own corner `fs_hot_lv`. `make offset-terms` runs the study of the OTA's offset terms (`bench/offset_terms.tcl`: a source in series with one gate of each matched group, in a copy of the netlist, at -5 mV to +5 mV, at tt, ss_cold_lv and `fs_hot_lv`) and fits each group's linear and square coefficient (`checks/offset_fit.tcl`); `make check-sizing TERMS=build/offset_terms/runs.csv` then also holds the hand analysis's square coefficient of the load to the study's, and `tclsh bench/offset_waves.tcl build/offset_terms/tt/load.5` prints the waveforms of one of its runs.
+`make` builds every primitive's layout from its parameter file (`build/gds/`) and the OTA's from `cells/ota/layout.tcl` (`build/ota/ota.gds`), types out the generated netlists and the OTA's sizing report, writes the extraction of `pair_ota`, `mirror_ota`, `chopper_in` and `ota` with their parallel fingers merged (`make merged`: `signoff extract`, then `cells/merge_fingers.tcl`, into `build/merged/`), on which those cells are signed off, and runs `signoff run signoff/prims.toml` and `signoff run signoff/ota.toml`. `make test` runs the project's own tests and ends with `N passed, N failed`. `make check-rings` runs the guard-ring check on every built GDS. After `make`, `make check-pair` compares the pair's characterisation with a Pelgrom estimate and with the kit's own device, `make check-passives` compares the passive cells' capacitance, resistance and ratio sigma with hand figures from the kit, `make check-switches` compares the choppers' on-resistance and the mirrors' ratio sigma with hand figures, `make check-injection` compares the charge that `chopper_in`'s switches release with their channel and overlap charge and its input bias with one simulated edge of the extracted cell, `make check-clock` compares the clock driver's gap, edge time and phase widths with a lumped model of its stages, `make check-res-tc` simulates the temperature slope of the extracted `res_unit` at the three corners of its row with the kit's `libs.tech/ngspice` library, compares it with a hand figure from that library's coefficients and reports it against the row's band, `make compare-merged` simulates the rows of those three cells at tt on the merged extraction and on `signoff`'s own unmerged one with the same seeds and compares them (`checks/merge_compare.tcl`), and `make check-sizing` runs the OTA's benches on its schematic at tt and at the own corner `fs_hot_lv` (`signoff sim --schematic`) and compares its hand analysis, the headroom of its first stage included, with them. `tclsh checks/net_wiring.tcl build/merged/ota.spice NET ...` sums the extracted wiring capacitance of nets, and `$PYTHON_EXE doc/layout_view.py GDS PNG --table RST` draws a layout and lists its placed cells. `make offset-terms` runs the study of the OTA's offset terms (`bench/offset_terms.tcl`: a source in series with one gate of each matched group, in a copy of the netlist, at -5 mV to +5 mV, at tt, ss_cold_lv and `fs_hot_lv`) and fits each group's linear and square coefficient (`checks/offset_fit.tcl`); `make check-sizing TERMS=build/offset_terms/runs.csv` then also holds the hand analysis's square coefficient of the load to the study's, and `tclsh bench/offset_waves.tcl build/offset_terms/tt/load.5` prints the waveforms of one of its runs.
 
-The OTA's sign-off ends `SIGNOFF OPEN` while it has no layout: each row's schematic item must pass, and the row itself stands in `signoff/pending`. The sign-off of the primitives ends `SIGNOFF OPEN` while the row `res_unit_tc` stands in `signoff/pending`: with the continuous models that `signoff` includes, ngspice drops the temperature coefficients of the xhigh_po body. `make check-res-tc` shows the drift with the kit's `libs.tech/ngspice` library, which applies them, but that library gives the 0p69 body a tc1 of -1.47e-3/K, and the cell reads about -1340 ppm/K, outside the row as well.
+The sign-off of the primitives ends `SIGNOFF OPEN` while the row `res_unit_tc` stands in `signoff/pending`: with the continuous models that `signoff` includes, ngspice drops the temperature coefficients of the xhigh_po body. `make check-res-tc` shows the drift with the kit's `libs.tech/ngspice` library, which applies them, but that library gives the 0p69 body a tc1 of -1.47e-3/K, and the cell reads about -1340 ppm/K, outside the row as well.
 
 ## Layout
 
@@ -34,11 +34,11 @@ The OTA's sign-off ends `SIGNOFF OPEN` while it has no layout: each row's schema
 |---|---|
 | `lib/snofloor/` | Tcl package `snofloor`: one Magic script for each generator and `common.tcl` |
 | `cells/prims/` | a parameter file (`NAME.params`) and a schematic (`NAME.spice`) for each signed-off cell, hand-written or, for the resistor cells, typed out by `res_schematics.tcl`; `cells/build.tcl` runs a generator in Magic; `cells/merge_fingers.tcl` merges the parallel fingers of an extracted netlist |
-| `cells/ota/` | `design.tcl` (device sizes), `netlist.tcl` and the schematic it types out, `sizing.tcl` (hand analysis), `crossings.tcl` (the skewed crossings that the hand analysis covers), `gm_id_tables.tcl` and the tables it writes |
+| `cells/ota/` | `design.tcl` (device sizes), `layout.tcl` (the block's layout), `netlist.tcl` and the schematic it types out, `sizing.tcl` (hand analysis), `crossings.tcl` (the skewed crossings that the hand analysis covers), `gm_id_tables.tcl` and the tables it writes |
 | `bench/` | ngspice decks, `two_states.tcl`, which runs a static OTA bench in both divider states, and `expand_fingers.tcl`, which writes each kit device of m=N as N one-finger devices (the finger-expanded stand-in of the cost table in `ci.rst`), and `offset_terms.tcl` and `offset_waves.tcl`, the offset-terms study |
-| `checks/` | the guard-ring check, the characterisation checks of the pair, the passive cells, the choppers, the mirrors and the clock driver, the resistor's drift with the kit's ngspice library, the sizing check of the OTA, the comparison of two values files of the merged and unmerged extraction, and the fit of the offset terms |
+| `checks/` | the guard-ring check, the characterisation checks of the pair, the passive cells, the choppers, the mirrors and the clock driver, the resistor's drift with the kit's ngspice library, the sizing check of the OTA, the comparison of two values files of the merged and unmerged extraction, the fit of the offset terms, and the sum of a netlist's wiring capacitance by net |
 | `signoff/` | `prims.toml`, `ota.toml`, the locked limits copied from the lock, and `pending` |
 | `tests/` | `run.tcl`, the test files `*.test.tcl`, `cases/` (inputs made here), `faults/` (deliberate test bug patches), `fixtures/` (files taken from elsewhere), `misses` (known failing cases, if any) |
-| `doc/` | reference manual: `prims.rst`, `ota.rst`, `ota_sizing.rst` (generated), `ota_offset.rst`, `ci.rst`, `crossings.rst`, `design_review.rst` |
+| `doc/` | reference manual: `prims.rst`, `ota.rst` with `ota_floorplan.rst` and `ota_layout.png` (generated by `layout_view.py`), `ota_sizing.rst` (generated), `ota_offset.rst`, `ci.rst`, `crossings.rst`, `design_review.rst` |
 
 The documents are in `doc/`: the generators and their characterisation in `prims.rst`, the OTA in `ota.rst` with its hand analysis in `ota_sizing.rst` and its chopped offset in `ota_offset.rst`, the CI time in `ci.rst`, the corner crossings in `crossings.rst`, the design review in `design_review.rst`.
