@@ -575,9 +575,9 @@ each effect rather than the design's value.
      - No skew row: the offset rows run on the merged extraction of the
        whole block, whose clock driver, rails and chopper loads set the skew
        at CH1, so the skew is in every sample of the rows. The skew measured
-       on that netlist is 78 ps to 119 ps at tt and 107 ps to 133 ps at
-       ff_hot_lv (finding L5), and the rows hold with 4.4 uV to spare at
-       worst. The extraction carries no wire resistance; the longest rail
+       on the block's first extraction is 78 ps to 119 ps at tt and 107 ps
+       to 133 ps at ff_hot_lv (finding L5), and the rows hold with 4.4 uV to
+       spare at worst. The extraction carries no wire resistance; the longest rail
        is about 160 um of met4 of 0.4 um, some 19 ohm into 60 fF, 1 ps.
      - Rows ``offset_chopped``, ``offset_swapped``, ``offset_crossing`` and
        ``offset_crossing_swapped`` on the extracted block; a fault that
@@ -1234,19 +1234,28 @@ signed off on its merged extraction.
      - ``lvs`` of ``ota``
      - in place
    * - L5
-     - The rails and their complements are not of equal length. The
+     - The rails and their complements were not of equal length. The
        complements' gate buses sit in the middle of each chopper and take
-       longer taps, so ``p1b`` carries 56.4 fF of wiring against 40.1 fF on
-       ``p1``, and ``p2b`` 57.7 fF against 53.0 fF. The skew at CH1 on the
-       extracted block, from the step bench's deck with the rails saved, is
-       97.7 ps and 119.1 ps for ``p1`` rising and falling at tt, 77.9 ps and
-       104.5 ps for ``p2``, and 107 ps to 133 ps at ff_hot_lv, most of it
-       the driver's own (0.108 ns to 0.199 ns on the extracted driver).
+       longer taps: ``p1b`` ran 12.2 um longer than ``p1`` to CH1 and
+       ``p2b`` 18.2 um longer than ``p2``, with 56 fF and 58 fF of wiring
+       against 40 fF and 53 fF. The skew at CH1 on the block's first
+       extraction (Cc of 28 units, reltol 1e-5 in the step bench's deck with
+       the rails saved) was 97.7 ps and 119.1 ps for ``p1`` rising and
+       falling at tt, 77.9 ps and 104.5 ps for ``p2``, and 107 ps to 133 ps
+       at ff_hot_lv, most of it the driver's own (0.108 ns to 0.199 ns on
+       the extracted driver).
      - medium
-     - None in the layout; the offset rows hold with the skew in them (C3).
-       Equal loads on each rail would ask for a jog on the shorter one.
-     - The offset rows on the extracted block
-     - open
+     - ``p1`` and ``p2`` take a U of met3 under their met4 rails whose depth
+       ``layout.tcl`` computes from the paths, and the tap of ``p2`` on CH1
+       turns back past its pin: each rail and its complement reach CH1 and
+       CH2 within 0.1 um (``p1``) and 2.6 um (``p2``) and CH3 at equal
+       length. Their wiring still differs (42.3 fF against 56.7 fF for
+       ``p1``, 56.2 fF against 58.0 fF for ``p2``), since the complements'
+       taps cross the choppers' buses; the offset rows hold with the skew in
+       them (C3).
+     - The paths that ``layout.tcl`` prints into ``build/ota/ota.log``; the
+       offset rows on the extracted block
+     - in place
    * - L6
      - The input wires couple to the pair's gate wiring around CH1:
        ``inp`` to ``g1`` 8.2 fF, ``inn`` to ``g1`` 9.4 fF and to ``g2``

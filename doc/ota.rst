@@ -263,6 +263,14 @@ and ``b`` are two met2 straps between them, and the load sits upside down on
 top. The clock driver is placed at the top left. Its four rails run in met4
 between CH1 and CH2 and along the top of CH3, with met3 taps down to the
 choppers' gate buses, and cross neither the pair nor the input wires. The
+complements' gate buses sit in the middle of each chopper and take longer
+taps, so the rails ``p1`` and ``p2`` take a U of met3 under their met4 (over
+the left cascode for CH1 and CH2, over the clock driver for CH3) whose depth
+the script computes from the paths, and the tap of ``p2`` on CH1 drops east
+of its pin and turns back. Each rail and its complement then reach CH1 and
+CH2 within 0.1 um (``p1``) and 2.6 um (``p2``) of each other and CH3 at the
+same length, 84 um to 163 um from the driver (the script prints each path
+into ``build/ota/ota.log``). The
 bias row, the divider and the ``vbpc`` diode lie left of the pair with a
 channel of met3 tracks between them, the second stage and Cc right of it
 with a channel of their own, and the ``vbp`` filter at the bottom left.
@@ -308,10 +316,10 @@ is this.
      - 240.9, 240.6
      - ``tail`` 90.6 and 90.8, ``d1`` or ``d2`` 61.9, each other 53.8
    * - ``d1``, ``d2``
-     - 360.6, 358.1
+     - 361.4, 358.1
      - ``tail`` 92.7 and 92.6, ``vss`` 88.4 and 88.0
    * - ``c1``, ``c2``
-     - 73.3, 74.2
+     - 73.5, 74.2
      - ``d1`` or ``d2`` 36.3, ``vbpc`` 23.4 and 22.8
    * - ``a``, ``b``
      - 76.8, 60.2
@@ -320,18 +328,18 @@ is this.
      - 403.6, 585.5
      - each other 326.3, ``vss`` 65.3 and 203.2
    * - ``p1``, ``p1b``
-     - 40.1, 56.4
+     - 42.3, 56.7
      - each other 13.6
    * - ``p2``, ``p2b``
-     - 53.0, 57.7
-     - each other 17.5
+     - 56.2, 58.0
+     - each other 18.0
 
 Most of the pair's nodes' wiring lies inside the pair, where its drain,
 gate and source buses run side by side over sixteen rows, and each cascode's
-n-well adds its junction to ``d1`` or ``d2``. The complements carry more
-wiring than their rails because the choppers' complement gate buses sit in
-the middle of each cell and take longer taps. The skew that the rails and
-the driver leave at CH1 is in the offset rows (design review, C3). For one
+n-well adds its junction to ``d1`` or ``d2``. At equal length the
+complements still carry more wiring than their rails, since their taps cross
+the choppers' own buses. The skew that the rails and the driver leave at CH1
+is in the offset rows (design review, C3). For one
 net the summed figure was set against a hand figure: ``inp`` has about
 253 um of met3 of 0.4 um, which at the kit's met3 area and fringe
 capacitance (12.37 aF/um2 and 40.99 aF/um in Magic's extraction rules) comes
@@ -592,5 +600,5 @@ before Cc and Rz changed; the extracted block has not run them yet
 (``todo:study:crossings``). The tail keeps only 10 mV over its Vdsat at sf,
 -40 C, 1.62 V.
 
-The layout is not compacted, and the rails and their complements differ in
-wiring by 16.3 fF (``p1``) and 4.7 fF (``p2``).
+The layout is not compacted, and at equal length the rails and their
+complements differ in wiring by 14.4 fF (``p1``) and 1.8 fF (``p2``).

@@ -198,6 +198,7 @@ if {[catch {
     # inner edges of the outer ring, which the side straps, pins and columns follow
     set left_edge -154.0
     set right_edge 172.0
+
     # placement
     place_instance xpair pair_ota -9.04 10
     place_instance xch1 chopper_in 0 256 v
@@ -210,7 +211,7 @@ if {[catch {
     place_instance xtail ota_tail -21.62 152.05 h
 
     # input legs: CH1 to the pair gates, mirror images
-    foreach side {-1 1} in {x y} gate {ga gb} {
+    foreach in {x y} gate {ga gb} {
         set x1 [stub xch1 $in 228.0]
         set x2 [stub xpair $gate 228.0]
         snofloor::wire 2 [list $x1 228.0 $x2 228.0]
@@ -228,7 +229,7 @@ if {[catch {
     }
 
     # pair drains to the cascode sources, on the n-tap ring under each cascode
-    foreach side {-1 1} drain {da db} cascode {xcasc1 xcasc2} {
+    foreach side {-1 1} drain {da db} {
         set x [stub xpair $drain 226.3]
         set column [expr {$side * 13.0}]
         snofloor::wire 2 [list $x 226.3 $column 226.3 $column 229.5]
@@ -387,51 +388,96 @@ if {[catch {
     }
 
     # rails of CH1 and CH2 east from the driver, each tap a met3 drop or rise
-    # onto a gate bus of its chopper, with a jog where two would meet
+    # onto a gate bus of its chopper, with a jog where two would meet; the
+    # tap of p2 on CH1 drops east of its pin and turns back, which brings
+    # the extra length that p2 needs on CH1 nearer to that on CH2
     foreach net {p1 p1b p2 p2b} {
         lassign [dict get $start $net] x y
         set rail [dict get $rails $net]
         snofloor::wire 4 [list $x $y $x $rail] 0.6
     }
-    set taps {
+    set lower_taps {
         p1  {{xch1 s -3.27} {xch2 c 2.31}}
         p1b {{xch1 sb -6.46} {xch2 cb 4.2}}
-        p2  {{xch1 c 3.27} {xch2 s -2.31}}
+        p2  {{xch1 c 5.5} {xch2 s -2.31}}
         p2b {{xch1 cb 6.46} {xch2 sb -4.2}}
-    }
-    dict for {net list} $taps {
-        set rail [dict get $rails $net]
-        set east -1e9
-        foreach tap $list {
-            lassign $tap name pin column
-            lassign [port_at $name $pin] x y
-            snofloor::via $column $rail 3 4
-            snofloor::wire 3 [list $column $rail $column $y $x $y]
-            snofloor::via $x $y 2 3
-            set east [expr {max($east, $column)}]
-        }
-        snofloor::wire 4 [list [lindex [dict get $start $net] 0] $rail $east $rail]
     }
 
     # rails of CH3 along the top of the stack
-    set taps {
+    set upper_taps {
         p1  {{xch3 s -2.31}}
         p1b {{xch3 sb -3.6}}
         p2  {{xch3 c 2.31}}
         p2b {{xch3 cb 3.6}}
     }
-    dict for {net list} $taps {
-        set rail [dict get $upper $net]
-        set east -1e9
-        foreach tap $list {
-            lassign $tap name pin column
-            lassign [port_at $name $pin] x y
-            snofloor::via $column $rail 3 4
-            snofloor::wire 3 [list $column $rail $column $y $x $y]
-            snofloor::via $x $y 2 3
-            set east [expr {max($east, $column)}]
+
+    # Each rail and its complement reach a chopper over paths of equal length.
+    # The complements' gate buses sit in the middle of each chopper, so the
+    # rails p1 and p2 take a U of met3 down from their met4, over the left
+    # cascode for CH1 and CH2 and over the clock driver for CH3, whose depth
+    # is half the mean shortfall of the rail to its choppers.
+    set detours {lower {p1 -30.0 p2 -26.0} upper {p1 -50.0 p2 -56.0}}
+    foreach level {lower upper} {
+        set levels [expr {$level eq "lower" ? $rails : $upper}]
+        foreach net {p1 p1b p2 p2b} {
+            lassign [dict get $start $net] xs ys
+            set rail [dict get $levels $net]
+            if {$level eq "lower"} {
+                set from [list $xs [expr {abs($rail - $ys)}]]
+            } else {
+                set from [list [dict get $north $net] [expr {0.5 + $rail - $ys}]]
+            }
+            foreach tap [dict get [set ${level}_taps] $net] {
+                lassign $tap name pin column
+                lassign [port_at $name $pin] x y
+                dict set length $level $net $name [expr {[lindex $from 1] + abs([lindex $from 0] - $column)
+                    + abs($rail - $y) + abs($column - $x)}]
+            }
         }
-        snofloor::wire 4 [list [dict get $north $net] $rail $east $rail]
+        dict for {net x} [dict get $detours $level] {
+            set shortfall 0.0
+            set names [dict keys [dict get $length $level $net]]
+            foreach name $names {
+                set shortfall [expr {$shortfall + [dict get $length $level ${net}b $name] - [dict get $length $level $net $name]}]
+            }
+            dict set depth $level $net [expr {max(0.0, $shortfall / [llength $names] / 2.0)}]
+        }
+    }
+
+    foreach level {lower upper} {
+        set levels [expr {$level eq "lower" ? $rails : $upper}]
+        dict for {net list} [set ${level}_taps] {
+            set rail [dict get $levels $net]
+            set east -1e9
+            foreach tap $list {
+                lassign $tap name pin column
+                lassign [port_at $name $pin] x y
+                snofloor::via $column $rail 3 4
+                snofloor::wire 3 [list $column $rail $column $y $x $y]
+                snofloor::via $x $y 2 3
+                set east [expr {max($east, $column)}]
+            }
+            set west [expr {$level eq "lower" ? [lindex [dict get $start $net] 0] : [dict get $north $net]}]
+            if {[dict exists $detours $level $net]} {
+                set x [dict get $detours $level $net]
+                set bottom [expr {$rail - [dict get $depth $level $net]}]
+                snofloor::wire 4 [list $west $rail $x $rail]
+                snofloor::via $x $rail 3 4
+                snofloor::wire 3 [list $x $rail $x $bottom [expr {$x + 1.0}] $bottom [expr {$x + 1.0}] $rail]
+                snofloor::via [expr {$x + 1.0}] $rail 3 4
+                snofloor::wire 4 [list [expr {$x + 1.0}] $rail $east $rail]
+            } else {
+                snofloor::wire 4 [list $west $rail $east $rail]
+            }
+        }
+    }
+    dict for {level nets} $length {
+        dict for {net paths} $nets {
+            dict for {name value} $paths {
+                set extra [expr {[dict exists $depth $level $net] ? 2.0 * [dict get $depth $level $net] : 0.0}]
+                puts [format "rail %s to %s: %.2f um" $net $name [expr {$value + $extra}]]
+            }
+        }
     }
 
     # CH3 to the load: o1 and o2 under CH3 and up beside it; the gate strap of
