@@ -240,6 +240,21 @@ OTA's rows on its merged extraction within 60 minutes on 2 cores with about
 25 minutes to spare, from which the in-band bench of finding 22 (booked at
 15 CPU minutes, 7.5 minutes on 2 cores) comes.
 
+The OTA on its merged extraction
+--------------------------------
+
+Since commit af8db51 the OTA is signed off on its own merged extraction: 118
+transistors once parallel fingers are merged (490 fingers in signoff's
+extraction), 120 MIM units, 32 resistor units and 556 wiring capacitors.
+``signoff run signoff/ota.toml`` on the block's first extraction (Cc of 28
+units) took 7 min 32 s on 8 cores and 52.6 CPU minutes, and the run of the
+primitives and the OTA on commit af8db51 together 9 min 59 s and 65.3 CPU
+minutes, both outside CI while nothing else ran. The projection above took
+44 CPU minutes for the OTA's sign-off. On 2 cores the whole ``.ci/run`` of
+commit fbf7c67 spent 2175 s before the tests and ended within the limit
+(table below). The faults rebuild the layout and the merged extraction in
+their copies of the project, 98 s of the OTA's run on 6 cores.
+
 CI runs
 -------
 
@@ -300,3 +315,13 @@ CI runs
      - 2 (``taskset -c 0,1``)
      - 1708 s (28 min)
      - 623 passed, 0 failed, one listed miss; the load at W 54 L 3
+   * - fbf7c67
+     - 6 (``taskset -c 2-7``)
+     - 1243 s
+     - 646 passed, 0 failed, one listed miss; the OTA on its merged
+       extraction, ``SIGNOFF PASS``; run at the same time as the 2-core run
+       below
+   * - fbf7c67
+     - 2 (``taskset -c 0,1``)
+     - 2590 s (43 min)
+     - 646 passed, 0 failed, one listed miss; 2175 s before the tests

@@ -576,7 +576,7 @@ each effect rather than the design's value.
        whole block, whose clock driver, rails and chopper loads set the skew
        at CH1, so the skew is in every sample of the rows. The skew measured
        on the block's first extraction is 78 ps to 119 ps at tt and 107 ps
-       to 133 ps at ff_hot_lv (finding L5), and the rows hold with 4.4 uV to
+       to 133 ps at ff_hot_lv (finding L5), and the rows hold with 4.1 uV to
        spare at worst. The extraction carries no wire resistance; the longest rail
        is about 160 um of met4 of 0.4 um, some 19 ohm into 60 fF, 1 ps.
      - Rows ``offset_chopped``, ``offset_swapped``, ``offset_crossing`` and
@@ -1196,7 +1196,7 @@ signed off on its merged extraction.
        extracted block reads 60.4 degrees at ff_hot_lv and at least 8.12 MHz
        of UGB. The falling slew drops to 4.57 V/us at ss_hot_lv, and the
        lower bandwidth of the gain-100 bench widens the offset rows to
-       25.6 uV at worst (``fs_hot_lv``). The schematic reads 72.0 to 74.1
+       25.9 uV at worst (``fs_hot_lv``). The schematic reads 72.0 to 74.1
        degrees at tt and ``fs_hot_lv``.
      - ``phase_margin``, ``slew_rate`` and the offset rows on the extracted
        block at six corners

@@ -283,7 +283,7 @@ ring, and the other arrays' rings reach the channels' ``vss`` tracks.
 .. figure:: ota_layout.png
    :width: 100%
 
-   The OTA's layout, drawn from ``build/ota/ota.gds`` of commit af8db51 by
+   The OTA's layout, drawn from ``build/ota/ota.gds`` of commit fbf7c67 by
    ``doc/layout_view.py``, with the outline and name of each placed cell.
 
 The placed cells, with the lower left corner and the size of each bounding
@@ -292,7 +292,7 @@ box, are these (written by ``doc/layout_view.py`` from the same GDS).
 .. include:: ota_floorplan.rst
 
 The block measures 326.8 um by 354.8 um over its outer ring, and
-``signoff run signoff/ota.toml`` on commit af8db51 gives ``ota.area_um2``
+``signoff run signoff/ota.toml`` on commit fbf7c67 gives ``ota.area_um2``
 115 970 um2. The outline is not compacted: the pair's height and the two
 capacitors of 123 um by 68 um set it, and about half of it is empty.
 
@@ -300,7 +300,7 @@ The extraction names the nets that the benches probe (``a``, ``b``, ``p1``,
 ``p2`` and the divider's storage nodes ``xclock_master``, ``xclock_slave``,
 ``xclock_nor1`` and ``xclock_nor2``) from labels in the top cell. Its wiring
 capacitance of the sensitive nets, summed over the coupling capacitors of
-``build/merged/ota.spice`` by ``checks/net_wiring.tcl`` on commit af8db51,
+``build/merged/ota.spice`` by ``checks/net_wiring.tcl`` on commit fbf7c67,
 is this.
 
 .. list-table::
@@ -349,7 +349,7 @@ wires that cross it take the rest.
 The merged extraction was compared once at tt with ``signoff``'s own
 unmerged extraction of the block (``signoff sim signoff/ota.toml BENCH
 --corner tt``, with ``-D merged=`` for the unmerged netlist, on the cells of
-commit af8db51).
+commit af8db51, whose rails had not yet the equal lengths of finding L5).
 
 .. list-table::
    :header-rows: 1
@@ -518,34 +518,37 @@ Results on the extracted netlist
      - 4.57 to 6.30
    * - ``offset_chopped`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - -23.2
+     - -23.5
      - ff_hot_lv
-     - -23.2 to 18.6
+     - -23.5 to 18.2
    * - ``offset_swapped`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - 15.3
+     - 15.0
      - ss_cold_lv
-     - -13.3 to 15.3
+     - -13.7 to 15.0
    * - ``offset_crossing`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - -25.6
+     - -25.9
      - fs_hot_lv
-     - -25.6 to -3.3
+     - -25.9 to -3.7
    * - ``offset_crossing_swapped`` (uV, mean -/+ 3 sigma of 30)
      - -30 to 30
-     - 11.7
+     - 11.3
      - fs_hot_lv
-     - -10.8 to 11.7
+     - -11.1 to 11.3
    * - ``loop_a1`` (dB)
      - printed
      - 54.5
      - fs_hot_lv
      - 54.5 to 66.7
 
-The figures come from ``signoff run signoff/ota.toml`` in ``make`` on commit
-af8db51, on the merged extraction at the five locked corners and
-``fs_hot_lv``, run outside CI on 2026-12-26. ``drc``, ``lvs`` and ``pex``
-pass, and ``make check-rings`` passes on ``ota.gds``. The offset rows read
+The figures come from ``signoff run signoff/ota.toml`` in ``.ci/run`` on a
+clean clone of commit fbf7c67 (6 cores), on the merged extraction at the
+five locked corners and ``fs_hot_lv``. ``drc``, ``lvs`` and ``pex`` pass,
+``make check-rings`` passes on ``ota.gds``, and the run ends
+``SIGNOFF PASS``. The run on commit af8db51, before the rails were made equal
+in length, read the offset rows within 0.45 uV of these and the other rows
+within 0.01 of their unit. The offset rows read
 wider than on the schematic of commit 5c074d4 (14.8 uV at most): at
 ff_hot_lv and ``fs_hot_lv`` the first half's mean sits near -15 uV, and the
 lower UGB of the larger Cc lowers the bandwidth of the gain-100 bench, which
@@ -568,7 +571,7 @@ schematic passes under each. In the same run:
      - ``loop_polarity``: -1 at every corner
    * - ``demod_in_phase_latched``
      - the same
-     - ``dc_gain``: -261.3 dB at tt, -82.1 dB to -261.3 dB over the corners
+     - ``dc_gain``: -88.5 dB to -265.4 dB over the corners
    * - ``halved_tail``
      - M5 at half its finger W in ``design.tcl``, so in the sizing, the
        schematic and the layout (the arrays cannot draw 9 fingers)
@@ -590,7 +593,7 @@ Open items
 ----------
 
 A1 reaches 54.5 dB to 66.7 dB on the extracted netlist, short of the 75 dB
-that the offset budget takes, and ``offset_crossing`` keeps 4.4 uV of its
+that the offset budget takes, and ``offset_crossing`` keeps 4.1 uV of its
 30 uV. The load's mismatch still reaches the offset with the square
 coefficient of the offset-terms study (2.87 uV/mV2 at tt on the schematic),
 so a 5 mV mismatch of the load would move it by 73 uV.

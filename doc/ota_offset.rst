@@ -6,7 +6,9 @@ schematic, in 30 fixed-seed Monte Carlo samples at each of the five locked
 corners and at the own corner fs_hot_lv, in both halves of the supported
 source mismatch. This page gives the result,
 the design change that brought it within the 30 uV limit, and the attempts
-before it.
+before it, all on the schematic. Since the layout the rows run on the
+block's merged extraction, with Cc of 32 units, and read 25.9 uV at worst
+(the OTA's reference manual, section Results on the extracted netlist).
 
 Bench
 -----
