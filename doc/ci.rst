@@ -249,7 +249,8 @@ extraction), 120 MIM units, 32 resistor units and 556 wiring capacitors.
 ``signoff run signoff/ota.toml`` on the block's first extraction (Cc of 28
 units) took 7 min 32 s on 8 cores and 52.6 CPU minutes, and the run of the
 primitives and the OTA on commit af8db51 together 9 min 59 s and 65.3 CPU
-minutes, both outside CI while nothing else ran. The projection above took
+minutes, both outside CI, the first while another simulation shared the
+machine. The projection above took
 44 CPU minutes for the OTA's sign-off. On 2 cores the whole ``.ci/run`` of
 commit fbf7c67 spent 2175 s before the tests and ended within the limit
 (table below). The faults rebuild the layout and the merged extraction in

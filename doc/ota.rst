@@ -278,7 +278,8 @@ with a channel of their own, and the ``vbp`` filter at the bottom left.
 on met5, a spine on the axis over the choppers' n-tap rings and a strap
 along the top and down both sides, with the ``vdd`` pin at the top. The
 rings of the centre stack are chained on the axis in met2 down to the outer
-ring, and the other arrays' rings reach the channels' ``vss`` tracks.
+ring, and the other rings reach a channel's ``vss`` track, a neighbour's ring
+or the outer ring.
 
 .. figure:: ota_layout.png
    :width: 100%
