@@ -286,6 +286,7 @@ or the outer ring.
 
    The OTA's layout, drawn from ``build/ota/ota.gds`` of commit fbf7c67 by
    ``doc/layout_view.py``, with the outline and name of each placed cell.
+   The script draws no met5, so the ``vdd`` spine and straps are not shown.
 
 The placed cells, with the lower left corner and the size of each bounding
 box, are these (written by ``doc/layout_view.py`` from the same GDS).
