@@ -6,13 +6,7 @@ lappend auto_path [file join $root lib]
 if {[catch {
     package require snofloor
     set cell $env(CELL)
-    set handle [open $env(PARAMS)]
-    set params [read $handle]
-    close $handle
-    if {[llength $params] != 2} {
-        error "$env(PARAMS): expected a generator name and a parameter list"
-    }
-    lassign $params generator options
+    lassign [snofloor::params_file $env(PARAMS)] generator options
     set out [file normalize $env(OUT)]
     file mkdir $out
     cd $out

@@ -6,19 +6,7 @@ proc fail {message} {
     exit 1
 }
 
-# spice numbers with their scale suffixes
-proc spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(t|g|meg|k|mil|m|u|n|p|f|a)?$} \
-            $text -> mantissa suffix]} {
-        error "'$text' is no number"
-    }
-    set value [expr {double($mantissa)}]
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    }
-    return $value
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks values.tcl]
 
 proc is_mosfet {model} {
     regexp {^sky130_fd_pr__[np]fet_} $model

@@ -38,8 +38,11 @@ def listing(words):
 def load(path):
     if not os.path.isfile(path):
         raise Unreadable("no such file")
-    with open(path, "rb") as handle:
-        head = handle.read(4)
+    try:
+        with open(path, "rb") as handle:
+            head = handle.read(4)
+    except OSError as error:
+        raise Unreadable(error.strerror or str(error))
     # KLayout guesses the format from the content, so a stray text file could
     # pass as some other format. Only a GDS stream is accepted.
     if head != GDS_HEADER:

@@ -9,16 +9,6 @@ proc fail {message} {
 
 source [file join [file dirname [file normalize [info script]]] values.tcl]
 
-# a SPICE value with an optional scale suffix, in farad
-proc farad {text} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {[regexp -nocase {^([-+0-9.eE]+)([fpnum]?)$} $text -> number suffix] && [is_number $number]} {
-        set scale [expr {$suffix eq "" ? 1.0 : [dict get $scales [string tolower $suffix]]}]
-        return [expr {$number * $scale}]
-    }
-    return ""
-}
-
 if {[llength $argv] < 2} { fail $usage }
 set nets [lrange $argv 1 end]
 set text [read_text [lindex $argv 0]]
@@ -33,7 +23,7 @@ foreach line [split $text \n] {
     incr number
     set words [regexp -all -inline {\S+} $line]
     if {![string match -nocase c* [lindex $words 0]]} continue
-    if {[llength $words] < 4 || [set value [farad [lindex $words 3]]] eq "" || $value < 0} {
+    if {[llength $words] < 4 || [catch {spice_number [lindex $words 3]} value] || $value < 0} {
         fail "[lindex $argv 0] line $number is garbled: $line"
     }
     lassign $words - first second

@@ -9,7 +9,10 @@ from decimal import ROUND_HALF_UP, Decimal
 import klayout.db as db
 import klayout.lay as lay
 
-GDS_HEADER = b"\x00\x06\x00\x02"
+# the guard-ring check's reader of a GDS and its one top cell
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "checks"))
+from guard_rings import Unreadable, load
+
 PNG_HEADER = b"\x89PNG\r\n\x1a\n"
 
 # Magic writes the instance name as GDS property 61
@@ -48,41 +51,8 @@ CHARACTER = 8
 TEXT_HEIGHT = 18
 
 
-class Unreadable(Exception):
-    pass
-
-
 class Unwritable(Exception):
     pass
-
-
-def load(path):
-    if not os.path.isfile(path):
-        raise Unreadable("no such file")
-    try:
-        with open(path, "rb") as handle:
-            head = handle.read(4)
-    except OSError as error:
-        raise Unreadable(error.strerror or str(error))
-    # KLayout guesses the format from the content, so a stray text file could
-    # pass as some other format. Only a GDS stream is accepted.
-    if head != GDS_HEADER:
-        raise Unreadable("not a GDS stream")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Unreadable(str(error).splitlines()[0])
-    tops = layout.top_cells()
-    if not tops:
-        raise Unreadable("the layout has no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise Unreadable(f"{len(tops)} top cells ({names})")
-    top = tops[0]
-    if top.bbox().empty():
-        raise Unreadable(f"the top cell {top.name} is empty")
-    return layout, top
 
 
 def children(top):

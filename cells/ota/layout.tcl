@@ -3,17 +3,10 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 lappend auto_path [file join $root lib]
 source [file join $root cells ota design.tcl]
 
-proc read_params {path} {
-    set handle [open $path]
-    set params [read $handle]
-    close $handle
-    return $params
-}
-
 # a primitive exactly as cells/prims signs it off, from its parameter file
 proc primitive {cell} {
     global root
-    lassign [read_params [file join $root cells prims $cell.params]] generator options
+    lassign [snofloor::params_file [file join $root cells prims $cell.params]] generator options
     snofloor::$generator $cell {*}$options
 }
 

@@ -132,6 +132,17 @@ proc snofloor::centroid_check {generator rows} {
     }
 }
 
+# a cell's parameter file: a generator name and its parameter list
+proc snofloor::params_file {path} {
+    set handle [open $path]
+    set params [read $handle]
+    close $handle
+    if {[catch {llength $params} count] || $count != 2} {
+        error "$path: expected a generator name and a parameter list"
+    }
+    return $params
+}
+
 # geometry on the grid
 
 proc snofloor::snap {value} {
