@@ -3,81 +3,8 @@ set usage "usage: tclsh bench/two_states.tcl DECK"
 set states {p1 p2}
 set margin 0.5
 
-proc fail {message} {
-    puts "two_states: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {[catch {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-    } message]} {
-        fail "cannot read $path: $message"
-    }
-    return [string map [list \r ""] $text]
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# a finite number as ngspice prints it
-proc is_number {text} {
-    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] && abs($text) < 1e300}
-}
-
-# netlist lines with their continuations joined
-proc cards {text} {
-    regsub -all {\n[ \t]*\+} $text " " text
-    split $text \n
-}
-
-proc words {card} {
-    regexp -all -inline {\S+} [string tolower $card]
-}
-
-# the subcircuit of an instance card
-proc instance_cell {words} {
-    lindex [lmap word $words { expr {[string match *=* $word] ? [continue] : $word} }] end
-}
-
-# subcircuits and the ones each instantiates
-proc subcircuits {text} {
-    set cells {}
-    set current ""
-    foreach card [cards $text] {
-        set words [words $card]
-        switch -glob -- [lindex $words 0] {
-            .subckt {
-                set current [lindex $words 1]
-                dict set cells $current {}
-            }
-            .ends { set current "" }
-            x* {
-                if {$current ne ""} { dict lappend cells $current [instance_cell $words] }
-            }
-        }
-    }
-    return $cells
-}
-
-# Rewrite xdut.xclock.slave as xdut.xclock_slave where the netlist's cell is flat,
-# as the sign-off does for its decks, since the extraction names inner nets by path.
-proc flatten {text instance} {
-    regsub -all {\W} $instance {\\&} quoted
-    set pattern "(?:^|\[^\\w.\])$quoted\\.((?:x\[\\w\\\[\\\]\]*\\.)+)"
-    set start 0
-    while {[regexp -nocase -indices -start $start $pattern $text -> path]} {
-        lassign $path first last
-        set text [string replace $text $first $last [string map {. _} [string range $text $first $last]]]
-        set start [expr {$last + 1}]
-    }
-    return $text
-}
+set bench_name two_states
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 # name = number lines of a run
 proc printed {text state} {
@@ -111,20 +38,9 @@ foreach path [list $header $netlist] {
     if {![file isfile $path]} { fail "no file $path" }
 }
 if {![file isdirectory $work]} { fail "SIGNOFF_DIR $work is no folder" }
-set ngspice [auto_execok ngspice]
-if {$ngspice eq ""} { fail "no ngspice on PATH" }
+set ngspice [need_ngspice]
 
-# Copy the sign-off's start-up lines into each run folder, since ngspice reads
-# the .spiceinit there in place of the one in SPICE_USERINIT_DIR.
-set startup [list "set num_threads=1"]
-if {[info exists env(SPICE_USERINIT_DIR)] && $env(SPICE_USERINIT_DIR) ne ""} {
-    set path [file join $env(SPICE_USERINIT_DIR) .spiceinit]
-    if {![file isfile $path]} { fail "SPICE_USERINIT_DIR holds no .spiceinit ($path)" }
-    foreach line [split [read_text $path] \n] {
-        if {[string trim $line] eq "" || [string match -nocase *num_threads* $line]} continue
-        lappend startup $line
-    }
-}
+set startup [startup_lines]
 
 # deck, its states and rules
 set lines [split [string trimright [read_text $deck] \n] \n]
@@ -252,52 +168,10 @@ foreach state $states {
     dict set cards $state $card
 }
 
-# lines that void a run
-set errors {
-    {(?i)^\s*(error|fatal)\M(?!\s*=)}
-    {(?i)simulation\(s\) aborted}
-    {(?i)interrupted due to error}
-    {(?i)timestep too small}
-    {(?i)no such command}
-    {(?i)is not a valid .* line, ignored}
-    {(?i)^\s*undefined parameter}
-    {(?i)unable to open}
-    {(?i)too (few|many) parameters for subcircuit}
-    {(?i)^\s*\.?meas(ure)?\s.*\sfailed!}
-}
-
 # one run in each state
-set start [pwd]
 foreach state $states {
-    set folder [file join $work $state]
-    file delete -force $folder
-    file mkdir $folder
-    write_text [file join $folder .spiceinit] "[join $startup \n]\n"
-    write_text [file join $folder run.sp] [join [list $title \
-        ".include \"$header\"" ".include \"$netlist\"" $body [dict get $cards $state] .end] \n]\n
-
-    cd $folder
-    set status [catch {exec {*}$ngspice -b run.sp >run.log 2>run.err} message options]
-    cd $start
-    set log [file join $folder run.log]
-    if {$status && [lindex [dict get $options -errorcode] 0] ni {CHILDSTATUS CHILDKILLED}} {
-        fail "ngspice did not run in state $state: [lindex [split $message \n] 0]"
-    }
-    set output [read_text $log]
-    foreach line [split "[read_text [file join $folder run.err]]\n$output" \n] {
-        foreach pattern $errors {
-            if {[regexp $pattern $line]} {
-                fail "ngspice failed in state $state: [string trim $line] (log $log)"
-            }
-        }
-    }
-    if {$status} {
-        lassign [dict get $options -errorcode] kind process code
-        if {$kind eq "CHILDSTATUS"} {
-            fail "ngspice exited with status $code in state $state (log $log)"
-        }
-        fail "ngspice was killed by $code in state $state (log $log)"
-    }
+    set text [join [list $title ".include \"$header\"" ".include \"$netlist\"" $body [dict get $cards $state] .end] \n]\n
+    set output [run_ngspice [file join $work $state] $text $startup $ngspice "in state $state"]
     set values($state) [printed $output $state]
 }
 

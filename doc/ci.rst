@@ -256,6 +256,28 @@ commit fbf7c67 spent 2175 s before the tests and ended within the limit
 (table below). The faults rebuild the layout and the merged extraction in
 their copies of the project, 98 s of the OTA's run on 6 cores.
 
+In-band bench
+-------------
+
+The ``inband`` bench (``bench/inband.tcl``, the in-band noise study) runs at
+tt only: one ``.noise`` run and one chopped record of 4.1 ms at ``reltol``
+1e-4 on the merged extraction. ``signoff sim signoff/ota.toml inband --corner
+tt``, run by hand on 2026-12-26 on the extraction of commit b1a6b19 with
+nothing else on its six cores, took 5 min 45 s of wall time and 344 s of CPU
+time, signoff's own steps included: under the 15 CPU minutes booked for it
+(design review, finding 22). In runs that shared the machine with other
+simulations a chopped record took about 350 s of CPU time at 1e-4, 165 s at
+1e-3 and 675 s at 1e-5, and a held record about 45 s at 1e-3 or 1e-4, since
+the steps of ``trnoise`` set the held run's time steps and the clock edges
+the chopped run's.
+
+The held-chopper comparison (``inband_held_comparison`` in
+``tests/inband.test.tcl``) runs four held records, as many at a time as the
+test may use cores, four at most. Pinned to two cores (``taskset -c 2,3``)
+it took 102 s of wall time and 185 s of CPU time, and read -0.84 dB. The other in-band
+cases take about a minute, most of it the 32 source runs of
+``inband_trnoise_density``.
+
 CI runs
 -------
 
@@ -326,3 +348,14 @@ CI runs
      - 2 (``taskset -c 0,1``)
      - 2590 s (43 min)
      - 646 passed, 0 failed, one listed miss; 2175 s before the tests
+   * - 17786e9
+     - 2 (``taskset -c 0,1``)
+     - 2781 s (46 min)
+     - green; only the time and the exit status were kept, the log went
+       with the machine's restart
+   * - b1a6b19
+     - 2 (``taskset -c 0,1``)
+     - 2440 s (41 min)
+     - 646 passed, 0 failed, one listed miss; 2165 s before the tests,
+       ``SIGNOFF PASS`` for the OTA; the in-band study's simulations ran on
+       the other six cores

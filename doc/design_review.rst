@@ -939,7 +939,8 @@ Findings 20 and 22 of the same review concern the cost of the OTA's benches
 on its extracted netlist. The merge of parallel fingers that finding 20 asks
 for is built (``cells/merge_fingers.tcl``, run by ``make merged``), and
 ``pair_ota``, ``mirror_ota`` and ``chopper_in`` are signed off on it, and
-since its layout the OTA too. The in-band bench is still to come.
+since its layout the OTA too. The in-band bench and its held-chopper
+comparison are built (the in-band noise study, ``doc/ota_noise.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -976,12 +977,17 @@ since its layout the OTA too. The in-band bench is still to come.
        finger-expanded netlist, and the held-chopper comparison doubles it
        in CI.
      - medium
-     - The in-band bench runs on the merged netlist at a ``reltol`` that its
-       own comparison accepts, booked at 15 CPU minutes; the held-chopper
-       comparison runs once at one point, in the tests.
-     - The in-band noise study (not built yet, ``todo:study:inband_noise``
-       in ``signoff/pending``)
-     - in-band noise study
+     - The in-band bench runs on the merged netlist, one record of 4 ms at
+       tt, at ``reltol`` 1e-4, which its held-chopper comparison accepts
+       (the same figures as 1e-3) and which agrees with 1e-5 within 0.01 dB
+       on a chopped record, where 1e-3 adds 5.5 uV of the simulator's own;
+       booked at 15 CPU minutes, it takes about 6. The held-chopper
+       comparison runs once, four records at tt, in the tests.
+     - The bench's cost in the CI time document (section In-band bench);
+       ``inband_held_comparison`` in ``tests/inband.test.tcl`` (-0.84 dB
+       against the ``.noise`` density); the reltol runs of the in-band
+       noise study (``doc/ota_noise.rst``, section Checks of the method)
+     - in place
    * - B28
      - Magic's own ``ext2spice merge conservative`` on ``pair_ota`` gives
        three devices (M=64, 64 and 32) but keeps the one device on which
@@ -1292,10 +1298,10 @@ sizing check and the static benches in both divider states (see `Coverage by
 the OTA schematic`_), and the OTA's layout with ``mos_block``, the wiring
 procedures and ``checks/net_wiring.tcl``, signed off on its merged
 extraction with the faults ``demod_in_phase``, ``halved_tail`` and
-``opened_outer_ring``. Of the tests and runs in the tables, those of findings
-1 to 21 and 23 (the study), of R3, of B1 to B3, of B5 to B15, of B17 to B28,
-of C1 to C4 and of L1 to L6 exist now. Finding 22 waits for the in-band
-noise study.
+``opened_outer_ring``, and the in-band noise bench ``bench/inband.tcl`` with
+its held-chopper comparison. Of the tests and runs in the tables, those of
+findings 1 to 23, of R3, of B1 to B3, of B5 to B15, of B17 to B28, of C1 to
+C4 and of L1 to L6 exist now.
 
 .. list-table::
    :header-rows: 1
@@ -1314,6 +1320,12 @@ noise study.
        demodulator and tail faults
      - The ``offset`` and ``step`` benches, the faults ``demod_in_phase`` and
        ``halved_tail``, the crossings run, the CI budget
+   * - in-band noise study
+     - The OTA's in-band noise and NEF from ``trnoise`` sources sized on its
+       ``.noise`` fit, chopped and with the chopper held
+     - ``bench/inband.tcl`` (the ``inband`` bench of ``signoff/ota.toml``),
+       ``tests/inband.test.tcl`` with the held-chopper comparison,
+       ``doc/ota_noise.rst``
    * - primitives
      - Cascoded mirror, chopper quad and clock driver, signed off and
        characterised

@@ -543,12 +543,25 @@ Results on the extracted netlist
      - 54.5
      - fs_hot_lv
      - 54.5 to 66.7
+   * - ``noise_inband`` (uV rms, 0.25 to 10 kHz, chopped)
+     - printed, tt only
+     - 1.448
+     - tt
+     - one record; 1.391 over four (the in-band noise study)
+   * - ``nef``
+     - printed, tt only
+     - 11.86
+     - tt
+     - one record; 11.40 over four
 
 The figures come from ``signoff run signoff/ota.toml`` in ``.ci/run`` on a
 clean clone of commit fbf7c67 (6 cores), on the merged extraction at the
 five locked corners and ``fs_hot_lv``. ``drc``, ``lvs`` and ``pex`` pass,
 ``make check-rings`` passes on ``ota.gds``, and the run ends
-``SIGNOFF PASS``. The run on commit af8db51, before the rails were made equal
+``SIGNOFF PASS``. That run had no ``inband`` bench yet: its two rows come
+from ``signoff sim signoff/ota.toml inband --corner tt`` on the extraction
+of commit b1a6b19 and from the in-band noise study (``doc/ota_noise.rst``),
+and CI now prints them too. The run on commit af8db51, before the rails were made equal
 in length, read the offset rows within 0.45 uV of these and the other rows
 within 0.01 of their unit. The offset rows read
 wider than on the schematic of commit 5c074d4 (14.8 uV at most): at
