@@ -42,6 +42,7 @@ let tv = {$voltage_plot}.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
 let magnitude = abs(t)
 let phase = 180/pi*cph(t)
+wrdata loop.txt magnitude phase
 
 let dc_gain_db = db(magnitude[0])
 let a1_db = db(abs({$voltage_plot}.a1[0]))

@@ -24,6 +24,7 @@ print p1_minus_p2
 noise v(out) vin dec 20 1 100meg
 setplot noise1
 let density = inoise_spectrum
+wrdata noise.txt density
 let white = density[120]
 let vn_1mhz_nv = 1e9*white
 let k = 1

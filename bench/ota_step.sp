@@ -17,6 +17,7 @@ vin inp 0 pwl(0 {vdd/2 + 0.2} 10u {vdd/2 + 0.2} 10.05u {vdd/2 - 0.2})
 
 .control
 tran 2n 11.5u
+wrdata step.txt v(inp) v(out)
 meas tran top find v(out) at=9.9u
 meas tran bottom find v(out) at=11.5u
 let upper = top - 0.2*(top - bottom)
