@@ -440,5 +440,226 @@ The tail M5 is the one first-stage device that keeps less than 50 mV over its
 Vdsat at a crossing: sf at -40 C and 1.62 V leaves it 4 mV by the hand
 analysis and 10 mV in the operating point, since the pair's VSG there is
 0.717 V of the 0.81 V between VCM and VDD. The rows hold there. Monte Carlo
-was not run at the crossings other than ``fs_hot_lv``, and the extracted OTA
-has no crossings yet.
+was not run at the schematic's crossings other than ``fs_hot_lv``. The
+crossings of the extracted block follow.
+
+The extracted block
+~~~~~~~~~~~~~~~~~~~
+
+The same benches ran outside CI on 2026-12-26 on the merged extraction that
+``signoff/ota.toml`` signs off (``build/merged/ota.spice``, from the layout of
+commit b1a6b19, which commit 85ee777 leaves unchanged), with the decks of
+commit 85ee777, without mismatch at the seven process settings above, each
+crossed with both supplies and both temperatures::
+
+    taskset -c 2-7 signoff sim build/xc/ota_crossings.toml BENCH --samples 0 \
+        --corner CORNER --at temp=-40,125 --at vdd=1.62,1.98 -j 4 --out OUT
+
+with a folder of its own as ``OUT`` for each run. This time
+``build/xc/ota_crossings.toml`` included ``signoff/ota.toml`` unchanged and
+added the corners ``x_tt``, ``x_ss``, ``x_ff``, ``x_sf`` and ``x_fs`` at
+nominal passives, ``x_ss_low`` (process ss, res and cap low) and
+``x_ff_high`` (process ff, res and cap high), all at 1.8 V and 27 C. The
+names differ from the locked corners, since an included file cannot override
+them. The ``inband`` bench was not run.
+
+.. list-table:: Worst figure of each row over the four crossings, extraction of commit b1a6b19
+   :header-rows: 1
+
+   * - Corner
+     - ``dc_gain`` (dB)
+     - ``ugb`` (MHz)
+     - ``phase_margin`` (deg)
+     - ``noise_white`` (nV/rtHz)
+     - ``supply_current`` (uA)
+     - ``slew_rate`` (V/us)
+     - abs(``vos_uv``), abs(``vos_swapped_uv``) (uV)
+     - ``loop_a1`` (dB)
+   * - tt
+     - 99.9
+     - 8.90
+     - 66.2
+     - 18.03
+     - 144.7
+     - 5.18
+     - 10.8, 2.7
+     - 62.4
+   * - ss
+     - 101.7
+     - 8.72
+     - 61.9
+     - 17.98
+     - 143.8
+     - 5.23
+     - 6.4, 2.1
+     - 64.2
+   * - ff
+     - 97.2
+     - 9.04
+     - 67.2
+     - 18.21
+     - 148.5
+     - 5.06
+     - 16.2, 6.0
+     - 59.9
+   * - sf
+     - 100.8
+     - 9.34
+     - 66.3
+     - 17.73
+     - 143.9
+     - 5.19
+     - 10.3, 7.9
+     - 63.4
+   * - fs
+     - 92.0
+     - 8.30
+     - 63.8
+     - 18.63
+     - 146.0
+     - 4.84
+     - 15.4, 3.2
+     - 54.5
+   * - ss, low passives
+     - 101.8
+     - 9.37
+     - 55.3
+     - 17.94
+     - 144.5
+     - 6.13
+     - 6.4, 2.2
+     - 64.2
+   * - ff, high passives
+     - 97.1
+     - 8.48
+     - 73.3
+     - 18.27
+     - 147.9
+     - 4.47
+     - 16.3, 6.0
+     - 59.7
+
+Every row holds at every point, and ``loop_polarity`` reads 1 at each. The
+worst point of each row is given below.
+
+.. list-table:: Worst point of each row over the 28 crossings
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Point
+     - Margin
+   * - ``dc_gain`` (dB)
+     - at least 70
+     - 91.96
+     - fs, 125 C, 1.62 V
+     - 21.96
+   * - ``ugb`` (MHz)
+     - at least 5
+     - 8.30
+     - fs, 125 C, 1.62 V
+     - 3.30
+   * - ``phase_margin`` (deg)
+     - at least 55
+     - 55.31
+     - ss, low passives, -40 C, 1.62 V
+     - 0.31
+   * - ``noise_white`` (nV/rtHz)
+     - at most 20
+     - 18.63
+     - fs, 125 C, 1.62 V
+     - 1.37
+   * - ``supply_current`` (uA)
+     - at most 150
+     - 148.45
+     - ff, 125 C, 1.98 V
+     - 1.55
+   * - ``slew_rate`` (V/us)
+     - at least 4
+     - 4.47
+     - ff, high passives, 125 C, 1.62 V
+     - 0.47
+   * - abs(``vos_uv``), no mismatch (uV)
+     - none (the row judges mean -/+ 3 sigma)
+     - 16.30
+     - ff, high passives, 125 C, 1.62 V
+     -
+   * - abs(``vos_swapped_uv``), no mismatch (uV)
+     - none (the row judges mean -/+ 3 sigma)
+     - 7.88
+     - sf, 125 C, 1.98 V
+     -
+   * - ``loop_a1`` (dB)
+     - printed
+     - 54.5
+     - fs, 125 C, 1.62 V
+     -
+
+The phase margin is the thinnest. Slow devices with low passives at -40 C
+and 1.62 V leave 55.3 degrees, 1.9 degrees under the schematic of commit
+5c074d4 at the same point, and no locked corner has slow devices with low
+passives (``ss_cold_lv`` has high ones). The falling slew with fast devices
+and high passives at 125 C and 1.62 V (4.47 V/us) and the supply current with
+fast devices at 125 C and 1.98 V (148.45 uA) are also worse than any locked
+corner in the CI run of commit fbf7c67 (4.57 V/us at ``ss_hot_lv`` and
+143.9 uA at ``ff_hot_lv``). The least gain, the highest white noise and the
+least A1 fall on fs at 125 C and 1.62 V, which is ``fs_hot_lv``, and read
+there as in that CI run (91.96 dB, 18.63 nV/rtHz and 54.5 dB).
+
+The offset without mismatch is largest in the first half with fast devices
+at 125 C (16.30 uV with high passives and 16.16 uV with nominal ones at
+1.62 V, negative in both), against 9.8 uV at most on the schematic of commit
+5c074d4. The offset bench therefore ran its 30 fixed-seed samples at these
+two points::
+
+    taskset -c 2-7 signoff sim build/xc/ota_crossings.toml offset --samples 30 \
+        --corner x_ff_high --at temp=125 --at vdd=1.62 -j 6 --out OUT
+
+and the same with ``--corner x_ff``. The rows ``offset_chopped`` and
+``offset_swapped`` read mean -/+ 3 sigma of the samples, where sigma is the
+sample standard deviation (n - 1). The mean and sigma below come from the
+samples' logs and reproduce the two values of each row.
+
+.. list-table:: Offset over 30 samples at 125 C and 1.62 V (uV)
+   :header-rows: 1
+
+   * - Corner
+     - Half
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - ff, high passives
+     - ``vos_uv``
+     - -15.38
+     - 3.13
+     - -24.78
+     - -5.99
+   * - ff, high passives
+     - ``vos_swapped_uv``
+     - -5.05
+     - 3.19
+     - -14.64
+     - 4.53
+   * - ff
+     - ``vos_uv``
+     - -15.34
+     - 2.94
+     - -24.17
+     - -6.51
+   * - ff
+     - ``vos_swapped_uv``
+     - -5.19
+     - 3.01
+     - -14.21
+     - 3.83
+
+Both rows hold at both points. The worst, ``offset_chopped`` at -24.78 uV with
+high passives, keeps 5.22 uV of its 30 uV and lies close to the -23.5 uV that
+the CI run of commit fbf7c67 read at ``ff_hot_lv`` (low passives), so the
+passives hardly move the offset. Monte Carlo was not run at the other 26
+crossings. No row missed, so no row or corner is added, and
+``todo:study:crossings`` has left ``signoff/pending``. The thinnest margin,
+0.31 degrees of phase margin with slow devices and low passives at -40 C and
+1.62 V, is at no locked corner, so CI does not run it.

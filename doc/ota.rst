@@ -613,10 +613,11 @@ that the offset budget takes, and ``offset_crossing`` keeps 4.1 uV of its
 coefficient of the offset-terms study (2.87 uV/mV2 at tt on the schematic),
 so a 5 mV mismatch of the load would move it by 73 uV.
 
-The crossings ran on the schematic of commit 5c074d4 (``doc/crossings.rst``),
-before Cc and Rz changed; the extracted block has not run them yet
-(``todo:study:crossings``). The tail keeps only 10 mV over its Vdsat at sf,
--40 C, 1.62 V.
+The extracted block ran the crossings on 2026-12-26 (the page on corner
+crossings, section OTA), and every row held at every point. The phase
+margin keeps only 0.31 degrees with slow devices and low passives at -40 C
+and 1.62 V, where no locked corner runs. The tail keeps only 10 mV over its
+Vdsat at sf, -40 C, 1.62 V (hand analysis and schematic).
 
 The layout is not compacted, and at equal length the rails and their
 complements differ in wiring by 14.4 fF (``p1``) and 1.8 fF (``p2``).

@@ -6,15 +6,17 @@
 #   tclsh doc/ota_noise_plot.tcl CHOPPED.csv HELD.csv OUT.png [OUT.mvg]
 #   tclsh doc/ota_noise_plot.tcl CHOPPED.csv HELD.csv --mvg-only OUT.mvg
 #
-# It renders the drawing, in ImageMagick's vector graphics, with ImageMagick's
-# convert and the DejaVu Sans font, and writes it to OUT.mvg for reading
-# when that is given; --mvg-only writes the drawing and renders nothing. A file that is missing, holds another header, a value that is
+# It renders the drawing with ImageMagick's convert (doc/plot.tcl), and
+# writes it to OUT.mvg for reading when that is given; --mvg-only writes the
+# drawing and renders nothing. A file that is missing, holds another header, a value that is
 # no positive number or a frequency that does not rise fails.
 
 proc fail {message} {
     puts stderr "ota_noise_plot: $message"
     exit 1
 }
+
+source [file join [file dirname [file normalize [info script]]] plot.tcl]
 
 # rows {frequency density noise fit} of one spectrum.csv
 proc read_spectrum {path} {
@@ -56,98 +58,23 @@ if {$png eq "--mvg-only"} {
 set chopped [read_spectrum $chopped_path]
 set held [read_spectrum $held_path]
 
-# the frame: 100 Hz to 20 kHz, and 5 to 500 nV/rtHz, both logarithmic
-set width 720
-set height 480
-set left 80
-set right 690
-set top 30
-set bottom 420
-set fmin 100.0
-set fmax 20e3
-set vmin 5.0
-set vmax 500.0
-proc x {frequency} {
-    global left right fmin fmax
-    format %.1f [expr {$left + ($right - $left) * log10($frequency / $fmin) / log10($fmax / $fmin)}]
-}
-proc y {density} {
-    global top bottom vmin vmax
-    format %.1f [expr {$bottom - ($bottom - $top) * log10($density / $vmin) / log10($vmax / $vmin)}]
-}
+# the frame: 100 Hz to 20 kHz and 5 to 500 nV/rtHz, both logarithmic, with
+# the band's edges dashed
+set panel [plot::panel {80 30 690 420} {log 100 20e3} {log 5 500}]
+set draw [plot::axes $panel {100 100 200 {} 500 {} 1000 1k 2000 {} 5000 {} 10000 10k 20000 20k} \
+    {5 5 10 10 20 20 50 50 100 100 200 200 500 500} "frequency (Hz)" "input-referred noise (nV/rtHz)"]
+foreach edge {250 10000} { lappend draw {*}[plot::line $panel [list $edge 5 $edge 500] "#999999" 1 {4 4}] }
 
-set draw [list "viewbox 0 0 $width $height" "font 'DejaVu-Sans'" "font-size 13" "stroke-width 1"]
-# grid at 1, 2 and 5 of each decade, labels at the decades and the band's ends
-lappend draw "stroke '#dddddd'" "fill none"
-foreach decade {100 1000 10000} {
-    foreach factor {1 2 5} {
-        set frequency [expr {$decade * $factor}]
-        if {$frequency > $fmax} continue
-        lappend draw "line [x $frequency],$top [x $frequency],$bottom"
-    }
-}
-foreach value {5 10 20 50 100 200 500} {
-    lappend draw "line $left,[y $value] $right,[y $value]"
-}
-lappend draw "stroke '#999999'" "stroke-dasharray 4 4"
-foreach edge {250 10000} { lappend draw "line [x $edge],$top [x $edge],$bottom" }
-lappend draw "stroke-dasharray none" "stroke black" "rectangle $left,$top $right,$bottom"
-lappend draw "stroke none" "fill black" "text-anchor middle"
-foreach {frequency label} {100 100 1000 1k 10000 10k 250 0.25k 20000 20k} {
-    lappend draw "text [x $frequency],[expr {$bottom + 18}] '$label'"
-}
-lappend draw "text [expr {($left + $right) / 2}],[expr {$bottom + 40}] 'frequency (Hz)'"
-lappend draw "text-anchor end"
-foreach value {5 10 20 50 100 200 500} {
-    lappend draw "text [expr {$left - 6}],[expr {[y $value] + 4}] '$value'"
-}
-lappend draw "push graphic-context" "translate 22,[expr {($top + $bottom) / 2}]" "rotate -90" \
-    "text-anchor middle" "text 0,0 'input-referred noise (nV/rtHz)'" "pop graphic-context"
-
-# the curves: column 1 of each file as points and lines, columns 2 and 3 of
-# the chopped file as lines
-proc polyline {rows column} {
+# the curves: column 1 of each file, and columns 2 and 3 of the chopped one
+proc curve {rows column} {
     set points {}
-    foreach row $rows { lappend points "[x [lindex $row 0]],[y [lindex $row $column]]" }
-    return "polyline [join $points { }]"
+    foreach row $rows { lappend points [lindex $row 0] [lindex $row $column] }
+    return $points
 }
-lappend draw "fill none" "stroke-width 2"
-lappend draw "stroke '#1f77b4'" [polyline $held 1]
-lappend draw "stroke '#d62728'" [polyline $chopped 1]
-lappend draw "stroke-width 1.5" "stroke black" [polyline $chopped 2]
-lappend draw "stroke-dasharray 6 4" "stroke '#2ca02c'" [polyline $chopped 3] "stroke-dasharray none"
+lappend draw {*}[plot::line $panel [curve $held 1] "#1f77b4"] {*}[plot::line $panel [curve $chopped 1] "#d62728"] \
+    {*}[plot::line $panel [curve $chopped 2] black 1.5] {*}[plot::line $panel [curve $chopped 3] "#2ca02c" 2 {6 4}] \
+    {*}[plot::legend $panel {"#1f77b4" {} "transient, chopper held" "#d62728" {} "transient, chopping"
+        black {} ".noise, chopper held" "#2ca02c" {6 4} "fit: white + 1/f^alpha"}]
 
-# the legend
-set row 0
-lappend draw "text-anchor start"
-foreach {colour label dashed} {
-    "#1f77b4" "transient, chopper held" 0
-    "#d62728" "transient, chopping" 0
-    "black" ".noise, chopper held" 0
-    "#2ca02c" "fit: white + 1/f^alpha" 1
-} {
-    set ly [expr {$top + 20 + 20 * $row}]
-    lappend draw "fill none" "stroke '$colour'" "stroke-width 2"
-    if {$dashed} { lappend draw "stroke-dasharray 6 4" }
-    lappend draw "line [expr {$right - 230}],$ly [expr {$right - 200}],$ly" "stroke-dasharray none"
-    lappend draw "stroke none" "fill black" "text [expr {$right - 192}],[expr {$ly + 4}] '$label'"
-    incr row
-}
-
-if {$mvg ne ""} {
-    set handle [open $mvg w]
-    puts $handle [join $draw \n]
-    close $handle
-}
-if {!$render} {
-    puts "ota_noise_plot: wrote $mvg"
-    exit 0
-}
-set convert [auto_execok convert]
-if {$convert eq ""} { fail "no ImageMagick convert on PATH" }
-# the drawing goes in as an argument, since the usual security policy of
-# ImageMagick forbids reading it from a file (-draw @file)
-if {[catch {exec {*}$convert -size ${width}x$height xc:white -draw [join $draw \n] -strip $png} message]} {
-    fail "convert failed: $message"
-}
-puts "ota_noise_plot: wrote $png"
+plot::render $draw 720 480 [expr {$render ? $png : ""}] $mvg
+if {$render} { puts "ota_noise_plot: wrote $png" } else { puts "ota_noise_plot: wrote $mvg" }

@@ -16,7 +16,8 @@ proc loop_bench_run {name gm} {
         error "the bench failed on the stand-in: [string range $output end-600 end]"
     }
     set stray [glob -nocomplain -directory $work -tails *]
-    if {[llength [lsearch -all -inline -not -regexp $stray {^(run\.sp|\.spiceinit)$}]]} {
+    # loop.txt is the loop gain that the bench writes for the datasheet
+    if {[llength [lsearch -all -inline -not -regexp $stray {^(run\.sp|\.spiceinit|loop\.txt)$}]]} {
         error "the bench wrote the files $stray, so a comparison in a let became a redirection"
     }
     set figures {}

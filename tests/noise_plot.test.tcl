@@ -19,9 +19,9 @@ proc noise_plot {args} {
     list [info nameofexecutable] [file join $root doc ota_noise_plot.tcl] {*}$args
 }
 
-# Two spectra give four curves, each through its own points at 250 Hz and
-# 10 kHz: x from 100 Hz to 20 kHz over 80 to 690, y from 5 to 500 nV over
-# 420 to 30.
+# Two spectra give the band's two edges and four curves, each through its
+# own points at 250 Hz and 10 kHz: x from 100 Hz to 20 kHz over 80 to 690,
+# y from 5 to 500 nV over 420 to 30.
 case noise_plot_curves {
     set rows {250,20,80,80 1000,14,38,38 10000,15,17,17}
     set path [noise_plot_csv good $rows]
@@ -32,16 +32,17 @@ case noise_plot_curves {
     set text [read $handle]
     close $handle
     set lines [regexp -all -inline -line {^polyline .*$} $text]
-    if {[llength $lines] != 4} { error "[llength $lines] polylines, 4 expected" }
+    if {[llength $lines] != 6} { error "[llength $lines] polylines, 6 expected" }
     # x of 250 Hz: 80 + 610 log10(2.5) / log10(200); y of 20 nV: 420 - 390 log10(4) / 2
     set x [format %.1f [expr {80 + 610 * log10(2.5) / log10(200)}]]
     set y [format %.1f [expr {420 - 390 * log10(4) / 2}]]
-    if {[lindex $lines 1] ne "polyline $x,$y [lindex [lindex $lines 1] 2] [lindex [lindex $lines 1] 3]"} {
-        error "the chopped curve does not start at $x,$y: [lindex $lines 1]"
+    if {[lindex $lines 0] ne "polyline $x,420.0 $x,30.0"} { error "the band's lower edge is not at $x: [lindex $lines 0]" }
+    if {[lindex $lines 3] ne "polyline $x,$y [lindex [lindex $lines 3] 2] [lindex [lindex $lines 3] 3]"} {
+        error "the chopped curve does not start at $x,$y: [lindex $lines 3]"
     }
     set x [format %.1f [expr {80 + 610 * 2 / log10(200)}]]
     set y [format %.1f [expr {420 - 390 * log10(17 / 5.0) / 2}]]
-    if {[lindex [lindex $lines 2] end] ne "$x,$y"} { error "the .noise curve does not end at $x,$y: [lindex $lines 2]" }
+    if {[lindex [lindex $lines 4] end] ne "$x,$y"} { error "the .noise curve does not end at $x,$y: [lindex $lines 4]" }
 }
 
 # missing, garbled or short files, and a call without its files, fail
