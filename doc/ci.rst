@@ -262,7 +262,7 @@ In-band bench
 The ``inband`` bench (``bench/inband.tcl``, the in-band noise study) runs at
 tt only: one ``.noise`` run and one chopped record of 4.1 ms at ``reltol``
 1e-4 on the merged extraction. ``signoff sim signoff/ota.toml inband --corner
-tt``, run by hand on 2026-12-26 on the extraction of commit b1a6b19 with
+tt``, run outside CI on 2026-12-26 on the extraction of commit b1a6b19 with
 nothing else on its six cores, took 5 min 45 s of wall time and 344 s of CPU
 time, signoff's own steps included: under the 15 CPU minutes booked for it
 (design review, finding 22). In runs that shared the machine with other

@@ -66,7 +66,7 @@ Results
 The table gives every row of ``signoff/ota.toml`` with its limit and its
 least, typical (tt) and greatest figure over the corners at which it runs.
 A row of Monte Carlo gives mean -/+ 3 sigma of 30 fixed-seed samples at each
-corner, both ends in the least and greatest columns. The figures, the table and the plots below come from one run, made by hand outside CI on 2026-12-26: ``make gds netlists merged`` and ``signoff run signoff/ota.toml`` on a clean clone of commit 85ee777, which ended ``SIGNOFF PASS``. The in-band rows come from one record at tt (the page on the in-band noise gives more).
+corner, both ends in the least and greatest columns. The figures, the table and the plots below come from one run, made outside CI on 2026-12-26: ``make gds netlists merged`` and ``signoff run signoff/ota.toml`` on a clean clone of commit 85ee777, which ended ``SIGNOFF PASS``. The in-band rows come from one record at tt (the page on the in-band noise gives more).
 
 .. include:: ota_datasheet_table.rst
 

@@ -10,7 +10,7 @@ domain, and prints the figures of the locked stretch rows ``noise_inband``
 (``vn_rms_uv``) and ``nef``, at tt only, since a record takes minutes.
 
 Every figure on this page comes from runs of ``bench/inband.tcl`` as
-committed with this page, made by hand outside CI on 2026-12-26 on the
+committed with this page, made outside CI on 2026-12-26 on the
 merged extraction of the OTA's layout of commit b1a6b19
 (``build/merged/ota.spice``, which this work leaves unchanged) at tt, with
 the kit header that signoff writes for tt and signoff's start-up lines for

@@ -145,7 +145,7 @@ case inband_bin_densities_hand {
     expect_error "*cannot give 40 bins*" { inband::bin_densities [lrange $samples 0 80] 0.25e-6 40 }
 }
 
-# Integrals by hand: the trapezoid of bins of 250 Hz holds a flat density
+# Integrals against a hand calculation: the trapezoid of bins of 250 Hz holds a flat density
 # exactly and 1/f as the harmonic sum less half its ends; the interpolation
 # is linear in log f.
 case inband_integrals_hand {

@@ -1,4 +1,4 @@
-* Stand-in of the OTA, written by hand, whose rails p1 and p2 are both low,
+* Hand-written stand-in of the OTA whose rails p1 and p2 are both low,
 * as when the divider does not take phase 1: the in-band bench must stop.
 .subckt clock clk vdd vss
 rmaster master vss 1meg

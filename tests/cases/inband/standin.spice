@@ -1,5 +1,5 @@
-* Stand-in of the OTA for the failure cases of the in-band bench, written by
-* hand: an ideal amplifier in unity feedback whose input noise is that of a
+* Hand-written stand-in of the OTA for the failure cases of the in-band
+* bench: an ideal amplifier in unity feedback whose input noise is that of a
 * 1 Mohm resistor low-passed at 10 kHz, so that no white and 1/f part fits
 * its .noise spectrum. It holds the divider's storage nodes that the bench
 * names in its .nodeset and rails p1 and p2 in phase 1, and no MOSFET.

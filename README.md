@@ -27,7 +27,7 @@ make
 make test
 ```
 
-`make` builds every primitive's layout from its parameter file (`build/gds/`) and the OTA's from `cells/ota/layout.tcl` (`build/ota/ota.gds`), types out the generated netlists and the OTA's sizing report, writes the extraction of `pair_ota`, `mirror_ota`, `chopper_in` and `ota` with their parallel fingers merged (`make merged`: `signoff extract`, then `cells/merge_fingers.tcl`, into `build/merged/`), on which those cells are signed off, and runs `signoff run signoff/prims.toml` and `signoff run signoff/ota.toml`. `make test` runs the project's own tests and ends with `N passed, N failed`. `make check-rings` runs the guard-ring check on every built GDS. After `make`, `make check-pair` compares the pair's characterisation with a Pelgrom estimate and with the kit's own device, `make check-passives` compares the passive cells' capacitance, resistance and ratio sigma with hand figures from the kit, `make check-switches` compares the choppers' on-resistance and the mirrors' ratio sigma with hand figures, `make check-injection` compares the charge that `chopper_in`'s switches release with their channel and overlap charge and its input bias with one simulated edge of the extracted cell, `make check-clock` compares the clock driver's gap, edge time and phase widths with a lumped model of its stages, `make check-res-tc` simulates the temperature slope of the extracted `res_unit` at the three corners of its row with the kit's `libs.tech/ngspice` library, compares it with a hand figure from that library's coefficients and reports it against the row's band, `make compare-merged` simulates the rows of those three cells at tt on the merged extraction and on `signoff`'s own unmerged one with the same seeds and compares them (`checks/merge_compare.tcl`), and `make check-sizing` runs the OTA's benches on its schematic at tt and at the own corner `fs_hot_lv` (`signoff sim --schematic`) and compares its hand analysis, the headroom of its first stage included, with them. `tclsh checks/net_wiring.tcl build/merged/ota.spice NET ...` sums the extracted wiring capacitance of nets, and `$PYTHON_EXE doc/layout_view.py GDS PNG --table RST` draws a layout and lists its placed cells. `make offset-terms` runs the study of the OTA's offset terms (`bench/offset_terms.tcl`: a source in series with one gate of each matched group, in a copy of the netlist, at -5 mV to +5 mV, at tt, ss_cold_lv and `fs_hot_lv`) and fits each group's linear and square coefficient (`checks/offset_fit.tcl`); `make check-sizing TERMS=build/offset_terms/runs.csv` then also holds the hand analysis's square coefficient of the load to the study's, and `tclsh bench/offset_waves.tcl build/offset_terms/tt/load.5` prints the waveforms of one of its runs. The OTA's `inband` bench (`bench/inband.tcl`, a command of `signoff/ota.toml` at tt) gives the in-band noise and NEF of the chopped block from `trnoise` sources sized on its `.noise` fit; run by hand, with the variables that `signoff` sets for a command (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, `SIGNOFF_TEMP`) and `--held`, it keeps the chopper in phase 1 and sets its figure beside the `.noise` density, and `tclsh doc/ota_noise_plot.tcl CHOPPED.csv HELD.csv PNG` draws the spectra that it writes (`doc/ota_noise.rst`).
+`make` builds every primitive's layout from its parameter file (`build/gds/`) and the OTA's from `cells/ota/layout.tcl` (`build/ota/ota.gds`), types out the generated netlists and the OTA's sizing report, writes the extraction of `pair_ota`, `mirror_ota`, `chopper_in` and `ota` with their parallel fingers merged (`make merged`: `signoff extract`, then `cells/merge_fingers.tcl`, into `build/merged/`), on which those cells are signed off, and runs `signoff run signoff/prims.toml` and `signoff run signoff/ota.toml`. `make test` runs the project's own tests and ends with `N passed, N failed`. `make check-rings` runs the guard-ring check on every built GDS. After `make`, `make check-pair` compares the pair's characterisation with a Pelgrom estimate and with the kit's own device, `make check-passives` compares the passive cells' capacitance, resistance and ratio sigma with hand figures from the kit, `make check-switches` compares the choppers' on-resistance and the mirrors' ratio sigma with hand figures, `make check-injection` compares the charge that `chopper_in`'s switches release with their channel and overlap charge and its input bias with one simulated edge of the extracted cell, `make check-clock` compares the clock driver's gap, edge time and phase widths with a lumped model of its stages, `make check-res-tc` simulates the temperature slope of the extracted `res_unit` at the three corners of its row with the kit's `libs.tech/ngspice` library, compares it with a hand figure from that library's coefficients and reports it against the row's band, `make compare-merged` simulates the rows of those three cells at tt on the merged extraction and on `signoff`'s own unmerged one with the same seeds and compares them (`checks/merge_compare.tcl`), and `make check-sizing` runs the OTA's benches on its schematic at tt and at the own corner `fs_hot_lv` (`signoff sim --schematic`) and compares its hand analysis, the headroom of its first stage included, with them. `tclsh checks/net_wiring.tcl build/merged/ota.spice NET ...` sums the extracted wiring capacitance of nets, and `$PYTHON_EXE doc/layout_view.py GDS PNG --table RST` draws a layout and lists its placed cells. `make offset-terms` runs the study of the OTA's offset terms (`bench/offset_terms.tcl`: a source in series with one gate of each matched group, in a copy of the netlist, at -5 mV to +5 mV, at tt, ss_cold_lv and `fs_hot_lv`) and fits each group's linear and square coefficient (`checks/offset_fit.tcl`); `make check-sizing TERMS=build/offset_terms/runs.csv` then also holds the hand analysis's square coefficient of the load to the study's, and `tclsh bench/offset_waves.tcl build/offset_terms/tt/load.5` prints the waveforms of one of its runs. The OTA's `inband` bench (`bench/inband.tcl`, a command of `signoff/ota.toml` at tt) gives the in-band noise and NEF of the chopped block from `trnoise` sources sized on its `.noise` fit; run directly, with the variables that `signoff` sets for a command (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, `SIGNOFF_TEMP`) and `--held`, it keeps the chopper in phase 1 and sets its figure beside the `.noise` density, and `tclsh doc/ota_noise_plot.tcl CHOPPED.csv HELD.csv PNG` draws the spectra that it writes (`doc/ota_noise.rst`).
 
 The OTA's sign-off ends `SIGNOFF PASS`: every row holds on its extracted netlist at every corner, and the in-band rows `noise_inband` and `nef`, stretch rows, are printed at tt. The sign-off of the primitives ends `SIGNOFF OPEN` while the row `res_unit_tc` stands in `signoff/pending`: with the continuous models that `signoff` includes, ngspice drops the temperature coefficients of the xhigh_po body. `make check-res-tc` shows the drift with the kit's `libs.tech/ngspice` library, which applies them, but that library gives the 0p69 body a tc1 of -1.47e-3/K, and the cell reads about -1340 ppm/K, outside the row as well.
 
