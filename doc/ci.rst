@@ -271,6 +271,10 @@ simulations a chopped record took about 350 s of CPU time at 1e-4, 165 s at
 the steps of ``trnoise`` set the held run's time steps and the clock edges
 the chopped run's.
 
+In the 2-core CI run of commit 4ea7984 the bench took 5 min 27 s from its
+start to its figures, while the OTA's other benches shared the two cores,
+and printed the same figures as the ``signoff sim`` above to the digit.
+
 The held-chopper comparison (``inband_held_comparison`` in
 ``tests/inband.test.tcl``) runs four held records, as many at a time as the
 test may use cores, four at most. Pinned to two cores (``taskset -c 2,3``)
@@ -359,3 +363,9 @@ CI runs
      - 646 passed, 0 failed, one listed miss; 2165 s before the tests,
        ``SIGNOFF PASS`` for the OTA; the in-band study's simulations ran on
        the other six cores
+   * - 4ea7984
+     - 2 (``taskset -c 0,1``)
+     - 1987 s (33 min)
+     - 663 passed, 0 failed, one listed miss; 1612 s before the tests, the
+       ``inband`` bench 5 min 27 s of them; the crossings of the extracted
+       OTA ran on the other six cores
