@@ -61,16 +61,8 @@ while {[llength $arguments]} {
 }
 
 # environment
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
-    if {![info exists env($name)] || $env($name) eq ""} { fail "$name is not set" }
-}
-set header [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set work [file normalize $env(SIGNOFF_DIR)]
-foreach path [list $header $netlist] {
-    if {![file isfile $path]} { fail "no file $path" }
-}
-if {![file isdirectory $work]} { fail "SIGNOFF_DIR $work is no folder" }
+set paths [signoff_paths SIGNOFF_TEMP]
+dict with paths {}
 if {![is_number $env(SIGNOFF_TEMP)]} { fail "SIGNOFF_TEMP '$env(SIGNOFF_TEMP)' is no temperature" }
 set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
 set seed 1
@@ -136,9 +128,9 @@ foreach row $spectrum {
 # the .noise density integrated as the records' spectra are, by the trapezoid
 # of its values at the bins
 set width [expr {1.0 / $record}]
-set noise_band [bin_integral [lmap bin [lsearch -all [lrepeat $bins x] x] {
-    interpolate $noise_power [expr {($bin + 1) * $width}]
-}] $width]
+set noise_bins {}
+for {set bin 1} {$bin <= $bins} {incr bin} { lappend noise_bins [interpolate $noise_power [expr {$bin * $width}]] }
+set noise_band [bin_integral $noise_bins $width]
 
 # 2. the records: the netlist with two trnoise sources of half the fitted
 # density in series with the pair's gates, and a transient for each seed
@@ -235,11 +227,11 @@ set average [expr {sqrt($band / ($high - $low))}]
 # the spectrum, for the study's plot
 set lines [list "frequency_hz,density_nv,noise_nv,fit_nv"]
 set index 0
-foreach density $densities {
+foreach density $densities noise $noise_bins {
     set frequency [expr {($index + 1) * $width}]
     set fitted [expr {[dict get $fit white] + [dict get $fit flicker] * pow($frequency, -[dict get $fit alpha])}]
     lappend lines [format "%g,%.4g,%.4g,%.4g" $frequency [expr {1e9 * sqrt($density)}] \
-        [expr {1e9 * sqrt([interpolate $noise_power $frequency])}] [expr {1e9 * sqrt($fitted)}]]
+        [expr {1e9 * sqrt($noise)}] [expr {1e9 * sqrt($fitted)}]]
     incr index
 }
 write_text [file join $work spectrum.csv] "[join $lines \n]\n"

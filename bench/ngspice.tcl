@@ -79,6 +79,23 @@ proc flatten {text instance} {
     return $text
 }
 
+# The header, netlist and run folder that signoff gives a command, as a
+# dict of normalised paths, each checked; more variables that must be set
+# may be named.
+proc signoff_paths {{names {}}} {
+    global env
+    foreach name [list SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR {*}$names] {
+        if {![info exists env($name)] || $env($name) eq ""} { fail "$name is not set" }
+    }
+    set paths [dict create header [file normalize $env(SIGNOFF_HEADER)] \
+        netlist [file normalize $env(SIGNOFF_NETLIST)] work [file normalize $env(SIGNOFF_DIR)]]
+    foreach key {header netlist} {
+        if {![file isfile [dict get $paths $key]]} { fail "no file [dict get $paths $key]" }
+    }
+    if {![file isdirectory [dict get $paths work]]} { fail "SIGNOFF_DIR [dict get $paths work] is no folder" }
+    return $paths
+}
+
 proc need_ngspice {} {
     set ngspice [auto_execok ngspice]
     if {$ngspice eq ""} { fail "no ngspice on PATH" }

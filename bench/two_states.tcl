@@ -28,16 +28,8 @@ proc printed {text state} {
 if {[llength $argv] != 1} { fail $usage }
 set deck [file normalize [lindex $argv 0]]
 if {![file isfile $deck]} { fail "no deck $deck" }
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} { fail "$name is not set" }
-}
-set header [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set work [file normalize $env(SIGNOFF_DIR)]
-foreach path [list $header $netlist] {
-    if {![file isfile $path]} { fail "no file $path" }
-}
-if {![file isdirectory $work]} { fail "SIGNOFF_DIR $work is no folder" }
+set paths [signoff_paths]
+dict with paths {}
 set ngspice [need_ngspice]
 
 set startup [startup_lines]

@@ -21,24 +21,9 @@ set tnom_default 27.0
 # one [[spec]] row
 proc spec_row {path name} {
     if {![file isfile $path]} { fail "no configuration $path" }
-    set rows {}
-    set current ""
-    foreach line [split [read_text $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[string index $line 0] eq "\["} {
-            set current ""
-            if {$line eq {[[spec]]}} {
-                set current [llength $rows]
-                lappend rows {}
-            }
-            continue
-        }
-        if {$current eq "" || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key text]} continue
-        lset rows $current [dict replace [lindex $rows $current] $key $text]
-    }
+    set rows [toml_tables $path spec]
     foreach found $rows {
-        if {![dict exists $found name] || [dict get $found name] ne "\"$name\""} continue
+        if {![dict exists $found name] || [dict get $found name] ne $name} continue
         foreach key {min max corners} {
             if {![dict exists $found $key]} { fail "the row $name of $path gives no $key" }
         }

@@ -146,30 +146,37 @@ proc write_text {path text} {
     }
 }
 
-# corners
-proc read_corners {path} {
-    if {![file isfile $path]} { fail "no limits file $path" }
-    set corners {}
+# The tables [[name]] of a TOML file of signoff's, each a dict of its keys
+# with the quotes of a quoted string taken off; a line of one that is no
+# key = value fails.
+proc toml_tables {path name} {
+    set tables {}
     set current ""
     set number 0
     foreach line [split [read_text $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {$line eq {[[corner]]}} {
-            set current [llength $corners]
-            lappend corners {res nom cap nom}
-            continue
-        }
         if {[string index $line 0] eq "\["} {
             set current ""
+            if {$line eq "\[\[$name\]\]"} {
+                set current [llength $tables]
+                lappend tables {}
+            }
             continue
         }
         if {$current eq ""} continue
         if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key text]} { fail "$path line $number is garbled: $line" }
         regexp {^"(.*)"$} $text -> text
-        lset corners $current [dict replace [lindex $corners $current] $key $text]
+        lset tables $current [dict replace [lindex $tables $current] $key $text]
     }
+    return $tables
+}
+
+# corners
+proc read_corners {path} {
+    if {![file isfile $path]} { fail "no limits file $path" }
+    set corners [lmap corner [toml_tables $path corner] { dict merge {res nom cap nom} $corner }]
     set result {}
     foreach corner $corners {
         foreach key {name process vdd temp} {

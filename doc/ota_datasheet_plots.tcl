@@ -17,6 +17,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join $root checks values.tcl]
+source [file join $root bench noise_fit.tcl]
 source [file join $root doc plot.tcl]
 
 if {[llength $argv] ni {2 3} || ([llength $argv] == 3 && [lindex $argv 2] ne "--mvg-only")} {
@@ -36,60 +38,23 @@ proc picture {draw width height name} {
     }
 }
 
-# the fields of a line of CSV, some in double quotes
-proc csv_fields {line} {
-    set fields {}
-    while {[regexp {^(?:"([^"]*)"|([^,"]*))(,|$)(.*)$} $line -> quoted plain separator rest]} {
-        lappend fields [expr {$quoted ne "" ? $quoted : $plain}]
-        if {$separator eq ""} { return $fields }
-        set line $rest
-    }
-    return {}
-}
-
-# Figures of values.csv (row, where, value, unit, netlist) as a dict of row,
-# corner and the list of its values with the unit. A row of Monte Carlo
-# gives two lines at a corner, where "CORNER, 3sigma of 30 samples", for
-# mean - 3 sigma and mean + 3 sigma.
-proc read_values {path} {
-    if {[catch {open $path} handle]} { fail "cannot read $path" }
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { fail "$path does not start with row,where,value,unit,netlist" }
+# Figures of values.csv as a dict of row, corner and the list of its values
+# with the unit. A row of Monte Carlo gives two lines at a corner, where
+# "CORNER, 3sigma of 30 samples", for mean - 3 sigma and mean + 3 sigma.
+proc corner_values {path} {
     set values {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [csv_fields $line]
-        if {[llength $fields] != 5} { fail "$path line $number holds [llength $fields] fields, not 5" }
-        lassign $fields row where value unit netlist
-        if {![string is double -strict $value]} { fail "$path line $number: '$value' is no number" }
+    foreach record [values_records $path] {
+        lassign $record row where value unit
         set corner [lindex [split $where ,] 0]
-        if {![regexp {^\w+$} $corner]} { fail "$path line $number: '$where' names no corner" }
-        if {[dict exists $values $row $corner]} {
-            set previous [dict get $values $row $corner]
-            dict set values $row $corner [list [concat [lindex $previous 0] $value] $unit]
-        } else {
-            dict set values $row $corner [list [list $value] $unit]
-        }
+        if {![regexp {^\w+$} $corner]} { fail "$path: '$where' names no corner" }
+        set previous [expr {[dict exists $values $row $corner] ? [lindex [dict get $values $row $corner] 0] : {}}]
+        dict set values $row $corner [list [concat $previous $value] $unit]
     }
     if {![dict size $values]} { fail "$path holds no rows" }
     return $values
 }
 
-# the figures printed as NAME = NUMBER in a log
-proc printed {path} {
-    if {[catch {open $path} handle]} { fail "cannot read $path" }
-    set text [read $handle]
-    close $handle
-    set figures {}
-    foreach {match name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)} $text] {
-        if {[string is double -strict $value]} { dict set figures $name $value }
-    }
-    return $figures
-}
-
-set values [read_values [file join $spec values.csv]]
+set values [corner_values [file join $spec values.csv]]
 set offset_rows {offset_chopped offset_swapped offset_crossing offset_crossing_swapped}
 foreach row [list phase_margin noise_white {*}$offset_rows] {
     if {![dict exists $values $row]} { fail "values.csv holds no row $row" }
@@ -121,7 +86,7 @@ set draw [list {*}[plot::axes $magnitude [plot::decades 10 1e9 $hertz] [plot::st
 set legend {}
 foreach corner [list tt $least_pm] key {tt other} {
     foreach state {p1 p2} dash {{} {6 4}} {
-        set rows [plot::wrdata [file join $spec loop $corner $state loop.txt] 4]
+        set rows [read_columns [file join $spec loop $corner $state loop.txt] {frequency magnitude frequency phase}]
         set gain {}
         set angle {}
         foreach row $rows {
@@ -139,7 +104,7 @@ lappend draw {*}[plot::legend $magnitude $legend]
 picture $draw 720 610 ota_loop
 
 # input-referred noise density at tt, the .noise run of state p1
-set rows [plot::wrdata [file join $spec noise tt p1 noise.txt] 2]
+set rows [read_columns [file join $spec noise tt p1 noise.txt] {frequency density}]
 set density {}
 foreach row $rows {
     lassign $row frequency volts
@@ -155,7 +120,7 @@ set draw [list {*}[plot::axes $panel [plot::decades 1 1e8 $hertz] [plot::decades
 picture $draw 720 440 ota_noise_density
 
 # step response at tt
-set rows [plot::wrdata [file join $spec step tt step.txt] 4]
+set rows [read_columns [file join $spec step tt step.txt] {time inp time out}]
 set input {}
 set output {}
 foreach row $rows {
@@ -187,10 +152,7 @@ foreach row $offset_rows {
 set first {}
 set second {}
 foreach log [lsort -dictionary [glob -nocomplain -directory [file join $spec offset] ${worst}_sample_*]] {
-    set figures [printed [file join $log run.log]]
-    foreach name {vos_uv vos_swapped_uv} {
-        if {![dict exists $figures $name]} { fail "$log/run.log prints no $name" }
-    }
+    set figures [printed [file join $log run.log] {vos_uv vos_swapped_uv}]
     lappend first [dict get $figures vos_uv]
     lappend second [dict get $figures vos_swapped_uv]
 }
@@ -210,29 +172,12 @@ picture $draw 720 440 ota_offset_histogram
 
 # the results table: every row of the configuration with its limit and its
 # least, typical (tt) and greatest figure over the corners of the run
-proc specs {path} {
-    if {[catch {open $path} handle]} { fail "cannot read $path" }
-    set text [read $handle]
-    close $handle
-    set rows {}
-    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
-        set start [expr {[lindex $block 1] + 1}]
-        set end [string first "\[\[" $text $start]
-        if {$end < 0} { set end [string length $text] }
-        set row {}
-        foreach {match key value} [regexp -all -inline -line {^(\w+) = (.*)$} [string range $text $start [expr {$end - 1}]]] {
-            dict set row $key [string trim $value \"]
-        }
-        if {![dict exists $row name]} { fail "$path holds a spec without a name" }
-        lappend rows $row
-    }
-    return $rows
-}
-set rows [concat [specs [file join $root signoff ota.limits.toml]] [specs [file join $root signoff ota.toml]]]
+set rows [concat [toml_tables [file join $root signoff ota.limits.toml] spec] [toml_tables [file join $root signoff ota.toml] spec]]
 set lines [list ".. generated by doc/ota_datasheet_plots.tcl from the spec/values.csv of a run of signoff/ota.toml; do not edit" "" \
     ".. list-table::" "   :header-rows: 1" "" "   * - Row" "     - Limit" "     - Least" "     - Typical (tt)" \
     "     - Greatest" "     - Unit" "     - Corners"]
 foreach row $rows {
+    if {![dict exists $row name]} { fail "a \[\[spec\]\] of signoff/ota.toml holds no name" }
     set name [dict get $row name]
     if {![dict exists $values $name]} { fail "values.csv holds no figure of the row $name" }
     set figures [dict get $values $name]

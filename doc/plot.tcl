@@ -180,27 +180,3 @@ proc plot::render {draw width height png {mvg ""}} {
         fail "convert failed: $message"
     }
 }
-
-# Rows of an ngspice wrdata file of count columns, each a finite number; a
-# file that is missing, empty or holds another line fails.
-proc plot::wrdata {path count} {
-    if {[catch {open $path} handle]} { fail "cannot read $path" }
-    set text [read $handle]
-    close $handle
-    set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} continue
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != $count} { fail "$path line $number holds [llength $values] values, not $count" }
-        foreach value $values {
-            if {![string is double -strict $value] || abs($value) > 1e300} {
-                fail "$path line $number: '$value' is no number"
-            }
-        }
-        lappend rows $values
-    }
-    if {![llength $rows]} { fail "$path holds no rows" }
-    return $rows
-}

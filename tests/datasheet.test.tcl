@@ -144,7 +144,7 @@ case datasheet_garbled {
 
     set run [datasheet_run garbled {tt 68.4 ff_hot_lv 60.4} {tt {-5.0 5.0} ff_hot_lv {-23.5 -7.0}}]
     datasheet_write [file join $run spec values.csv] "row,where,value\n"
-    expect_fail "*does not start with row,where,value,unit,netlist*" {*}[datasheet_plots $run]
+    expect_fail "*is not a signoff values file*" {*}[datasheet_plots $run]
 
     expect_fail "*holds no spec folder*" {*}[datasheet_plots [file join $datasheet_work absent]]
     expect_fail "*usage:*" [info nameofexecutable] [file join $root doc ota_datasheet_plots.tcl] $run

@@ -8,17 +8,9 @@ set inband_driver [list [info nameofexecutable] [file join $inband_cases driver.
 
 # the procedures in this interpreter, with a fail that raises
 namespace eval inband {
-    proc fail {message} { error "inband: $message" }
-    proc read_text {path} {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        return $text
-    }
-    proc is_number {text} {
-        expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] && abs($text) < 1e300}
-    }
+    source [file join $::root bench ngspice.tcl]
     source [file join $::root bench noise_fit.tcl]
+    proc fail {message} { error "inband: $message" }
 }
 
 # A .noise file as ngspice's wrdata writes it (frequency, inoise, frequency,
@@ -210,17 +202,9 @@ proc inband_sources {name seeds} {
         {*}[inband::record_write $step $total {v(white) v(flicker) v(both)} sources.txt] .endc .end
     set paths {}
     foreach seed $seeds {
-        set folder [file join $inband_work $name$seed]
-        file delete -force $folder
-        file mkdir $folder
-        set handle [open [file join $folder run.sp] w]
-        puts $handle [join $lines \n]
-        close $handle
-        set handle [open [file join $folder .spiceinit] w]
-        puts $handle "set num_threads=1"
-        close $handle
-        expect_pass sh -c {cd "$1" && shift && exec "$@" ngspice -b run.sp} sh $folder {*}[inband::seeded_command $seed]
-        lappend paths [file join $folder sources.txt]
+        lassign [run_deck [file join inband $name$seed] $lines [inband::seeded_command $seed]] status output
+        if {$status != 0} { error "the sources of seed $seed failed: [string range $output end-600 end]" }
+        lappend paths [file join $inband_work $name$seed sources.txt]
     }
     return $paths
 }
@@ -333,25 +317,13 @@ case inband_bench_arguments {
 # records lies within 1.5 dB of the .noise density integrated over 0.25 to
 # 10 kHz. The start-up lines are those that signoff gives ngspice for this kit.
 case inband_held_comparison {
-    set netlist [file join $root build merged ota.spice]
-    if {![file exists $netlist]} { expect_pass make -C $root merged }
     set folder [file join $inband_work held]
-    file mkdir [file join $folder spice] [file join $folder run]
-    set header [exec [info nameofexecutable] << [string map [list ROOT $root] {
-        proc fail {message} { puts stderr $message; exit 1 }
-        source [file join ROOT checks values.tcl]
-        puts [join [kit_header [dict get [read_corners [file join ROOT signoff ota.limits.toml]] tt]] \n]
-    }]]
-    set handle [open [file join $folder header.spice] w]
-    puts $handle $header
-    close $handle
-    set handle [open [file join $folder spice .spiceinit] w]
-    puts $handle [join {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"} \n]
-    close $handle
+    file mkdir [file join $folder run]
+    set kit [tt_kit $folder]
     # as many records at a time as the cores this process may use, four at most
     set jobs [expr {min(4, max(1, [exec nproc]))}]
-    set output [expect_pass env SPICE_USERINIT_DIR=[file join $folder spice] \
-        SIGNOFF_HEADER=[file join $folder header.spice] SIGNOFF_NETLIST=$netlist \
+    set output [expect_pass env SPICE_USERINIT_DIR=[dict get $kit spice] \
+        SIGNOFF_HEADER=[dict get $kit header] SIGNOFF_NETLIST=[dict get $kit netlist] \
         SIGNOFF_DIR=[file join $folder run] SIGNOFF_TEMP=27 SIGNOFF_SEED=1 \
         [info nameofexecutable] [file join $root bench inband.tcl] --held --records 4 --jobs $jobs]
     if {![regexp -line {^held_minus_noise_db = (\S+)$} $output -> db]} { error "no held_minus_noise_db in:\n$output" }

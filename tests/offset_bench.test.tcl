@@ -28,12 +28,7 @@ proc offset_bench_run {name lines} {
         set path [string map {"{cell}" ota} [string trim $path \"]]
         lappend includes ".include [file join $root $path]"
     }
-    set header [exec [info nameofexecutable] << [string map [list ROOT $root] {
-        proc fail {message} { puts stderr $message; exit 1 }
-        source [file join ROOT checks values.tcl]
-        puts [join [kit_header [dict get [read_corners [file join ROOT signoff ota.limits.toml]] tt]] \n]
-    }]]
-    set output [offset_bench_output $name [split $header \n] $includes $lines]
+    set output [offset_bench_output $name [split [tt_header] \n] $includes $lines]
     if {![regexp -line {^vos_uv = (\S+)\s*$} $output -> vos]} { error "no vos_uv: [string range $output end-600 end]" }
     return $vos
 }

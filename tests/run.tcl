@@ -131,9 +131,10 @@ proc deck_body {path} {
     return $body
 }
 
-# a deck given as lines, run by ngspice on one thread in a fresh folder under
-# build/tests; the exit status and the output
-proc run_deck {folder lines} {
+# A deck given as lines, run by ngspice on one thread in a fresh folder under
+# build/tests; the exit status and the output. A prefix command (such as
+# unshare) may run ngspice.
+proc run_deck {folder lines {prefix {}}} {
     global build
     set work [file join $build $folder]
     file delete -force $work
@@ -144,7 +145,34 @@ proc run_deck {folder lines} {
     set handle [open [file join $work .spiceinit] w]
     puts $handle "set num_threads=1"
     close $handle
-    run sh -c {cd "$1" && exec ngspice -b run.sp} sh $work
+    run sh -c {cd "$1" && shift && exec "$@" ngspice -b run.sp} sh $work {*}$prefix
+}
+
+# the kit header that signoff writes for the OTA's corner tt
+proc tt_header {} {
+    global root
+    exec [info nameofexecutable] << [string map [list ROOT $root] {
+        proc fail {message} { puts stderr $message; exit 1 }
+        source [file join ROOT checks values.tcl]
+        puts [join [kit_header [dict get [read_corners [file join ROOT signoff ota.limits.toml]] tt]] \n]
+    }]
+}
+
+# The OTA's merged extraction, built only if it is missing, with the tt kit
+# header and signoff's start-up lines for ngspice written into folder: a
+# dict of the paths netlist, header and spice (the folder of .spiceinit).
+proc tt_kit {folder} {
+    global root
+    set netlist [file join $root build merged ota.spice]
+    if {![file exists $netlist]} { expect_pass make -C $root merged }
+    file mkdir [file join $folder spice]
+    set handle [open [file join $folder header.spice] w]
+    puts $handle [tt_header]
+    close $handle
+    set handle [open [file join $folder spice .spiceinit] w]
+    puts $handle [join {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"} \n]
+    close $handle
+    dict create netlist $netlist header [file join $folder header.spice] spice [file join $folder spice]
 }
 
 # run a deck of tests/cases with ngspice in a folder of its own, on one

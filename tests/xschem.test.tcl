@@ -39,23 +39,8 @@ proc xschem_netlist {name schematic rcfile args} {
 # paths of the tt kit header and signoff's start-up lines for ngspice, and
 # of the merged extraction, which is built only if it is missing
 proc xschem_kit {} {
-    global root xschem_work
-    set netlist [file join $root build merged ota.spice]
-    if {![file exists $netlist]} { expect_pass make -C $root merged }
-    set folder [file join $xschem_work kit]
-    file mkdir [file join $folder spice]
-    set header [exec [info nameofexecutable] << [string map [list ROOT $root] {
-        proc fail {message} { puts stderr $message; exit 1 }
-        source [file join ROOT checks values.tcl]
-        puts [join [kit_header [dict get [read_corners [file join ROOT signoff ota.limits.toml]] tt]] \n]
-    }]]
-    set handle [open [file join $folder header.spice] w]
-    puts $handle $header
-    close $handle
-    set handle [open [file join $folder spice .spiceinit] w]
-    puts $handle [join {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"} \n]
-    close $handle
-    dict create header [file join $folder header.spice] netlist $netlist spice [file join $folder spice]
+    global xschem_work
+    tt_kit [file join $xschem_work kit]
 }
 
 # name = number lines of an ngspice run or of the bench
