@@ -1271,6 +1271,14 @@ signed off on its merged extraction.
        no DC and only the input's own signal.
      - ``checks/net_wiring.tcl`` on the merged extraction
      - open
+   * - L7
+     - The datasheet gave 2.5 kohm of source for every row and ``slew_rate``
+       with no edge; the loop rows hold only without source, and the rising
+       edge fails 4 V/us.
+     - medium
+     - The datasheet says both.
+     - none (text only)
+     - in place
 
 The area of the block, 115 970 um2, is about twice what its cells need. The
 pair's sixteen rows and the two capacitors set the outline, and the layout

@@ -58,13 +58,17 @@ Operating conditions
      - 10 pF
    * - Source resistance
      - up to 2.5 kohm of mismatch between the two inputs (the supported
-       bridge)
+       bridge) for the offset rows. The loop rows are taken with no source
+       resistance. In the unity follower, 2.5 kohm in series with either
+       input fails the 55-degree phase margin at ff_hot_lv and ff_cold_hv.
 
 Results
 -------
 
 The table gives every row of ``signoff/ota.toml`` with its limit and its
 least, typical (tt) and greatest figure over the corners at which it runs.
+The slew rate is that of the falling edge. The rising edge of the same step
+is slower and fails 4 V/us at every corner.
 A row of Monte Carlo gives mean -/+ 3 sigma of 30 fixed-seed samples at each
 corner, both ends in the least and greatest columns. The figures, the table and the plots below come from one run, made outside CI on 2026-12-26: ``make gds netlists merged`` and ``signoff run signoff/ota.toml`` on a clean clone of commit 85ee777, which ended ``SIGNOFF PASS``. The in-band rows come from one record at tt (the page on the in-band noise gives more).
 
